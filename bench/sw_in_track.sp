@@ -37,6 +37,9 @@
 *    it adds the two top switches' charge injection, which TOP and REFH do not share exactly.
 *  pd_*: PHI_TOP, g, EN_DRV (mV) and h (V) 23 ns after PD rises.
 *  i_pd_swin_ua: sw_in's supply current 23-33 ns after PD rises, TRK high (parked: no static path, leakage).
+*  dev_volts.dat: every node of sw_in over the whole run (ports as p_PORT, inner nodes as n_NODE), from which
+*    meas/dev_volts.tcl prints vdev_max_v, the largest |VGS|, |VGD| or |VDS| of any sw_in device, and
+*    vjunc_max_v, the largest drain or source to bulk (design review R14: the process allows 1.65 V).
 
 .param s_ramp = 20e6
 .param t_up = {vdd/s_ramp}
@@ -69,8 +72,32 @@ xdaca ba ba ba ba ba ba ba ba ba ba ba topa refha vcm 0 0 cdac_core
 .ic v(top)={0.4*vdd} v(refh)={0.4*vdd} v(topa)={0.4*vdd} v(refha)={0.4*vdd}
 .control
 save v(topa) v(xdac.hb) v(vsrc) v(vin) v(top) v(refh) v(trk) v(pd) v(phi_top) v(en_drv) v(xsw.g) v(xsw.h) i(vsw)
-+ v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bp5) v(bp6) v(bp7) v(bp8) v(bp9) v(bp10)
++ v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bp5) v(bp6) v(bp7) v(bp8) v(bp9) v(bp10) v(vdd_sw)
+foreach n cbn cbp g gx h hg pdb s s1 s1m s3 s3m1 s3m2 t tgb tgm tk w x xm1 xm2 y ym z
+  save v(xsw.$n)
+end
 tran 20p 255n
+
+* --- every node of sw_in, for the device voltages (meas/dev_volts.tcl)
+foreach n cbn cbp g gx h hg pdb s s1 s1m s3 s3m1 s3m2 t tgb tgm tk w x xm1 xm2 y ym z
+  let n_$n = v(xsw.$n)
+end
+let p_vin = v(vin)
+let p_trk = v(trk)
+let p_pd = v(pd)
+let p_phi_top = v(phi_top)
+let p_en_drv = v(en_drv)
+let p_vdd = v(vdd_sw)
+let p_vss = 0*v(vin)
+foreach k 0 1 2 3 4 5 6 7 8 9 10
+  let p_bp$k = v(bp$k)
+end
+set wr_vecnames
+set wr_singlescale
+wrdata dev_volts.dat n_cbn n_cbp n_g n_gx n_h n_hg n_pdb n_s n_s1 n_s1m n_s3 n_s3m1 n_s3m2 n_t n_tgb n_tgm n_tk n_w n_x n_xm1 n_xm2 n_y n_ym n_z
++ p_vin p_trk p_pd p_phi_top p_en_drv p_vdd p_vss p_bp0 p_bp1 p_bp2 p_bp3 p_bp4 p_bp5 p_bp6 p_bp7 p_bp8 p_bp9 p_bp10
+unset wr_vecnames
+unset wr_singlescale
 let half = vddc/2
 let lsb = vddc/1024
 let bpw = (512*v(bp9)+256*v(bp8)+128*v(bp7)+64*v(bp6)+32*v(bp5)+16*v(bp4)+8*v(bp3)+4*v(bp2)+2*v(bp1)+v(bp0)+v(bp10))/1024

@@ -7,7 +7,8 @@ vcm_loop: loop gain of the VCM buffer in unity feedback, with its decap and the 
 * Load on VCM: the 90 pF decap inside the cell, and the top plate and the hold capacitor (2.41 pF each, kit
 * cap_cmim) through kit rppd resistors of about 100 ohm standing for the closed NMOS top switches.
 * IBIAS: an ideal 5 uA into a kit PMOS diode, mirrored by a matched kit PMOS into the IBIAS pin.
-* PD and BOOST are held low from the VSS rail (normal operation).
+* PD is held low; BOOST is the parameter boost (0: normal operation; 1: the boosted mode of the first 40 cycles
+* after power-down release, with its second tail and wider mirror, design review R15).
 * Damping, in the time domain (transient only):
 *  - the same VINJ steps by 2 mV at 1 us: VCM answers with the closed loop's step response (overshoot, 2% settling);
 *  - a second, unbroken instance, the cell vcm_buf itself with the same load, takes a 0.37 pC kick at 1 us through a
@@ -15,17 +16,20 @@ vcm_loop: loop gain of the VCM buffer in unity feedback, with its decap and the 
 *    to compare with 1/(2 pi UGF), and any undershoot.
 * Prints: pm_deg, ugf_mhz, a0_db, vcm_mv, step_overshoot_pct, step_settle_ns, kick_tau_ns, kick_undershoot_pct.
 
+.param boost=0
+
 vdd  vdd  0 {vdd}
 vref vref 0 {vdd}
 vbs  vbsup 0 {vdd}
+vbst bst  0 {boost*vdd}
 
 * bias: ideal 5 uA into a kit PMOS diode, a matched kit PMOS mirrors it into IBIAS
 ibs  pg 0 5u
 xpb1 pg pg vbsup vbsup sg13_lv_pmos w=4u l=1u
 xpb2 ibias pg vbsup vbsup sg13_lv_pmos w=4u l=1u
 
-* the buffer, its loop closed through VINJ (PD = BOOST = VSS)
-xdut vref ibias 0 0 vcm fb vdd 0 vcm_buf_core
+* the buffer, its loop closed through VINJ (PD = VSS, BOOST from the parameter)
+xdut vref ibias 0 bst vcm fb vdd 0 vcm_buf_core
 vinj fb vcm dc 0 ac 1 pulse(0 2m 1u 1n 1n 10u 20u)
 
 * the array's load on VCM: top plate and hold capacitor through about 100 ohm each
@@ -38,7 +42,7 @@ xch refh 0 cap_cmim w=40.05u l=40.05u
 xpb3 pg2 pg2 vbsup vbsup sg13_lv_pmos w=4u l=1u
 xpb4 ibias2 pg2 vbsup vbsup sg13_lv_pmos w=4u l=1u
 ibs2 pg2 0 5u
-xcell vref ibias2 0 0 vcm2 vdd 0 vcm_buf
+xcell vref ibias2 0 bst vcm2 vdd 0 vcm_buf
 xrt2 vcm2 top2 0 rppd w=5u l=1.6u
 xrh2 vcm2 refh2 0 rppd w=5u l=1.6u
 xct2 top2 0 cap_cmim w=40.05u l=40.05u

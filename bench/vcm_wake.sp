@@ -7,12 +7,15 @@ vcm_wake: VCM buffer wake from a discharged VCM, and its active and parked suppl
 * PD and BOOST come from the logic supply through kit sg13g2_buf_2 cells (real edges and drive).
 * Prints: t_vcm_ns (PD release to the last time VCM is 10 mV off its final value), vcm_final_mv,
 * i_active_ua (VDD + VREF + IBIAS pins, settled, BOOST low), i_pd_ua (the same, parked, from the transient),
-* i_wake_ua (the same supply current while VCM slews with BOOST high, 50..100 ns after release).
+* i_wake_ua (the same supply current while VCM slews with BOOST high, 50..100 ns after release),
+* handoff_step_mv (VCM settled after the hand-off less VCM just before BOOST falls: the step that the end of the
+* boost leaves on VCM, design review R15).
 
 .param tpd = 50n
 .param tcyc = 10.42n
 .param tbo = {tpd + 40*tcyc}
 .param tpark = 4.0u
+.csparam tbo_c = {tbo}
 
 vdd  vdd  0 {vdd}
 vref vref 0 {vdd}
@@ -52,6 +55,7 @@ let isup = -i(vdd) - i(vref) + i(vib)
 meas tran i_act avg isup from=3.6u to=3.98u
 meas tran i_park avg isup from=4.6u to=5.0u
 meas tran i_slew avg isup from=100n to=150n
+meas tran v_bo find v(vcm) at=$&tbo_c
 let t_vcm_ns = (t_last - t_rel) * 1e9
 let vcm_final_mv = vfin * 1e3
 let i_active_ua = i_act * 1e6
@@ -62,6 +66,8 @@ echo "vcm_final_mv = $&vcm_final_mv"
 echo "i_active_ua = $&i_active_ua"
 echo "i_pd_ua = $&i_pd_ua"
 echo "i_wake_ua = $&i_wake_ua"
+let handoff_step_mv = (vfin - v_bo) * 1e3
+echo "handoff_step_mv = $&handoff_step_mv"
 .endc
 
 .end

@@ -106,3 +106,33 @@ proc ::breve::wave::word_at {t bits x vdd} {
     }
     return $word
 }
+
+# Read a file written by ngspice's wrdata with wr_vecnames and wr_singlescale set: a header line of names (the
+# first is the scale, time), then one row of numbers a time point. Returns a dict: name (lower case) -> column,
+# time included. Errors as read_wrdata does, and on a repeated name.
+proc ::breve::wave::read_named {path} {
+    if {![file readable $path]} { error "no waveform file $path" }
+    set f [open $path r]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
+    if {[lindex $names 0] ne "time"} { error "$path: no header of vector names with time first" }
+    if {[llength [lsort -unique $names]] != [llength $names]} { error "$path: a vector name repeats" }
+    set n [llength $names]
+    set cols [lrepeat $n {}]
+    set row 0
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $n} { error "$path row $row: [llength $words] numbers where $n were expected" }
+        for {set i 0} {$i < $n} {incr i} {
+            set w [lindex $words $i]
+            if {![string is double -strict $w]} { error "$path row $row: '$w' is not a number" }
+            lset cols $i end+1 $w
+        }
+    }
+    if {$row < 2} { error "$path holds no waveform" }
+    set record {}
+    foreach name $names col $cols { dict set record $name $col }
+    return $record
+}

@@ -1,0 +1,83 @@
+# dev_volts.tcl: the largest voltage between the terminals of every MOS device of a cell over a transient
+# (design review R14: every sw_in device within the process's 1.65 V).
+# The deck writes, with wr_vecnames and wr_singlescale, one vector a node of the cell: p_PORT for each port
+# (the net it is wired to in the bench) and n_NODE for each inner node. Every node of every MOS device must be
+# in the record, or the post fails.
+# Usage: tclsh meas/dev_volts.tcl NETLIST CELL [RECORD]   (default record $SIGNOFF_DIR/dev_volts.dat)
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval ::breve::devv {}
+
+# The MOS devices of subcircuit cell in a SPICE file: a list of {name d g s b}; continuation lines joined.
+proc ::breve::devv::devices {path cell} {
+    if {![file readable $path]} { error "no netlist $path" }
+    set f [open $path r]
+    set text [regsub -all {\n\+} [read $f] { }]
+    close $f
+    set ports {}
+    set devs {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim [regsub {\$.*} $line {}]]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set w [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $w 0] eq ".subckt" && [lindex $w 1] eq [string tolower $cell]} {
+            set inside 1
+            set ports [lrange $w 2 end]
+            continue
+        }
+        if {!$inside} continue
+        if {[lindex $w 0] eq ".ends"} { set inside 0; break }
+        if {[lsearch -glob $w sg13_*v_?mos] == 5} { lappend devs [lrange $w 0 4] }
+    }
+    if {$ports eq ""} { error "$path: no subcircuit $cell" }
+    if {$inside} { error "$path: subcircuit $cell has no .ends" }
+    if {![llength $devs]} { error "$path: subcircuit $cell has no MOS device" }
+    return [list $ports $devs]
+}
+
+# The worst terminal pair: returns {volts device pair} over gs, gd, ds, and the worst junction {volts device pair}
+# over db, sb.
+proc ::breve::devv::worst {record ports devs} {
+    set col {}
+    foreach node [lsort -unique [concat {*}[lmap d $devs { lrange $d 1 4 }]]] {
+        set key [expr {$node in $ports ? "p_$node" : "n_$node"}]
+        if {![dict exists $record $key]} { error "node $node of the cell is not in the record (as $key)" }
+        dict set col $node [dict get $record $key]
+    }
+    set best {0 - -}
+    set bestj {0 - -}
+    foreach d $devs {
+        lassign $d name dn gn sn bn
+        foreach pair {gs gd ds db sb} {
+            lassign [split $pair {}] a b
+            set va [dict get $col [set ${a}n]]
+            set vb [dict get $col [set ${b}n]]
+            set m 0
+            foreach x $va y $vb { if {abs($x - $y) > $m} { set m [expr {abs($x - $y)}] } }
+            if {$pair in {db sb}} {
+                if {$m > [lindex $bestj 0]} { set bestj [list $m $name $pair] }
+            } elseif {$m > [lindex $best 0]} {
+                set best [list $m $name $pair]
+            }
+        }
+    }
+    return [list $best $bestj]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 2} { puts stderr "usage: dev_volts.tcl NETLIST CELL \[RECORD\]"; exit 1 }
+    lassign $argv netlist cell path
+    if {$path eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} { puts stderr "dev_volts: no record and SIGNOFF_DIR is not set"; exit 1 }
+        set path [file join $::env(SIGNOFF_DIR) dev_volts.dat]
+    }
+    if {[catch {
+        lassign [::breve::devv::devices $netlist $cell] ports devs
+        ::breve::devv::worst [::breve::wave::read_named $path] $ports $devs
+    } result]} { puts stderr "dev_volts: $result"; exit 1 }
+    lassign $result best bestj
+    puts "worst terminal pair: [lindex $best 1] v[lindex $best 2]; worst junction: [lindex $bestj 1] v[lindex $bestj 2]"
+    puts "vdev_max_v = [format %.4f [lindex $best 0]]"
+    puts "vjunc_max_v = [format %.4f [lindex $bestj 0]]"
+}

@@ -1,0 +1,58 @@
+# Tests of meas/dev_volts.tcl: the largest voltage between a cell's MOS terminals (design review R14).
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. meas dev_volts.tcl]
+
+set tmp [makeDirectory devv_tmp]
+proc write {name text} { set p [file join $::tmp $name]; set f [open $p w]; puts -nonewline $f $text; close $f; return $p }
+
+# A two-device cell: an NMOS A-n1-VSS gated by G, a PMOS n1 to VDD gated by G.
+set net [write cell.spice {* a test cell
+.subckt tc A G VDD VSS
+xn1 A G n1 VSS sg13_lv_nmos w=1u l=0.13u   $ pull-down
+xp1 n1 G
++ VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends tc
+}]
+# At t = 1 ns the NMOS sees VGS = 1.7 - 0.2 = 1.5 V and VGD = 1.7 V; the PMOS's drain n1 to VDD is 1.0 V.
+set rec [write ok.dat " time p_a p_g p_vdd p_vss n_n1\n 0 0 0 1.2 0 0\n 1e-9 0 1.7 1.2 0 0.2\n"]
+
+test devv-1.1 {the netlist's MOS devices, continuation lines joined} -body {
+    lindex [::breve::devv::devices $net tc] 1
+} -result {{xn1 a g n1 vss} {xp1 n1 g vdd vdd}}
+
+test devv-1.2 {the worst pair is the NMOS's gate to drain} -body {
+    lassign [::breve::devv::devices $net tc] ports devs
+    lindex [::breve::devv::worst [::breve::wave::read_named $rec] $ports $devs] 0
+} -result {1.7 xn1 gd}
+
+test devv-1.3 {a node missing from the record fails} -body {
+    lassign [::breve::devv::devices $net tc] ports devs
+    ::breve::devv::worst [::breve::wave::read_named [write nonode.dat " time p_a p_g p_vdd p_vss\n 0 0 0 1.2 0\n 1e-9 0 1 1.2 0\n"]] $ports $devs
+} -returnCodes error -match glob -result {node n1 of the cell is not in the record*}
+
+test devv-1.4 {a cell not in the netlist fails} -body {
+    ::breve::devv::devices $net nocell
+} -returnCodes error -match glob -result {*no subcircuit nocell}
+
+test devv-1.5 {a missing netlist fails} -body {
+    ::breve::devv::devices [file join $tmp none.spice] tc
+} -returnCodes error -match glob -result {no netlist*}
+
+test devv-2.1 {a record without a header of names fails} -body {
+    ::breve::wave::read_named [write nohead.dat " 0 0 0\n 1e-9 1 1\n"]
+} -returnCodes error -match glob -result {*no header of vector names*}
+
+test devv-2.2 {a garbled number fails} -body {
+    ::breve::wave::read_named [write garbled.dat " time a\n 0 0\n 1e-9 x\n"]
+} -returnCodes error -match glob -result {*'x' is not a number}
+
+test devv-2.3 {a cut-off row fails} -body {
+    ::breve::wave::read_named [write short.dat " time a b\n 0 0 0\n 1e-9 1\n"]
+} -returnCodes error -match glob -result {*2 numbers where 3 were expected}
+
+test devv-2.4 {a missing record fails} -body {
+    ::breve::wave::read_named [file join $tmp none.dat]
+} -returnCodes error -match glob -result {no waveform file*}
+
+cleanupTests
