@@ -7,7 +7,7 @@ TYP     := typ_1v20_27
 VVP     := build/logic/sar.vvp
 RTL     := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
-.PHONY: all build typ corners wake test check pending clean help logic-reset logic-release plots
+.PHONY: all build typ corners wake test check pending clean help logic-reset logic-release plots crossings
 
 help:
 	@echo "make typ                      whole converter at typical on the six-level staircase: codes and errors"
@@ -18,6 +18,7 @@ help:
 	@echo "make logic-release            PD and RST_N released at every clock phase (design review R8)"
 	@echo "make check                    build, tests, signoff run on each configuration, then signoff/pending"
 	@echo "make plots                    doc/*.png from the records of the last make check (needs matplotlib)"
+	@echo "make crossings                each block's shortest benches at the crossings of the ranges: doc/crossings.md"
 
 all build: $(VVP)
 
@@ -74,6 +75,19 @@ check: build test
 PYTHON ?= python3
 plots:
 	$(PYTHON) doc/plots.py "make check, commit $$(git rev-parse --short HEAD)"
+
+# The crossings of the specification's ranges that the three corners leave out (design review R13), and the slow
+# corner beside them; too long for CI. Each corner's runs go to build/crossings/CORNER; doc/crossings.md is
+# written from signoff's own tables of those runs, with every row, met or not. A corner whose run fails fails.
+XCORNERS := slow_1v14_m20 ff_1v14_110 ss_1v14_110 ss_bcs_1v14_m20 ff_wcs_1v26_110
+XBENCHES := sw_in_track dac_settling dac_weights comp_decision comp_noise vcm_loop vcm_wake vcm_kick pd_current wake
+crossings: build
+	@status=0; for c in $(XCORNERS); do \
+	  echo "== crossing $$c"; \
+	  signoff sim bench/crossings.toml $(XBENCHES) --corner $$c -j 4 --out build/crossings/$$c || status=1; \
+	done; \
+	$(PYTHON) doc/crossings.py "make crossings, commit $$(git rev-parse --short HEAD), $$(date -u +%F)" $(XCORNERS) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
