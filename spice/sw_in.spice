@@ -24,7 +24,7 @@
 * output rises, strong N where it falls): it is the one that eats the MSB settling time.
 *
 * Nets: pdb = !PD; s1 = !trk_en; s3 = !PHI_TOP; tgb = !tg_on; t = tg_on; h = !tg_on, the PMOS gate line;
-* hg = !tg_on, the hold command of the bootstrap; tk = tg_on again, one stage after hg; g = the bootstrapped
+* hg = !tg_on, the g pull-down's command; hc = !(tg_on & g up), the hold of cbn; g = the bootstrapped
 * NMOS gate line; cbp / cbn = the bootstrap capacitor's top / bottom; z = the gate of its connect switch;
 * gx = the middle of the cascoded g pull-down; s = g seen through a VDD-gated NMOS, so no logic gate sees the
 * boosted level; x, y, w = EN_DRV's logic (w = !EN_DRV, one stage early). Every L is 0.13 um, the minimum:
@@ -60,9 +60,12 @@ xnd VIN g BP10 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ dummy unit: sized like b
 xpd VIN h BP10 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1  $ dummy unit: sized like bit 0
 
 * ---------------------------------------------------------------- bootstrap of the N gate line g
-* Hold (hg = 1, t = tk = 0): cbn to VSS, cbp to VDD through mpt, g to VSS, z to VDD: Cb holds VDD.
-* Track start (hg falls, then tk rises): z drops to cbn (still 0), mpc turns on, g takes cbp, g turns mni on,
-* which lifts cbn to VIN: g = VIN + VDD*Cb/(Cb + C_g), and z follows cbn, so mpc keeps VGS = -VDD.
+* Hold (hg = hc = 1, t = 0): cbn to VSS, cbp to VDD through mpt, g to VSS, z to VDD: Cb holds VDD.
+* Track start (t rises, hg falls; hc falls only once g is up): z drops to cbn, still held at VSS by mnb, mpc
+* turns on and g takes cbp; with g up, s turns hc's NAND and mnb lets cbn go, and mni lifts it to VIN:
+* g = VIN + VDD*Cb/(Cb + C_g), and z follows cbn, so mpc keeps VGS = -VDD. cbn must be held while g takes its
+* charge: released with hg, it fell to -0.43 V as Cb emptied into g, and mzk's gate saw 1.69 V
+* (design review R14; doc/design-failures.md, sw_in 6).
 * Track end (t falls, hg rises): mzp lifts z, mnb drops cbn to VSS so cbp falls back to VDD, and the cascoded
 * pull-down empties g. The g line carries ~0.1 pF (51 um of switch gate, wells, drains); Cb = 1.18 pF keeps
 * 0.85 of VDD across the switches' gates (0.98 V at slow, 1.02 V at fast).
@@ -70,15 +73,13 @@ xcb cbp cbn cap_cmim w=28u l=28u                       $ 1.18 pF, ~10x the g lin
 xmpc cbp z g cbp sg13_lv_pmos w=8u l=0.13u ng=4        $ connects Cb to g: charges the g line in ~0.1 ns; well on cbp
 xmpt VDD g cbp cbp sg13_lv_pmos w=2u l=0.13u ng=1      $ recharges Cb in hold (gate g = 0); off in track (g = cbp)
 xmni VIN g cbn VSS sg13_lv_nmos w=6u l=0.13u ng=2      $ lifts cbn to VIN: moves Cb's 1.2 pF in ~0.2 ns
-xmnb cbn hg VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8    $ drops cbn at track end, 4x mni, so cbp falls and mpc opens
-xmzk z tk cbn VSS sg13_lv_nmos w=1u l=0.13u ng=1       $ kick: z to cbn (still 0) at track start, after hg fell
+xmnb cbn hc VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8    $ drops cbn at track end, 4x mni, so cbp falls and mpc opens
+xmzk z t cbn VSS sg13_lv_nmos w=1u l=0.13u ng=1        $ kick: z to cbn (held at 0 by mnb) at track start
 xmzf z g cbn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1      $ holds z on cbn when cbn nears VDD (VGS = VDD); weak, mzp wins
 xmzp z t VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1        $ z to VDD at track end and in hold: mpc off
-xtkn tk hg VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ tk = !hg: only the 1 um of mzk to drive
-xtkp tk hg VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xmgc g VDD gx VSS sg13_lv_nmos w=32u l=0.13u ng=8      $ cascode of the g pull-down: its VDS stays ~VDD
 xmgd gx hg VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8     $ g pull-down: ~0.3 pC in ~40 ps, with the cascode in series
-xmsn g VDD s VSS sg13_lv_nmos w=2u l=0.13u ng=1        $ sense of g for EN_DRV; 2 um so s follows g within ~20 ps
+xmsn g VDD s VSS sg13_lv_nmos w=2u l=0.13u ng=1        $ sense of g for EN_DRV and hg; 2 um so s follows g within ~20 ps
 
 * ---------------------------------------------------------------- phase generator
 xpdn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ PD is static: small
@@ -110,6 +111,12 @@ xhp h t VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4         $ rise of h: 26 um of PM
 xhn h t VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1          $ fall of h (track start): not timed
 xhgp hg t VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8       $ rise of hg: 56 um of mgd and mnb gate, ~80 fF
 xhgn hg t VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1        $ fall of hg (track start): not timed
+* hc = NAND2(t, s), the hold of cbn: at track start it falls only once g is up (s high), so mnb holds cbn at VSS
+* while Cb charges g; at track end it rises with hg, a little ahead (lighter load).
+xhcp hc t VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8       $ rise of hc at track end: ahead of hg, so Cb lets go of g before mgd pulls (1.71 V on mgc at 12 um)
+xhcq hc s VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        $ second pull-up: holds hc high at track start until g is up
+xhcn hc t hcm VSS sg13_lv_nmos w=4u l=0.13u ng=1        $ fall of hc (track start): not timed
+xhcs hcm s VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1       $ in series: s is at most VDD - Vtn, so no narrower
 * EN_DRV = !trk_en & h & !g & !PD: x = NAND3(s1, h, pdb), y = NOR2(x, s), w = INV(y), EN_DRV = INV(w).
 xxp1 x s1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        $ rise of x (track start): EN_DRV falls first
 xxp2 x h VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1

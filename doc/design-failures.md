@@ -248,6 +248,17 @@ and fix are C7 (the 20 ohm hold return in cdac_core and the reservoir on VIN in 
 - **Fix:** none in the circuit (W is set by the large-signal transfer, R2). The spread is an offset, 1/20 of the
   comparator's 3 LSB sigma at the input; the own row judges its sigma (at most 0.25 LSB, 12 samples).
 
+### 6. Device voltages past the process's 1.65 V in the bootstrap (design review R14)
+- **Failed:** the own row swin_dev_volts (bench/sw_in_track.sp with meas/dev_volts.tcl, commit 66dc271): 1.67 V
+  (slow), 1.69 V (typ and fast), first on mzk's VGS, then, once that was mended, 1.71 V on the cascode mgc's VDS.
+- **Cause:** at track start hg released cbn before g had its charge: cbn fell to -0.43 V as Cb emptied into the
+  g line, under mzk's gate at VDD. At track end mgd pulled gx down while mpc still joined g to Cb (cbp high until
+  mnb drops cbn), so the cascode held g's 2.1 V against a low gx.
+- **Fix:** cbn gets its own hold command, hc = NAND(t, s): at track start it falls only once g is up, so mnb holds
+  cbn while Cb charges g; at track end its 24 um pull-up lifts it ahead of hg, so Cb lets go before mgd pulls. mzk
+  is gated by t. Worst pair now 1.60 V (slow), 1.58 V (typ), 1.51 V (fast), all on mgc's VDS; tau at mid-rail
+  57 -> 60 ps at slow, every other sw_in row still met.
+
 ## Block: comp (comparator)
 Schematic runs of bench/comp_decision.sp, comp_offset.sp and comp_noise.sp at typ_1v20_27, slow_1v14_m20 and
 fast_1v26_110.
