@@ -7,19 +7,21 @@ TYP     := typ_1v20_27
 VVP     := build/logic/sar.vvp
 RTL     := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
-.PHONY: all build typ corners wake test check pending clean help logic-reset logic-release plots
+.PHONY: all build typ corners wake test check pending clean help logic-reset logic-release plots layout drc lvs pex
 
 help:
 	@echo "make typ                      whole converter at typical on the six-level staircase: codes and errors"
 	@echo "make corners CORNER=NAME      the same at a corner (typ_1v20_27, slow_1v14_m20, fast_1v26_110)"
 	@echo "make wake [CORNER=NAME]       power-down release and the first conversions"
 	@echo "make test                     the tcltest suite of the measurements"
+	@echo "make layout                   the drawn CDAC core: $(GDS) from the kit's PCells"
+	@echo "make drc | lvs | pex          the core through signoff: DRC errors, LVS match, extracted netlist"
 	@echo "make logic-reset              reset test of the SAR logic in Icarus: unknown output bits"
 	@echo "make logic-release            PD and RST_N released at every clock phase (design review R8)"
 	@echo "make check                    build, tests, signoff run on each configuration, then signoff/pending"
 	@echo "make plots                    doc/*.png from the records of the last make check (needs matplotlib)"
 
-all build: $(VVP)
+all build: $(VVP) $(GDS)
 
 # The SAR logic for ngspice's d_cosim (Icarus, simulation="ivlng"), built from source.
 $(VVP): $(RTL)
@@ -37,6 +39,26 @@ wake: $(VVP)
 
 test:
 	tclsh tests/all.tcl
+
+# --- The drawn CDAC core (signoff/cdac_core.toml): layout, DRC, LVS and extraction, all judged by signoff ---
+GDS     := build/layout/cdac_core.gds
+CORECFG := signoff/cdac_core.toml
+PYTHON_EXE ?= python3
+
+layout: $(GDS)
+
+$(GDS): layout/cdac_core.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/cdac_core.py $@
+
+drc lvs: $(GDS)
+	signoff run $(CORECFG) --only $@ -v
+
+pex: $(GDS)
+	signoff extract $(CORECFG) cdac_core
+	@grep -c cap_cmim build/extracted/cdac_core.spice | sed 's/^/cap_cmim devices: /'
+	@grep -E '^C' build/extracted/cdac_core.spice | \
+	  awk '{ for (i = 2; i <= 3; i++) if ($$i == "TOP" || $$i == "REFH") c[$$i] += $$4 } END { for (n in c) printf "%s wiring = %.1f fF\n", n, c[n] * 1e15 }'
 
 # --- Logic tests in Icarus (design review R8; the row logic_reset and the release test) ---
 LOGIC := $(dir $(VVP))

@@ -3,7 +3,13 @@
 * cdac_drv drives the bottom plates with the MSB trial (D9 = 1), cdac_core carries the top plate, loaded by the
 * comparator (held in reset) and the estimated wire loads of spice/breve_core.spice, with VCM from vcm_buf.
 * The input sits at code 0's centre, so the MSB trial moves the top plate by the most (about 0.54 V).
-* Figure: t_settle_ns (schematic until the array is drawn; then the extracted array).
+* Figure: t_settle_ns (the extracted array, where the configuration gives cdac_core its layout).
+* The blocks around the array, as schematics: in signoff/cdac_core.toml, where cdac_core alone is a cell, they come
+* from these files; where a configuration lists them as cells (signoff/breve.toml), its own copies are simulated.
+.include ../spice/sw_in.spice
+.include ../spice/cdac_drv.spice
+.include ../spice/comp.spice
+.include ../spice/vcm_buf.spice
 .param fclk=96e6
 .param tclk={1/fclk}
 .param lsb={vdd/1024}
@@ -39,18 +45,10 @@ xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 top refh vcm phi_top 0 cdac_co
 xcmp top refh vdd vdd 0 cmp vdd 0 comp
 xvcm vref ibias 0 0 vcm vdd 0 vcm_buf
 
-* Estimated wire loads, as in spice/breve_core.spice.
-xwtop top 0 cparasitic c=30f
-xwrefh refh 0 cparasitic c=30f
+* Estimated wire loads, as in spice/breve_core.spice (TOP, REFH and the bit trunks are in cdac_core's extraction).
 xwvcm vcm 0 cparasitic c=50f
 xwphi phi_top 0 cparasitic c=20f
 xwen en_drv 0 cparasitic c=15f
-xwb9 bp9 0 cparasitic c=10f
-xwb8 bp8 0 cparasitic c=6f
-xwb7 bp7 0 cparasitic c=4f
-xwb6 bp6 0 cparasitic c=3f
-xwb5 bp5 0 cparasitic c=2f
-xwb4 bp4 0 cparasitic c=2f
 
 .options xtrtol=7
 .tran 5p {tstop}

@@ -79,23 +79,10 @@ xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 top refh vcm phi_top 0 cdac_co
 xcmp top refh vdd vdd 0 cmp vdd 0 comp
 xvcm vref ibias 0 0 vcm vdd 0 vcm_buf
 
-* Estimated wire loads, as in spice/breve_core.spice.
-xwtop top 0 cparasitic c=30f
-xwrefh refh 0 cparasitic c=30f
+* Estimated wire loads, as in spice/breve_core.spice (TOP, REFH and the bit trunks are in cdac_core's extraction).
 xwvcm vcm 0 cparasitic c=50f
 xwphi phi_top 0 cparasitic c=20f
 xwen en_drv 0 cparasitic c=15f
-xwb9 bp9 0 cparasitic c=10f
-xwb8 bp8 0 cparasitic c=6f
-xwb7 bp7 0 cparasitic c=4f
-xwb6 bp6 0 cparasitic c=3f
-xwb5 bp5 0 cparasitic c=2f
-xwb4 bp4 0 cparasitic c=2f
-xwb3 bp3 0 cparasitic c=1f
-xwb2 bp2 0 cparasitic c=1f
-xwb1 bp1 0 cparasitic c=1f
-xwb0 bp0 0 cparasitic c=1f
-xwb10 bp10 0 cparasitic c=1f
 
 .options xtrtol=7
 * 100 ps maximum step: against 20 ps the figures move by < 0.02 mV and < 0.002 mV/ns at typical, at a third of the time.

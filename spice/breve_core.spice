@@ -62,22 +62,9 @@ xcmp top refh clk_a cmp_en pd_a cmp VDD VSS comp
 xvcm VREF IBIAS pd_a boost vcm VDD VSS vcm_buf
 
 * --- Estimated wire loads before layout (kit cparasitic; follows the corner's cap setting) ---
-* TOP and REFH get the same load, so the hold capacitor still equals the top plate's total.
-xwtop top VSS cparasitic c=30f      $ top-plate trunk across the array to the comparator, ~300 um
-xwrefh refh VSS cparasitic c=30f    $ REFH routed beside it, same length
+* TOP, REFH and the bit trunks inside cdac_core left with its layout: its extracted netlist holds them.
 xwvcm vcm VSS cparasitic c=50f      $ VCM to both switches and the buffer
 xwclk clk_a VSS cparasitic c=20f    $ clock to the comparator and logic
 xwphi phi_top VSS cparasitic c=20f  $ top-switch gate line
 xwen en_drv VSS cparasitic c=15f    $ driver enable across ten drivers
-xwb9 bp9 VSS cparasitic c=10f       $ MSB bottom-plate trunk
-xwb8 bp8 VSS cparasitic c=6f
-xwb7 bp7 VSS cparasitic c=4f
-xwb6 bp6 VSS cparasitic c=3f
-xwb5 bp5 VSS cparasitic c=2f
-xwb4 bp4 VSS cparasitic c=2f
-xwb3 bp3 VSS cparasitic c=1f
-xwb2 bp2 VSS cparasitic c=1f
-xwb1 bp1 VSS cparasitic c=1f
-xwb0 bp0 VSS cparasitic c=1f
-xwb10 bp10 VSS cparasitic c=1f
 .ends breve_core

@@ -86,6 +86,9 @@ xh8 REFH HB cu256
 xh9 REFH HB cu512
 xhd REFH HB cu1
 xrhb HB VSS VSS rppd w=16u l=1u   $ 20 ohm: matches the input switches' parallel on-resistance
+* Layout (layout/cdac_core.py): each array sits in a ring of 132 dummy units, both plates on VSS, so every unit
+* has the same neighbours. LVS drops such shorted devices, so they are not listed here; the extracted netlist
+* holds them, with no effect on any node.
 * Attenuation capacitors, straight on VSS on both sides, so TOP's and REFH's impedances to AC ground stay alike
 * (both fall to (2.41/3.48)^2 x 20 = 9.6 ohm). Two 16 x 20 um cap_cmim a side: 2 x (480 fF + 2.9 fF) = 0.97 pF.
 xat1 TOP VSS cap_cmim w=16u l=20u

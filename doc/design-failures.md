@@ -114,6 +114,53 @@ Block-level notes follow the converter-level ones.
   staircase.sp, wake.sp, dac_settling.sp, vcm_kick.sp): 1.47 uA at fast hot (VDD 1.05, VREF 0.41, IBIAS 0.01 uA).
   The active power of the staircase no longer counts the reference's 6 uW either.
 
+## Layout: cdac_core (layout/cdac_core.py)
+Runs of `signoff run signoff/cdac_core.toml --only drc,lvs,pex`, first on an 8 x 8 trial of the same script
+(`layout/cdac_core.py OUT 8 cdac_small`, LVS against a matching trial schematic), then on the 32 x 32 core.
+
+### C13. Gate contacts off the poly bar at the outer fingers (Cnt.g)
+- **Failed:** 4 of 'Cont must be within Activ or GatPoly' at the first and last finger of both switches.
+- **Cause:** the poly bar that joins the PCell's 24 separate fingers ended at the fingers' outer edges, and a
+  0.16 um contact centred on a 0.13 um finger overhangs it.
+- **Fix:** the bar runs 0.09 um past the outer fingers (1.25 to 13.29 um from the axis).
+
+### C14. Via arrays at the minimum space, and two via pads on one S/D strip (V*.b1, V1.b, M1.b)
+- **Failed:** 162 each of V2.b1, V3.b1, V4.b1 in the drain stacks; 100 of M1.b and 50 of V1.b on the switches.
+- **Cause:** an array of more than 3 x 3 vias needs 0.29 um, not 0.22 um; on the PCell's 0.16 um S/D strips two
+  separate 0.21 um via pads left a 0.11 um notch between them, and their vias were 0.21 um apart.
+- **Fix:** via arrays at 0.29 um; one pad a strip over both vias, vias 0.5 um apart.
+
+### C15. Via3 at the very end of a 0.2 um Metal4 line (M4.c1)
+- **Failed:** 16 of M4.c1 where the bit lines of the centre columns end on their trunks.
+- **Cause:** the via row filled the trunk's height, leaving 0.025 um of line past the last via (endcap 0.05 um).
+- **Fix:** the vias keep 0.05 um from the trunk's edges.
+
+### C16. Bit weights moved by the array's own wiring (first 32 x 32 extraction)
+- **Failed:** wiring from TOP to each bit's plates (extracted, beside the cap_cmim devices): 0.396 fF a unit on
+  BP9 against 0.36 fF on BP3 and BP4, and 0.68 fF on the lone BP0 unit, an error of about +0.25 LSB on the MSB
+  and -0.1 LSB on BP3 and BP4.
+- **Cause:** plates of same-bit runs were joined in Metal5 while the centre columns' plates were split at each run,
+  so units saw different gaps to the TopMetal1 strip above; the end columns had wider TopMetal1 (the TopVia2 pads)
+  than the rest.
+- **Fix:** every unit its own plate (joined only through its Via4 to the Metal4 line), and every TOP strip 1.9 um
+  wide over all columns. Per unit: 0.372 (BP7, BP6) to 0.378 fF (BP8); the largest weight error left is BP8,
+  +0.94 fF (+0.34 LSB), whose columns sit next to the end columns under the TopMetal2 spines' edges (open).
+
+### C17. LVS cannot see one unit on the wrong bit
+- **Failed (as a test):** a unit moved from BP9 to BP8 changes their sizes by 0.2 % and 0.4 %; signoff's LVS
+  merges parallel capacitors and accepts sizes within 1 %, so such a slip would pass.
+- **Cause:** the size tolerance, not the layout.
+- **Fix:** the planted layout fault is a slip LVS does see (the twin switch drawn with 22 fingers,
+  tests/faults/twin_switch_22_fingers.patch); the array's weights are read from the extracted netlist (C16).
+
+### Traps of the kit met while drawing
+- The 1.2 um cap_cmim PCell draws a 1.26 um TopMetal1 plate, under TM1.a (1.64 um): the TOP strips and the dummy
+  ring's strips cover every unit's plate, so no plate is left alone.
+- Magic's rule "Via4 cannot contact MiM cap bottom plate" (0.81 um from the MIM): each plate has a tab below its MIM
+  that carries its Via4 1.01 um away; the kit's KLayout deck has no such rule.
+- Dummy units with both plates on VSS: LVS drops them as shorted devices, so spice/cdac_core.spice names them in a
+  comment only; the extracted netlist holds all 264.
+
 ## Block: vcm_buf (VCM buffer)
 
 These are schematic runs, ngspice with the kit models at typ_1v20_27, slow_1v14_m20 and fast_1v26_110. Each entry gives
