@@ -9,12 +9,12 @@
 #   |  bit columns in    |  | top switch | twin   |  |  all on HB         |
 #   |  mirrored pairs    |  |   (ptap above/below)|  |                    |
 #   +--------------------+  +--------------------+  +--------------------+
-#   BP0..BP10 trunks (M3) <- ports        VCM PHI_TOP    HB trunks (M3), joined -> rppd -> VSS
+#   BP0..BP10 trunks (M2) <- ports        VCM PHI_TOP    HB trunks (M2), joined -> rppd -> VSS
 #
-# Unit: cap_cmim 1.2 x 1.2 um at a 3.6 um pitch. Every unit, active or dummy, is the same PCell with the
-# same Metal5 plate (a tab below the MIM holds its Via4 0.81 um clear of the MIM). TOP runs on
-# TopMetal1 row strips over the units into TopMetal2 spines over the left and right dummy columns; the
-# bit plates drop through Via4 to Metal4 lines under their column and Metal3 trunks below the array.
+# Unit: cap_cmim 1.2 x 1.2 um at a 4.0 x 3.6 um pitch. Every unit, active or dummy, is the same PCell with
+# the same Metal5 plate (a tab below the MIM holds its Via4 0.81 um clear of the MIM). TOP runs on a
+# TopMetal1 pad on every unit and, through a TopVia2 on each, on a TopMetal2 strip a column; the bit plates
+# drop through a Metal4 copy of the plate to Metal3 lines under their column and Metal2 trunks below the array.
 #
 # Usage: $PYTHON_EXE layout/cdac_core.py [OUT.gds] [N] [CELL]   (N = units a side: 32, or 8 to try the flow)
 import os
@@ -29,7 +29,8 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else 'build/layout/cdac_core.gds'
 N = int(sys.argv[2]) if len(sys.argv) > 2 else 32
 CELL = sys.argv[3] if len(sys.argv) > 3 else 'cdac_core'
 
-P = 3.6          # unit pitch: TopMetal1 strip 1.64 + space 1.64 (TM1.a, TM1.b) with room for the TV2 pad
+PX = 4.0         # unit pitch across columns: a TopMetal2 strip a column, 2 um wide and 2 um apart (TM2.a, TM2.b)
+PY = 3.6         # unit pitch across rows: 1.9 um TopMetal1 pads 1.7 um apart (TM1.b), plates 0.24 um apart (M5.e)
 XC = 22.0        # half-width of the centre column (switches and attenuation caps)
 LOG = N.bit_length() - 1
 TOPBIT = 2 * LOG - 1   # 9 for 1024 units
@@ -98,55 +99,66 @@ def bit_of(c, r):
 NETS = ['BP%d' % b for b in range(TOPBIT, -1, -1)] + ['BP10']   # trunks from the array down
 
 
-# --- One array: units, plates, lines, trunks, TOP strips and spines (placed twice, the second mirrored) ---
+# --- One array: units, plates, lines, trunks, TOP strips and ladder (placed twice, the second mirrored) ---
 def array():
     cell = ly.create_cell('cdac_array')
     unit = pcell('cmim', w='1.2u', l='1.2u')
     for c in range(N + 2):
         for r in range(N + 2):
-            cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(c * P, r * P)))
-    top, ring = (N + 1) * P, N + 1
+            cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(c * PX, r * PY)))
+    ring = N + 1
+    right, top = ring * PX, ring * PY
     # Dummy ring: Metal5 plates joined into a ring, TopMetal1 strips joined into a ring, tied by TopVia1s.
     for x1, y1, x2, y2 in [(0, 0, ring, 0), (0, ring, ring, ring), (0, 0, 0, ring), (ring, 0, ring, ring)]:
-        box(cell, 'm5', x1 * P - 0.6, y1 * P - 1.3, x2 * P + 1.8, y2 * P + 1.8)
-        box(cell, 'tm1', x1 * P - 0.22, y1 * P - 0.22, x2 * P + 1.42, y2 * P + 1.42)
-    for g in range(2, N, 4):   # TopVia1 in the gaps between dummy units, 1.4 um clear of their Vmim
-        for x, y in [(g * P + 2.4, 0.6), (g * P + 2.4, top + 0.6), (0.6, g * P + 2.4), (top + 0.6, g * P + 2.4)]:
+        for m in ('m5', 'm4'):
+            box(cell, m, x1 * PX - 0.6, y1 * PY - 1.3, x2 * PX + 1.8, y2 * PY + 2.06)
+        box(cell, 'tm1', x1 * PX - 0.22, y1 * PY - 0.22, x2 * PX + 1.42, y2 * PY + 1.42)
+    for g in range(2, N, 4):   # TopVia1s in the gaps between dummy units, over 1.17 um from their Vmim
+        gx, gy = g * PX + 0.6 + PX / 2, g * PY + 0.6 + PY / 2
+        for x, y in [(gx, 0.6), (gx, top + 0.6), (0.6, gy), (right + 0.6, gy)]:
             box(cell, 'tv1', x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    # Active columns: a Metal4 line a net under the column, a Via4 from each unit's plate to its net's line.
+            box(cell, 'v4', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    # Active columns: each unit's Metal5 plate has a Metal4 copy under it (Via4), so no unit sees another net's
+    # line beneath it; a Metal3 line a net under the column takes a Via3 from each of its units' Metal4.
     ybus = {net: -3.0 - 1.6 * i for i, net in enumerate(NETS)}   # trunk tops, 1.2 um wide, 0.4 um apart
     for c in range(1, N + 1):
         nets = [bit_of(c, r) for r in range(1, N + 1)]
         used = sorted(set(nets), key=NETS.index)
         slot = {n: (-0.55 + 0.41 * i, -0.35 + 0.41 * i) for i, n in enumerate(used)} if len(used) > 1 \
             else {used[0]: (0.1, 1.1)}
-        x = c * P
-        for r in range(1, N + 1):   # every unit its own plate, none joined: all see the same gaps
-            box(cell, 'm5', x - 0.6, r * P - 1.3, x + 1.8, r * P - 0.6)
+        x = c * PX
+        for r in range(1, N + 1):   # every unit its own plate, none joined, 0.24 um apart: all see the same gaps
+            for m in ('m5', 'm4'):
+                box(cell, m, x - 0.6, r * PY - 1.3, x + 1.8, r * PY + 2.06)
+            vias(cell, 'm4', x + 0.1, r * PY - 1.25, x + 1.1, r * PY - 0.96, 0.005)   # in the tab, 1 um from the MIM
         for n in used:
             a, b = slot[n]
             rows = [r for r in range(1, N + 1) if nets[r - 1] == n]
-            box(cell, 'm4', x + a, ybus[n] - 1.2, x + b, max(rows) * P - 0.96)
-            vias(cell, 'm3', x + a, ybus[n] - 1.155, x + b, ybus[n] - 0.045, 0.005)
-            for r in rows:   # Via4 in the plate's tab, 1.01 um from the MIM
-                vias(cell, 'm4', x + a, r * P - 1.25, x + b, r * P - 0.96, 0.005)
+            box(cell, 'm3', x + a, ybus[n] - 1.2, x + b, max(rows) * PY - 0.96)
+            vias(cell, 'm2', x + a, ybus[n] - 1.155, x + b, ybus[n] - 0.045, 0.005)
+            for r in rows:
+                vias(cell, 'm3', x + a, r * PY - 1.25, x + b, r * PY - 0.96, 0.005)
     for n in NETS:
-        box(cell, 'm3', -4.6, ybus[n] - 1.2, top + 1.8, ybus[n])
-    # TOP: a TopMetal1 strip a row, a TopVia2 at each end into the TopMetal2 spines over the dummy columns.
-    for r in range(1, N + 1):
-        y = r * P
-        box(cell, 'tm1', P - 0.35, y - 0.35, N * P + 1.55, y + 1.55)   # 1.9 um: encloses a TopVia2
-        for x in (P, N * P):
+        box(cell, 'm2', -4.6, ybus[n] - 1.2, right + 1.8, ybus[n])
+    box(cell, 'm5', -0.6, ybus[NETS[-1]] - 1.6, right + 1.8, -1.3)   # VSS over the lines and trunks below
+    # TOP: a 1.9 um TopMetal1 pad on each unit, a TopVia2 on it, and a TopMetal2 strip a column over them. The
+    # TopMetal2 ladder covers the dummy ring too, so the edge units have the same metal above them as the others.
+    for c in range(1, N + 1):
+        for r in range(1, N + 1):
+            x, y = c * PX, r * PY
+            box(cell, 'tm1', x - 0.35, y - 0.35, x + 1.55, y + 1.55)
             box(cell, 'tv2', x + 0.15, y + 0.15, x + 1.05, y + 1.05)
-    box(cell, 'tm2', -0.6, P - 0.35, P + 1.55, N * P + 1.55)
-    box(cell, 'tm2', N * P - 0.35, P - 0.35, top + 1.8, N * P + 1.55)
+    for c in range(N + 2):
+        box(cell, 'tm2', c * PX - 0.4, -0.4, c * PX + 1.6, top + 1.6)
+    for y in (0, top):
+        box(cell, 'tm2', -0.4, y - 0.4, right + 1.6, y + 1.6)
     return cell, ybus
 
 
 # --- Top cell ---
 core = ly.create_cell(CELL)
 arr, ybus = array()
-XA = -XC - (N + 1) * P - 1.8          # main array's origin: its right plate edge at x = -XC
+XA = -XC - (N + 1) * PX - 1.8         # main array's origin: its right plate edge at x = -XC
 core.insert(db.DCellInstArray(arr.cell_index(), db.DTrans(XA, 0)))
 core.insert(db.DCellInstArray(arr.cell_index(), db.DTrans(db.DTrans.M90, -XA, 0)))
 
@@ -180,14 +192,14 @@ box(core, 'm2', -0.3, 18.2, 0.3, 18.56)
 box(core, 'v2', -0.095, 18.285, 0.095, 18.475)
 box(core, 'm3', -0.3, -27.0, 0.3, 18.56)          # PHI_TOP down to the block's lower edge
 box(core, 'm2', -0.5, -27.0, 0.5, 15.1)           # VCM down beside it
-# Drains up to TopMetal2: TOP to the main array's spine and the attenuation caps; REFH likewise.
+# Drains up to TopMetal2: TOP to the main array's ladder and the attenuation caps; REFH likewise.
 both('m2', 5.27, 16.9, 9.27, 25.0)
 stack(core, 'm2', 'tm2', -9.27, 21.5, -5.27, 25.0)
 stack(core, 'm2', 'tm2', 5.27, 21.5, 9.27, 25.0)
-both('tm2', 5.27, 21.5, XC, 25.0)
+both('tm2', 5.27, 21.5, XC + 0.4, 25.0)
 # Substrate ties above and below the pair (LU.b), run out under the dummy columns to the rings' Metal5.
 tie = pcell('ptap1', w='%gu' % (2 * XC + 4), l='0.78u')
-for yt in (3 * P + 2.01, 5 * P + 2.01):
+for yt in (3 * PY + 2.01, 5 * PY + 2.01):   # in the gaps between dummy rows
     core.insert(db.DCellInstArray(tie.cell_index(), db.DTrans(-XC - 2.0, yt)))
     for s in (-1, 1):
         stack(core, 'm1', 'm5', s * (XC + 0.8), yt + 0.09, s * (XC + 1.6), yt + 0.69)
@@ -205,20 +217,20 @@ both('tm2', 5.27, 25.0, 9.27, 29.5)
 both('m5', 19.6, 29.4, XC, 72.6)
 # Hold return: the HB trunks joined at the hold array's outer end, down to the 20 ohm rppd, its far end on VSS.
 XO = -XA + 4.6                                    # outer end of the hold array's trunks
-box(core, 'm4', XO - 1.0, ybus['BP10'] - 1.2, XO, -3.0)
+box(core, 'm3', XO - 1.0, ybus['BP10'] - 1.2, XO, -3.0)
 for n in NETS:
-    vias(core, 'm3', XO - 1.0, ybus[n] - 1.2, XO, ybus[n])
+    vias(core, 'm2', XO - 1.0, ybus[n] - 1.2, XO, ybus[n])
 res = pcell('rppd', w='16u', l='1u', b='0')
 YR = ybus['BP10'] - 6.0
 core.insert(db.DCellInstArray(res.cell_index(), db.DTrans(XO - 17.0, YR)))
-box(core, 'm4', XO - 1.0, YR + 1.0, XO, ybus['BP10'] - 1.2)
-stack(core, 'm1', 'm4', XO - 5.0, YR + 1.13, XO - 1.02, YR + 1.43)
-box(core, 'm4', XO - 5.0, YR + 1.13, XO, YR + 1.43)
+box(core, 'm3', XO - 1.0, YR + 1.0, XO, ybus['BP10'] - 1.2)
+stack(core, 'm1', 'm3', XO - 5.0, YR + 1.13, XO - 1.02, YR + 1.43)
+box(core, 'm3', XO - 5.0, YR + 1.13, XO, YR + 1.43)
 stack(core, 'm1', 'm5', XO - 17.0 + 0.02, YR - 0.43, XO - 13.0, YR - 0.13)
 box(core, 'm5', XO - 17.0 + 0.02, YR - 0.43, XO - 14.0, -1.3)   # up to the hold ring's Metal5
 # Ports, in the schematic's order: BP0..BP10 at the main trunks' outer end, TOP REFH VCM PHI_TOP VSS.
 for n in sorted(NETS, key=lambda n: int(n[2:])):
-    label(core, 'm3', n, XA - 4.1, ybus[n] - 0.6)
+    label(core, 'm2', n, XA - 4.1, ybus[n] - 0.6)
 label(core, 'tm2', 'TOP', -XC - 1.0, 23.0)
 label(core, 'tm2', 'REFH', XC + 1.0, 23.0)
 label(core, 'm2', 'VCM', 0, -26.0)

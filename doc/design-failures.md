@@ -133,29 +133,29 @@ Runs of `signoff run signoff/cdac_core.toml --only drc,lvs,pex`, first on an 8 x
 ### C15. Via3 at the very end of a 0.2 um Metal4 line (M4.c1)
 - **Failed:** 16 of M4.c1 where the bit lines of the centre columns end on their trunks.
 - **Cause:** the via row filled the trunk's height, leaving 0.025 um of line past the last via (endcap 0.05 um).
-- **Fix:** the vias keep 0.05 um from the trunk's edges.
+- **Fix:** the vias keep 0.05 um from the trunk's edges (kept when the lines moved to Metal3, C16).
 
-### C16. Bit weights moved by the array's own wiring (first 32 x 32 extraction)
-- **Failed:** wiring from TOP to each bit's plates (extracted, beside the cap_cmim devices): 0.396 fF a unit on
-  BP9 against 0.36 fF on BP3 and BP4, and 0.68 fF on the lone BP0 unit, an error of about +0.25 LSB on the MSB
-  and -0.1 LSB on BP3 and BP4.
-- **Cause:** plates of same-bit runs were joined in Metal5 while the centre columns' plates were split at each run,
-  so units saw different gaps to the TopMetal1 strip above; the end columns had wider TopMetal1 (the TopVia2 pads)
-  than the rest.
-- **Fix:** every unit its own plate (joined only through its Via4 to the Metal4 line), and every TOP strip 1.9 um
-  wide over all columns. Per unit: 0.372 (BP7, BP6) to 0.378 fF (BP8); the largest weight error left is BP8,
-  +0.94 fF (+0.34 LSB), whose columns sit next to the end columns under the TopMetal2 spines' edges (open).
-
-### C17. LVS cannot see one unit on the wrong bit
-- **Failed (as a test):** a unit moved from BP9 to BP8 changes their sizes by 0.2 % and 0.4 %; signoff's LVS
-  merges parallel capacitors and accepts sizes within 1 %, so such a slip would pass.
-- **Cause:** the size tolerance, not the layout.
-- **Fix:** the planted layout fault is a slip LVS does see (the twin switch drawn with 22 fingers,
-  tests/faults/twin_switch_22_fingers.patch); the array's weights are read from the extracted netlist (C16).
+### C16. Bit weights moved by the array's own wiring
+- **Failed:** the extracted wiring from TOP to each bit's plates (beside the cap_cmim devices) was not the same a
+  unit. First 32 x 32 cut (pitch 3.6 um, TOP on TopMetal1 row strips into TopMetal2 spines over the end columns):
+  0.396 fF a unit on BP9 against 0.36 fF on BP3 and BP4 and 0.68 fF on the lone BP0 unit, +0.25 LSB on the MSB.
+  With separate plates and even strips, BP8 was still +0.34 LSB (its columns lie beside the spines' edges).
+- **Cause:** three, found one at a time from the extracted netlist: (1) plates of same-bit runs were joined, so
+  units saw different gaps; (2) the spines covered only the end columns, and every edge column lacked TOP metal over
+  its outer gap (a TopMetal2 ladder over all columns alone gave BP9 -0.79 LSB); (3) in the extraction each unit
+  coupled to the bit lines under its MIM, as if the MIM's own bottom plate did not shield them (a full column's line
+  widened from 1.0 to 2.25 um raised its wiring from 0.31 to 0.36 fF a unit): in the two centre columns those are
+  other bits' lines (BP5 -0.33 LSB, BP2 +0.14 LSB), and every line's run below the array added to its bit.
+- **Fix:** every unit its own plate; TOP as a 1.9 um TopMetal1 pad on every unit, a TopVia2 on each, and a TopMetal2
+  strip over every column, dummies included (column pitch 4.0 um for TM2.b); a Metal4 copy of each plate under it,
+  with the bit lines on Metal3 below and the trunks on Metal2; VSS Metal5 over the lines and trunks below the array.
+  Errors left (the layout of the commit that adds this entry, `make pex`, extracted): BP9 -0.08, BP8 +0.06,
+  BP5 -0.17, BP2 +0.08 LSB, the rest within 0.05 LSB; 0.403 fF a unit of TOP wiring on every full column.
+- **Tried and dropped:** VSS Metal5 shields between the rows and between the columns changed no bit's wiring.
 
 ### Traps of the kit met while drawing
-- The 1.2 um cap_cmim PCell draws a 1.26 um TopMetal1 plate, under TM1.a (1.64 um): the TOP strips and the dummy
-  ring's strips cover every unit's plate, so no plate is left alone.
+- The 1.2 um cap_cmim PCell draws a 1.26 um TopMetal1 plate, under TM1.a (1.64 um): each unit's 1.9 um TOP pad and
+  the dummy ring's strips cover every unit's plate, so no plate is left alone.
 - Magic's rule "Via4 cannot contact MiM cap bottom plate" (0.81 um from the MIM): each plate has a tab below its MIM
   that carries its Via4 1.01 um away; the kit's KLayout deck has no such rule.
 - Dummy units with both plates on VSS: LVS drops them as shorted devices, so spice/cdac_core.spice names them in a
