@@ -6,6 +6,9 @@ CORNER  ?= slow_1v14_m20
 TYP     := typ_1v20_27
 VVP     := build/logic/sar.vvp
 RTL     := rtl/sar_ctrl.sv rtl/sar_cosim.sv
+GDS     := build/layout/cdac_core.gds
+CORECFG := signoff/cdac_core.toml
+PYTHON_EXE ?= python3
 
 .PHONY: all build typ corners wake test check pending clean help logic-reset logic-release plots layout drc lvs pex
 
@@ -41,10 +44,6 @@ test:
 	tclsh tests/all.tcl
 
 # --- The drawn CDAC core (signoff/cdac_core.toml): layout, DRC, LVS and extraction, all judged by signoff ---
-GDS     := build/layout/cdac_core.gds
-CORECFG := signoff/cdac_core.toml
-PYTHON_EXE ?= python3
-
 layout: $(GDS)
 
 $(GDS): layout/cdac_core.py
