@@ -114,6 +114,53 @@ Block-level notes follow the converter-level ones.
   staircase.sp, wake.sp, dac_settling.sp, vcm_kick.sp): 1.47 uA at fast hot (VDD 1.05, VREF 0.41, IBIAS 0.01 uA).
   The active power of the staircase no longer counts the reference's 6 uW either.
 
+## Layout: cdac_core (layout/cdac_core.py)
+Runs of `signoff run signoff/cdac_core.toml --only drc,lvs,pex`, first on an 8 x 8 trial of the same script
+(`layout/cdac_core.py OUT 8 cdac_small`, LVS against a matching trial schematic), then on the 32 x 32 core.
+
+### C13. Gate contacts off the poly bar at the outer fingers (Cnt.g)
+- **Failed:** 4 of 'Cont must be within Activ or GatPoly' at the first and last finger of both switches.
+- **Cause:** the poly bar that joins the PCell's 24 separate fingers ended at the fingers' outer edges, and a
+  0.16 um contact centred on a 0.13 um finger overhangs it.
+- **Fix:** the bar runs 0.09 um past the outer fingers (1.25 to 13.29 um from the axis).
+
+### C14. Via arrays at the minimum space, and two via pads on one S/D strip (V*.b1, V1.b, M1.b)
+- **Failed:** 162 each of V2.b1, V3.b1, V4.b1 in the drain stacks; 100 of M1.b and 50 of V1.b on the switches.
+- **Cause:** an array of more than 3 x 3 vias needs 0.29 um, not 0.22 um; on the PCell's 0.16 um S/D strips two
+  separate 0.21 um via pads left a 0.11 um notch between them, and their vias were 0.21 um apart.
+- **Fix:** via arrays at 0.29 um; one pad a strip over both vias, vias 0.5 um apart.
+
+### C15. Via3 at the very end of a 0.2 um Metal4 line (M4.c1)
+- **Failed:** 16 of M4.c1 where the bit lines of the centre columns end on their trunks.
+- **Cause:** the via row filled the trunk's height, leaving 0.025 um of line past the last via (endcap 0.05 um).
+- **Fix:** the vias keep 0.05 um from the trunk's edges (kept when the lines moved to Metal3, C16).
+
+### C16. Bit weights moved by the array's own wiring
+- **Failed:** the extracted wiring from TOP to each bit's plates (beside the cap_cmim devices) was not the same a
+  unit. First 32 x 32 cut (pitch 3.6 um, TOP on TopMetal1 row strips into TopMetal2 spines over the end columns):
+  0.396 fF a unit on BP9 against 0.36 fF on BP3 and BP4 and 0.68 fF on the lone BP0 unit, +0.25 LSB on the MSB.
+  With separate plates and even strips, BP8 was still +0.34 LSB (its columns lie beside the spines' edges).
+- **Cause:** three, found one at a time from the extracted netlist: (1) plates of same-bit runs were joined, so
+  units saw different gaps; (2) the spines covered only the end columns, and every edge column lacked TOP metal over
+  its outer gap (a TopMetal2 ladder over all columns alone gave BP9 -0.79 LSB); (3) in the extraction each unit
+  coupled to the bit lines under its MIM, as if the MIM's own bottom plate did not shield them (a full column's line
+  widened from 1.0 to 2.25 um raised its wiring from 0.31 to 0.36 fF a unit): in the two centre columns those are
+  other bits' lines (BP5 -0.33 LSB, BP2 +0.14 LSB), and every line's run below the array added to its bit.
+- **Fix:** every unit its own plate; TOP as a 1.9 um TopMetal1 pad on every unit, a TopVia2 on each, and a TopMetal2
+  strip over every column, dummies included (column pitch 4.0 um for TM2.b); a Metal4 copy of each plate under it,
+  with the bit lines on Metal3 below and the trunks on Metal2; VSS Metal5 over the lines and trunks below the array.
+  Errors left (the layout of the commit that adds this entry, `make pex`, extracted): BP9 -0.08, BP8 +0.06,
+  BP5 -0.17, BP2 +0.08 LSB, the rest within 0.05 LSB; 0.403 fF a unit of TOP wiring on every full column.
+- **Tried and dropped:** VSS Metal5 shields between the rows and between the columns changed no bit's wiring.
+
+### Traps of the kit met while drawing
+- The 1.2 um cap_cmim PCell draws a 1.26 um TopMetal1 plate, under TM1.a (1.64 um): each unit's 1.9 um TOP pad and
+  the dummy ring's strips cover every unit's plate, so no plate is left alone.
+- Magic's rule "Via4 cannot contact MiM cap bottom plate" (0.81 um from the MIM): each plate has a tab below its MIM
+  that carries its Via4 1.01 um away; the kit's KLayout deck has no such rule.
+- Dummy units with both plates on VSS: LVS drops them as shorted devices, so spice/cdac_core.spice names them in a
+  comment only; the extracted netlist holds all 264.
+
 ## Block: vcm_buf (VCM buffer)
 
 These are schematic runs, ngspice with the kit models at typ_1v20_27, slow_1v14_m20 and fast_1v26_110. Each entry gives
