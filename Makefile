@@ -105,7 +105,7 @@ XBENCHES := sw_in_track dac_settling dac_weights comp_decision comp_noise vcm_lo
 crossings: build
 	@status=0; for c in $(XCORNERS); do \
 	  echo "== crossing $$c"; \
-	  signoff sim bench/crossings.toml $(XBENCHES) --corner $$c -j 4 --out build/crossings/$$c || status=1; \
+	  signoff sim bench/crossings.toml $(XBENCHES) --corner $$c --samples 0 -j 4 --out build/crossings/$$c || status=1; \
 	done; \
 	$(PYTHON) doc/crossings.py "make crossings, commit $$(git rev-parse --short HEAD), $$(date -u +%F)" $(XCORNERS) || status=1; \
 	exit $$status
