@@ -1,7 +1,9 @@
 * staircase: the whole breve-telemetry converter on a six-level staircase
 * Transistor-level blocks with the SAR logic in d_cosim. One warm-up conversion at the last level, then two
 * conversions at each of six levels at code centres; the first conversion after each step is scored too.
-* VCM starts from the operating point (preset); the VCM boost runs for the first 40 cycles after reset release.
+* VCM starts from the operating point (preset); the VCM boost runs for the first 40 cycles after reset release,
+* and the logic flags no word for the four conversions that sample while it runs (design review R11): they run
+* at the warm-up level, before the warm-up conversion.
 * The post (meas/staircase_post.tcl) reads staircase.dat and prints each code, its error and err_max_lsb.
 .include ../spice/breve_core.spice
 
@@ -10,11 +12,12 @@
 .param lsb={vdd/1024}
 * Levels: codes, equal to meas/levels.tcl
 .param c1=6 c2=1019 c3=513 c4=423 c5=682 c6=194
-* Conversion n samples at (4.5 + 12 n) T; the level for conversions 2k-1 and 2k is set 3 ns after conversion
-* 2k-2 has sampled, so each new level is tracked from the previous conversion's DAC state.
-.param ts1={(4.5+24*0)*tclk+3n} ts2={(4.5+24*1)*tclk+3n} ts3={(4.5+24*2)*tclk+3n}
-.param ts4={(4.5+24*3)*tclk+3n} ts5={(4.5+24*4)*tclk+3n} ts6={(4.5+24*5)*tclk+3n}
-.param tstop={159*tclk+2n}
+* Flagged conversion n samples at (52.5 + 12 n) T, after the four held ones; the level for conversions 2k-1
+* and 2k is set 3 ns after conversion 2k-2 has sampled, so each new level is tracked from the previous
+* conversion's DAC state.
+.param ts1={(52.5+24*0)*tclk+3n} ts2={(52.5+24*1)*tclk+3n} ts3={(52.5+24*2)*tclk+3n}
+.param ts4={(52.5+24*3)*tclk+3n} ts5={(52.5+24*4)*tclk+3n} ts6={(52.5+24*5)*tclk+3n}
+.param tstop={207*tclk+2n}
 
 * Supplies: VDD, VREF (= VDD, its own pin) and DVDD (logic), each its own source so each current is measured.
 vvdd vdd 0 {vdd}
@@ -65,7 +68,7 @@ xwq9 dout9 0 cparasitic c=10f
 xwqe eoc 0 cparasitic c=10f
 
 * Active analog power: VDD, VREF and the bias input, over seven whole conversions after the boost
-* (conversions 5..11, from the sampling edge of conversion 5), at 8 MS/s and 1.2 V at typical.
+* (flagged conversions 5..11, from the sampling edge of conversion 5), at 8 MS/s and 1.2 V at typical.
 * The clock period as a node, for the measures of the control section (which can't read .param values).
 vptclk ptclk 0 {tclk}
 
@@ -79,8 +82,8 @@ vptclk ptclk 0 {tclk}
 save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(eoc) v(vin)
 + v(xdut.vcm) v(xdut.top) v(xdut.refh) v(clk) v(ptclk) i(vvdd) i(vvref) i(vibias)
 run
-let tp1 = (4.5 + 12 * 5) * v(ptclk)[0]
-let tp2 = (4.5 + 12 * 12) * v(ptclk)[0]
+let tp1 = (52.5 + 12 * 5) * v(ptclk)[0]
+let tp2 = (52.5 + 12 * 12) * v(ptclk)[0]
 meas tran i_vdd avg i(vvdd) from=$&tp1 to=$&tp2
 meas tran i_vref avg i(vvref) from=$&tp1 to=$&tp2
 meas tran i_bias avg i(vibias) from=$&tp1 to=$&tp2

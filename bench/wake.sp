@@ -1,18 +1,22 @@
 * wake: power-down release of the whole breve-telemetry converter and its first conversions
 * The macro starts parked (PD high) with VCM discharged to 0 V and the clock running; PD is released at
-* t_rel; the logic restarts through its synchroniser with the VCM boost for 40 cycles. The input sits near
-* full scale (code 1000's centre), where VCM's error moves the code the most. The post (meas/wake_post.tcl)
-* prints t_wake_ns: from PD release to the end of the first conversion within 2 LSB of the settled code
-* (the last conversion of the run), with every later conversion within 2 LSB too.
+* t_rel; the logic restarts through its synchroniser with the VCM boost for 40 cycles. The input sits at the
+* centre of code `code` (.param, default 1023: the MSB trial then takes TOP lowest, where the off top switch
+* leaks if VCM is still low; a row's `at` sets code = 0 for the other end). The post (meas/wake_post.tcl)
+* scores every word that EOC flags after release against the settled code (the last flagged word): t_wake_ns
+* from PD release to the first flagged word, bad_words more than 2 LSB off. The control section prints, for
+* each conversion after release, VCM at its sampling instant and TOP's lowest point in its MSB cycle.
 .include ../spice/breve_core.spice
 
 .param fclk=96e6
 .param tclk={1/fclk}
 .param lsb={vdd/1024}
-.param code=1000
-* PD released at 4.25 T (between clock edges); ten conversions follow.
+.param code=1023
+* PD released at 4.25 T (between clock edges); eight conversions follow (the logic flags the last four).
 .param trel={4.25*tclk}
-.param tstop={trel+(3+12*10)*tclk+2n}
+.param tstop={trel+(3+12*8)*tclk+2n}
+* The clock period as a node, for the measures of the control section (which can't read .param values).
+vptclk ptclk 0 {tclk}
 
 vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}
@@ -57,7 +61,21 @@ xwqe eoc 0 cparasitic c=10f
 .tran 20p {tstop}
 .control
 save v(vdd) v(pd) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-+ v(xdut.vcm)
++ v(xdut.vcm) v(xdut.trk) v(xdut.top) v(ptclk)
 run
 wrdata wake.dat v(pd) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(xdut.vcm)
+* Each conversion after release: sampling instant (TRK falling; TRK stays high while parked), VCM there, and
+* TOP's lowest point over the MSB cycle that follows (below VSS the off top switch leaks, design review R11).
+let half = v(vdd)[0] / 2
+let tc = v(ptclk)[0]
+let k = 1
+while k <= 8
+  meas tran ts when v(xdut.trk)=$&half fall=$&k
+  let te = ts + tc
+  meas tran vcm_s find v(xdut.vcm) at=$&ts
+  meas tran top_lo min v(xdut.top) from=$&ts to=$&te
+  let ts_ns = ts * 1e9
+  echo "conversion $&k sampled at $&ts_ns ns: VCM $&vcm_s V, TOP lowest $&top_lo V in the MSB cycle"
+  let k = k + 1
+end
 .endc

@@ -1,5 +1,5 @@
-# Post of the staircase bench: prints each conversion's code and error in LSB, and err_max_lsb over the
-# twelve scored conversions (the warm-up, conversion 0, is printed but not scored).
+# Post of the staircase bench: prints each conversion's code and error in LSB, and err_max_lsb over every
+# word that EOC flags: the warm-up, conversion 0, is scored too (VCM is preset, so it must read the last level).
 # Usage: tclsh meas/staircase_post.tcl [record]   (default $SIGNOFF_DIR/staircase.dat; vdd from SIGNOFF_VDD)
 source [file join [file dirname [info script]] staircase.tcl]
 
@@ -14,8 +14,7 @@ set worst_first 0
 foreach row $rows {
     lassign $row n code exp err
     puts [format "conversion %2d: level %4d  code %4d  error %d LSB%s" $n $exp $code $err \
-        [expr {$n == 0 ? "  (warm-up, not scored)" : ($n % 2 ? "  (first after a step)" : "")}]]
-    if {$n == 0} continue
+        [expr {$n == 0 ? "  (warm-up)" : ($n % 2 ? "  (first after a step)" : "")}]]
     puts "code_$n = $code"
     if {$err > $worst} { set worst $err }
     if {$n % 2 && $err > $worst_first} { set worst_first $err }

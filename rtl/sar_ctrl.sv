@@ -10,6 +10,9 @@
 //
 // PD and RST_N are asserted asynchronously and released through two-flop synchronisers (R8).
 // PD holds the logic in cycle 0; BOOST is high for the first BOOST_CYCLES cycles after release (R7).
+// EOC and DOUT skip every conversion that sampled while BOOST was high (R11): VCM is then still rising from
+// VSS (parked in PD, or unknown after a reset), and the MSB trial can take TOP below VSS, where the off top
+// switch leaks and its twin does not. The first word flagged after a release is the fifth conversion's.
 // The ring reloads cycle 0 whenever it is not one-hot, so no glitch can leave it dead or doubled.
 // EOC and DOUT change only when a conversion has run to its end: PD entry never raises EOC.
 `timescale 1ps / 1fs
@@ -72,9 +75,18 @@ module sar_ctrl #(
             end
         end
 
+    // VCM ready at the sampling edge (into cycle 2): the boost has run its BOOST_CYCLES, the count that brings
+    // VCM from VSS to within 10 mV (R7). The hold is counted after every release, RST_N's too: the logic can't
+    // tell a reset at power-up, with VCM at VSS, from one with VCM settled. Conversions still run while held,
+    // so VCM sees the same kicks before the first flagged word as after it.
+    logic samp_ready;
+    always_ff @(posedge clk or negedge run_s_n)
+        if (!run_s_n)     samp_ready <= 1'b0;
+        else if (ring[1]) samp_ready <= ~boost;
+
     // Output word and EOC: only at the end of a conversion that ran to cycle 11 without a hold, with the
     // ring one-hot: a ring left with bit 11 and another bit hot reloads cycle 0, it does not end a conversion.
-    wire at_end = run_s_n & (ring == 12'b1000_0000_0000);
+    wire at_end = run_s_n & samp_ready & (ring == 12'b1000_0000_0000);
 
     always_ff @(posedge clk or negedge rst_s_n)
         if (!rst_s_n) begin

@@ -23,7 +23,12 @@ test staircase-1.2 {one code one LSB off gives err_max_lsb = 1} -body {
 test staircase-1.3 {the codes of the ideal record are the levels} -body {
     lassign [post ideal] code out
     regexp -all -inline {code_\d+ = \d+} $out
-} -result {{code_1 = 6} {code_2 = 6} {code_3 = 1019} {code_4 = 1019} {code_5 = 513} {code_6 = 513} {code_7 = 423} {code_8 = 423} {code_9 = 682} {code_10 = 682} {code_11 = 194} {code_12 = 194}}
+} -result {{code_0 = 194} {code_1 = 6} {code_2 = 6} {code_3 = 1019} {code_4 = 1019} {code_5 = 513} {code_6 = 513} {code_7 = 423} {code_8 = 423} {code_9 = 682} {code_10 = 682} {code_11 = 194} {code_12 = 194}}
+
+test staircase-1.4 {the warm-up word is scored: 3 LSB off gives err_max_lsb = 3} -body {
+    lassign [post warmup_off] code out
+    list $code [regexp -inline {code_0 = \S+} $out] [regexp -inline {err_max_lsb = \S+} $out]
+} -result {0 {{code_0 = 191}} {{err_max_lsb = 3}}}
 
 test staircase-2.1 {missing conversions fail} -body {
     lindex [post eleven] 0

@@ -1,5 +1,5 @@
-# Generated test records: tests/cases/staircase_*.dat are written by this script.
-# Generator of the staircase test records in tests/cases/ (their files say so in their first words):
+# Generated test records: tests/cases/staircase_*.dat, comp_decision_*.dat and wake_*.dat are written by this script.
+# Generator of the staircase, comparator decision and wake test records in tests/cases/:
 #   tclsh tests/cases/make_cases.tcl
 # Each record is what bench/staircase.sp writes with wrdata: 13 vectors (EOC, DOUT0..9, VIN, VCM), each as
 # time-value pairs. The converter is ideal here: conversion n ends at 14.5 + 12 n clock periods.
@@ -50,6 +50,7 @@ record [file join $here staircase_one_lsb.dat] {5 1}
 record [file join $here staircase_eleven.dat] {} 12
 record [file join $here staircase_garbled.dat] {} 13 300
 record [file join $here staircase_mid_bit.dat] {} 13 -1 4
+record [file join $here staircase_warmup_off.dat] {0 -3}
 
 # Comparator decision records (bench/comp_decision.sp writes v(clkc) v(cmp)): CLK falls at (k + 1/2) T and CMP
 # answers after a delay d, rising in even cycles and falling in odd ones. Variants: a missing decision in
@@ -75,3 +76,38 @@ proc comp_record {path {missing -1} {early -1}} {
 comp_record [file join $here comp_decision_ideal.dat]
 comp_record [file join $here comp_decision_missing.dat] 14
 comp_record [file join $here comp_decision_swapped.dat] -1 6
+
+# Wake records (bench/wake.sp writes v(pd) v(eoc) v(dout0..9) v(xdut.vcm)): PD falls at 4.25 T; each entry of
+# words is {k code}, a word flagged by EOC at the end of conversion k after release, at (5.5 + 12 (k + 1)) T,
+# EOC high for one period, DOUT holding the word from EOC's rise. Rows every T/4; the record ends at 103.25 T.
+# The logic flags conversions 4..7 (the four before them sample while the VCM boost runs).
+proc wake_record {path words} {
+    global vdd T
+    set f [open $path w]
+    set trel [expr {4.25 * $T}]
+    for {set i 0} {$i <= 413} {incr i} {
+        set x [expr {$i * $T / 4.0}]
+        set pd [expr {$x < $trel ? $vdd : 0.0}]
+        set eoc 0.0
+        set code 0
+        foreach w $words {
+            lassign $w k c
+            set te [expr {(5.5 + 12 * ($k + 1)) * $T}]
+            if {$x >= $te} { set code $c }
+            if {$x >= $te && $x < $te + $T} { set eoc $vdd }
+        }
+        set vcm [expr {$x < $trel ? 0.0 : 0.48 * (1 - exp(-($x - $trel) / 100e-9))}]
+        set row [list $x $pd $x $eoc]
+        for {set b 0} {$b < 10} {incr b} { lappend row $x [expr {($code >> $b) & 1 ? $vdd : 0.0}] }
+        lappend row $x $vcm
+        puts $f [join [lmap w $row {format %.6g $w}] " "]
+    }
+    close $f
+}
+wake_record [file join $here wake_ideal.dat] {{4 1023} {5 1023} {6 1023} {7 1023}}
+wake_record [file join $here wake_first_bad.dat] {{4 1015} {5 1023} {6 1023} {7 1023}}
+wake_record [file join $here wake_late_bad.dat] {{4 1023} {5 1023} {6 1020} {7 1023}}
+wake_record [file join $here wake_two_lsb.dat] {{4 1021} {5 1023} {6 1022} {7 1023}}
+wake_record [file join $here wake_all_flagged.dat] {{0 920} {1 1023} {2 1023} {3 1023} {4 1023} {5 1023} {6 1023} {7 1023}}
+wake_record [file join $here wake_no_eoc.dat] {}
+wake_record [file join $here wake_two_words.dat] {{6 0} {7 0}}

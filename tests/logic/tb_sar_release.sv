@@ -12,6 +12,8 @@
 //                k = 0..15, then CONV_AFTER conversions
 //   rst_release  the same with RST_N
 //   pd_entry     PD asserted in each of the 12 cycles at 5 points of the cycle, then released
+//   pd_in_hold   PD asserted again inside the hold that follows a release (R11), 3..48 edges after it,
+//                then released at offset k*T/16: the hold starts again from the last release
 //   ring_upset   the ring is overwritten with a value that is not one-hot (none or several hot bits), as a
 //                release inside a flip-flop's recovery window would leave it; it must reload cycle 0
 // Checks, at a sample each cycle (0.55 T after the rising edge) and on events:
@@ -19,11 +21,14 @@
 //   - it advances by one cycle per edge, holds cycle 0 while PD or RST_N is asserted and for the two
 //     synchroniser edges after release, and reloads cycle 0 after an upset;
 //   - TRK is high in cycles 0-1 only, CMP_EN in cycles 2-11 only, D is the expected trial in cycles 2-11;
-//   - EOC is high exactly in the cycle 0 that follows a cycle 11 reached without a hold or upset: it never
-//     rises while PD or RST_N is asserted, nor for the conversion PD or an upset interrupted;
-//   - the first EOC after a release comes at the 14th rising edge after it (2 synchroniser edges and a full
-//     12-cycle conversion; 13 or 14 when the release coincides with an edge, either resolution being legal),
-//     and 13 edges after an upset (the reload edge and a full conversion);
+//   - EOC is high exactly in the cycle 0 that follows a cycle 11 reached without a hold or upset, for a
+//     conversion whose sampling edge (into cycle 2) came BOOST_CYCLES or more edges after the synchroniser's
+//     release edge, i.e. with BOOST low (R11): it never rises while PD or RST_N is asserted, nor for the
+//     conversion PD or an upset interrupted, nor for one that sampled while VCM was still rising;
+//   - the first EOC after a release comes at the FIRST_EOC-th rising edge after it (2 synchroniser edges,
+//     HELD conversions that sample while BOOST is high, then a full 12-cycle conversion: 62 edges, or 61 when
+//     the release coincides with an edge, either resolution being legal), so no EOC rises before the hold
+//     ends at any release phase; and 13 edges after an upset (the reload edge and a full conversion);
 //   - DOUT changes only on the rising edge at which EOC rises (or when RST_N clears it), and every word
 //     equals the code converted;
 //   - BOOST is high for exactly BOOST_CYCLES cycles from the synchroniser's release edge, then low.
@@ -34,7 +39,9 @@ module tb_sar_release;
     localparam real T_SAMPLE     = 0.55 * T;      // sample point after the rising edge (off the T/16 grid)
     localparam int  PHASES       = 16;            // release offsets k*T/16
     localparam int  BOOST_CYCLES = 40;            // R7
-    localparam int  CONV_AFTER   = 5;             // conversions after a release (60 cycles > BOOST_CYCLES)
+    localparam int  CONV_AFTER   = 5;             // flagged conversions after a release
+    localparam int  HELD         = (BOOST_CYCLES - 2 + 11) / 12;  // conversions sampling with BOOST high: 4
+    localparam int  FIRST_EOC    = 2 + 12 * (HELD + 1);          // rising edges from release to the first EOC
     localparam int  MAX_PRINT    = 40;            // failure lines printed
 
     localparam int  NCODES = 20;
@@ -137,10 +144,10 @@ module tb_sar_release;
         check(!held, "EOC rose while PD or RST_N was asserted");
         if (!held && rel_pending) begin
             string alt;
-            alt = rel_at_edge ? ", or 13" : "";
-            check(edges_since_rel == 14 || (rel_at_edge && edges_since_rel == 13),
-                  $sformatf("first EOC after release at rising edge %0d after it (14 expected%s)",
-                            edges_since_rel, alt));
+            alt = rel_at_edge ? $sformatf(", or %0d", FIRST_EOC - 1) : "";
+            check(edges_since_rel == FIRST_EOC || (rel_at_edge && edges_since_rel == FIRST_EOC - 1),
+                  $sformatf("first EOC after release at rising edge %0d after it (%0d expected%s)",
+                            edges_since_rel, FIRST_EOC, alt));
             rel_pending = 1'b0;
         end
         if (upset_pending) begin
@@ -156,6 +163,7 @@ module tb_sar_release;
     logic       prev_boost = 1'b1;
     logic [9:0] code_conv;                 // code of the conversion under way (latched in cycle 2)
     bit         conv_valid = 1'b0;         // cycle 2 seen since the last hold or upset
+    bit         conv_ready = 1'b0;         // ... and its sampling edge came with BOOST low (R11)
     bit         wait_e1    = 1'b1;         // release seen, ring not yet in cycle 1
     int         since_e0   = -1;           // rising edges since the synchroniser's release edge
 
@@ -194,14 +202,14 @@ module tb_sar_release;
             exp_eoc = 1'b0;
         end else if (hold_post) begin
             check(cyc == 0, $sformatf("ring in cycle %0d after PD or RST_N asserted (0 expected)", cyc));
-            exp_eoc = (prev_cyc == 11) && !rst_post;   // the conversion ended on the edge before the hold
+            exp_eoc = (prev_cyc == 11) && !rst_post && conv_ready;  // ended on the edge before the hold
         end else begin
             if (prev_cyc == 0 && cyc == 0)
                 check(edges_since_rel <= 2, "ring stayed in cycle 0 after the synchroniser released");
             else
                 check(prev_cyc >= 0 && cyc == (prev_cyc + 1) % 12,
                       $sformatf("ring went from cycle %0d to %0d", prev_cyc, cyc));
-            exp_eoc = (prev_cyc == 11) && (cyc == 0);
+            exp_eoc = (prev_cyc == 11) && (cyc == 0) && conv_ready;
         end
         where = "";
         if (hold_pre || upset_pre) where = ", on a hold or upset edge";
@@ -222,6 +230,7 @@ module tb_sar_release;
         if (rst_win) check(dout === 10'd0, $sformatf("DOUT = %0d with RST_N asserted", dout));
         if (eoc === 1'b1 && prev_eoc !== 1'b1) begin
             check(conv_valid && prev_cyc == 11, "EOC rose without a conversion that reached cycle 11");
+            check(conv_ready, "EOC rose for a conversion that sampled while BOOST was high");
             check(dout === code_conv, $sformatf("DOUT = %0d, code %0d", dout, code_conv));
             conversions++;
         end
@@ -231,6 +240,8 @@ module tb_sar_release;
         if (cyc == 2 && !(hold_pre || hold_post || upset_pre) && prev_cyc == 1) begin
             code_conv  = code;
             conv_valid = 1'b1;
+            // the sampling edge is the edge since_e0 + 1 after the release edge (since_e0 counts to cycle 1)
+            conv_ready = since_e0 > 0 && since_e0 + 1 >= BOOST_CYCLES;
         end
         if (cyc >= 2 && conv_valid)
             check(d === trial(code_conv, cyc),
@@ -269,10 +280,10 @@ module tb_sar_release;
         check(n < 40, $sformatf("cycle %0d not reached in 40 edges", c));
     endtask
 
-    // Waits for n EOC rises; gives up after n*12 + 40 edges.
+    // Waits for n EOC rises; gives up after n*12 + FIRST_EOC + 26 edges (a release's hold included).
     task automatic wait_conversions(input int n);
         int got = 0, edges = 0;
-        while (got < n && edges < n * 12 + 40) begin
+        while (got < n && edges < n * 12 + FIRST_EOC + 26) begin
             @(posedge clk);
             #1;
             edges++;
@@ -348,6 +359,19 @@ module tb_sar_release;
                 release_at(0, (c * 5 + j * 3) % PHASES);
                 wait_conversions(2);
             end
+
+        scenario = "pd_in_hold";
+        for (int k = 0; k < PHASES; k++) begin
+            pd = 1'b1;
+            repeat (2) @(posedge clk);
+            release_at(0, (k * 3) % PHASES);
+            repeat (3 + k * 3) @(posedge clk);        // 3..48 edges into the hold
+            #((k % 4 + 0.5) * T / 4);
+            pd = 1'b1;
+            repeat (2 + k % 2) @(posedge clk);
+            release_at(0, k);
+            wait_conversions(2);
+        end
 
         scenario = "ring_upset";
         for (int u = 0; u < 6; u++)

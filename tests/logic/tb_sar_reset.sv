@@ -6,14 +6,16 @@
 // ideal comparator on a fixed input code). Every output bit is checked for X or Z just after every clock
 // edge, rising and falling: while RST_N is held low (from the first rising edge on, the first edge at
 // which a flip-flop without an event at time 0 is sure to be reset), through the release and its two-flop
-// synchroniser, and over CONVERSIONS conversions after it.
+// synchroniser, and over HELD + CONVERSIONS conversions after it: the first HELD sample while BOOST is
+// high and are not flagged (design review R11), the next CONVERSIONS raise EOC and update DOUT.
 // Prints one line: unknown_outputs = N, N = the number of distinct output bits found X or Z at any of
 // those edges (0 when the reset leaves every output known).
 `timescale 1ps / 1fs
 module tb_sar_reset;
     localparam real T           = 1.0e6 / 96.0;  // clock period, ps (96 MHz)
     localparam int  RESET_EDGES = 5;             // rising edges with RST_N low
-    localparam int  CONVERSIONS = 4;             // conversions checked after the synchroniser releases
+    localparam int  CONVERSIONS = 4;             // flagged conversions checked after the synchroniser releases
+    localparam int  HELD        = 4;             // conversions that sample while BOOST is high (40 cycles)
     localparam int  CODE        = 681;           // input level for the comparator, LSB (10_1010_1001)
 
     logic        clk = 1'b0;
@@ -50,7 +52,7 @@ module tb_sar_reset;
         repeat (RESET_EDGES - 1) @(posedge clk);
         #(0.37 * T) rst_n = 1'b1;                     // release between edges
         repeat (2) @(posedge clk);                    // the two-flop synchroniser releases here
-        repeat (12 * CONVERSIONS + 2) @(posedge clk);
+        repeat (12 * (HELD + CONVERSIONS) + 2) @(posedge clk);
         @(negedge clk);
         #2;
         $display("unknown_outputs = %0d", $countones(unknown));
