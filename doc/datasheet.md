@@ -43,10 +43,22 @@ Latency: the sampling instant is the rising edge into cycle 2; the word appears 
 ## Power-down and wake
 
 PD high parks every analog block at once: comparator and VCM buffer tails off, every switch open, drivers high
-impedance, divider and IBIAS path open. The logic holds cycle 0; PD entry never raises EOC. On release the
-logic restarts through its synchroniser, the VCM buffer runs a boosted tail for the first 40 cycles, and the
-first conversion starts two clock edges later. Because REFH samples VCM through the twin switch, a VCM still
-settling moves both comparator inputs alike.
+impedance, divider and IBIAS path open, VCM pulled to VSS. The logic holds cycle 0; PD entry never raises EOC. On
+release the logic restarts through its synchroniser, the VCM buffer runs a boosted tail for the first 40 cycles,
+and conversions start two clock edges later. A conversion that samples while the boost runs (the first four) is
+not flagged: EOC stays low and DOUT keeps its last word, since VCM is still rising from VSS. The first EOC comes
+at the 62nd rising edge of CLK after release (61 if the release meets an edge), about 0.64 us at 96 MHz, with
+the fifth conversion's word; from it on every flagged word is valid. A release of RST_N holds the same way, so
+after power-up no word is flagged before VCM has had its boost, whatever the order of PD and RST_N.
+
+| wake, from VCM = 0 V | typ | slow | fast |
+|---|---|---|---|
+| PD release to the first flagged word (code 1023; code 0) | 638.9; 638.9 ns | 638.9; 638.9 ns | 638.9; 638.9 ns |
+| flagged words more than 2 LSB off (code 1023; code 0) | 0; 0 | 0; 0 | 0; 0 |
+| VCM at the first flagged sample, against the run's last (code 1023) | +0.8 mV | -1.6 mV | +2.0 mV |
+| VCM at the first sample after release (held; code 1023) | 0.139 V | 0.111 V | 0.186 V |
+
+Schematic, bench/wake at each corner, commit d9433a1, four flagged words after release.
 
 ## Performance
 
@@ -56,7 +68,7 @@ settling moves both comparator inputs alike.
 | code error, six levels | typ, 120 MHz | 0 LSB: every code exact |
 | active analog power (VDD + VREF + IBIAS) | 8 MS/s, typ | 0.165 mW (0.146 slow, 0.189 fast) |
 | power-down current (VDD + VREF + IBIAS) | fast, 1.26 V, 110 C, clock stopped | 1.47 uA |
-| wake: PD release to the first code within 2 LSB | VCM from 0 V, code 1000 | 263.9 ns typ and fast, 138.9 ns slow (limit 1 us) |
+| wake: PD release to the first flagged word, every flagged word within 2 LSB | VCM from 0 V, codes 1023 and 0 | 638.9 ns at every corner, no word off (limit 1 us) |
 | comparator decision at 1 mV | worst of VCM, VCM +/- 30 mV | 1.22 ns typ, 1.57 slow, 1.09 fast |
 | comparator offset sigma, at its input | typ, 30 mismatch samples | 2.08 mV |
 | comparator noise, at its input | typ, .noise estimate | 239 uV rms |
