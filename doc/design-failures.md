@@ -114,6 +114,25 @@ Block-level notes follow the converter-level ones.
   staircase.sp, wake.sp, dac_settling.sp, vcm_kick.sp): 1.47 uA at fast hot (VDD 1.05, VREF 0.41, IBIAS 0.01 uA).
   The active power of the staircase no longer counts the reference's 6 uW either.
 
+### C17. The first word after power-down release was wrong, and EOC flagged it
+- **Failed:** bench/wake, input at code 1000: the first conversion after PD release read 920 (fast) and 989 (typ),
+  then 1000 (design review R11). The wake post scored the first run of good words, so the row read 263.9 ns. With
+  the input at code 1023, fast_1v26_110 (schematic, the deck and post of d9433a1 on the logic of e6feed4): 923,
+  then 1023.
+- **Cause:** VCM is parked at VSS. The first conversion samples 35 ns after release, with VCM at 0.186 V against
+  0.497 V settled (fast). The MSB trial then takes TOP to -0.26 V, where the off 72 um top switch conducts from VCM
+  into TOP's 3.55 pF, while its twin sits at VDS = 0: the charge is not common, -100 LSB. The second conversion
+  sampled 35 mV low with TOP at +0.010 V and read right.
+- **Fix:** sar_ctrl flags no word (EOC and DOUT) for a conversion that sampled while BOOST was high. The boost's 40
+  cycles are the count that brings VCM from VSS to within 10 mV (R7). The hold follows every release, RST_N's too:
+  the logic can't tell a reset at power-up (VCM at VSS) from one with VCM settled. Conversions keep running while
+  held, so VCM takes the same kicks before the first flagged word as after it. The first flagged word is the fifth
+  conversion's, 62 clock edges after release: t_wake_ns 638.9 at every corner, bad_words 0 at codes 1023 and 0
+  (bench/wake, commit d9433a1, schematic). The first flagged conversion samples with VCM within 2 mV of its value
+  at the run's end and TOP's lowest point at +0.047 to +0.048 V at every corner (code 1023). The wake post now scores every
+  flagged word, and the staircase deck runs its four held conversions before the warm-up word, which is now
+  scored too (staircase at typ_1v20_27, 96 and 120 MHz: every word exact, commit d9433a1).
+
 ## Layout: cdac_core (layout/cdac_core.py)
 Runs of `signoff run signoff/cdac_core.toml --only drc,lvs,pex`, first on an 8 x 8 trial of the same script
 (`layout/cdac_core.py OUT 8 cdac_small`, LVS against a matching trial schematic), then on the 32 x 32 core.
@@ -160,25 +179,6 @@ Runs of `signoff run signoff/cdac_core.toml --only drc,lvs,pex`, first on an 8 x
   that carries its Via4 1.01 um away; the kit's KLayout deck has no such rule.
 - Dummy units with both plates on VSS: LVS drops them as shorted devices, so spice/cdac_core.spice names them in a
   comment only; the extracted netlist holds all 264.
-
-### C17. The first word after power-down release was wrong, and EOC flagged it
-- **Failed:** bench/wake, input at code 1000: the first conversion after PD release read 920 (fast) and 989 (typ),
-  then 1000 (design review R11). The wake post scored the first run of good words, so the row read 263.9 ns. With
-  the input at code 1023, fast_1v26_110 (schematic, the deck and post of d9433a1 on the logic of e6feed4): 923,
-  then 1023.
-- **Cause:** VCM is parked at VSS. The first conversion samples 35 ns after release, with VCM at 0.186 V against
-  0.497 V settled (fast). The MSB trial then takes TOP to -0.26 V, where the off 72 um top switch conducts from VCM
-  into TOP's 3.55 pF, while its twin sits at VDS = 0: the charge is not common, -100 LSB. The second conversion
-  sampled 35 mV low with TOP at +0.010 V and read right.
-- **Fix:** sar_ctrl flags no word (EOC and DOUT) for a conversion that sampled while BOOST was high. The boost's 40
-  cycles are the count that brings VCM from VSS to within 10 mV (R7). The hold follows every release, RST_N's too:
-  the logic can't tell a reset at power-up (VCM at VSS) from one with VCM settled. Conversions keep running while
-  held, so VCM takes the same kicks before the first flagged word as after it. The first flagged word is the fifth
-  conversion's, 62 clock edges after release: t_wake_ns 638.9 at every corner, bad_words 0 at codes 1023 and 0
-  (bench/wake, commit d9433a1, schematic). The first flagged conversion samples with VCM within 2 mV of its value
-  at the run's end and TOP's lowest point at +0.047 to +0.048 V at every corner (code 1023). The wake post now scores every
-  flagged word, and the staircase deck runs its four held conversions before the warm-up word, which is now
-  scored too (staircase at typ_1v20_27, 96 and 120 MHz: every word exact, commit d9433a1).
 
 ## Block: vcm_buf (VCM buffer)
 
