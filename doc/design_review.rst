@@ -1,26 +1,118 @@
-Cases from the second review of the plan
-========================================
+Design review table of breve-telemetry
+======================================
 
-The second review of the plan raised cases by reading the plan and the specification. Each case that held for
-the plan is entered here, with what the project did about it.
+Every finding of the project's design reviews: the plan's review (R1-R10), the second review of the plan (its
+case 1), and the review of the built circuit (R11-R15). Each line gives the failing case, its severity, the fix
+or the reason for none, and the test or run that would fail if the fault came back. Rows are signoff rows of
+``signoff/breve.toml`` or ``signoff/cdac_core.toml`` (CI's ``make check``); their figures, and whether each comes
+from the schematic or the extracted layout, stand in README.md (*Results*), from the run named there.
+Severity: **high**, a wrong code or a missed limit of the specification; **medium**, a budget or margin that a
+limit rests on; **low**, a case that no limit sees yet.
 
-Case 1: the staircase levels could hide two swapped DAC bits
-------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
 
-**Held.** The plan's six levels (codes 3, 256, 511, 512, 768 and 1020) cover odd and even codes, the bottom,
-mid-scale and the top of the range, but bits 2 to 7 are equal in all six codes, and so are bits 0 and 1. An ideal
-SAR with the DAC wiring of any two of those bits swapped reads every level exactly, while an input between the
-levels reads up to tens of LSB wrong. Of the 45 possible swapped pairs, 16 go unseen (``tests/levels.test``,
-case levels-1.5). The model and the logic bench do not run the top-level wiring, so no other row would have
-caught it.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - bottom-plate drivers invert the code: mid-scale reads 1023
+     - high
+     - cdac_drv gives BP_i = VREF exactly when D_i = 1 (split NAND/NOR gates, no inverter on D)
+     - staircase level 513 (mid-scale, MSB set); rows staircase_typ, staircase
+   * - R2
+     - the top switch starves after a full-scale upward step: the first code after the step is off
+     - high
+     - VCM at 0.4 VREF; top and twin switches 72 um for the large-signal transfer; top switch closes before the TGs
+     - staircase: the step 6 -> 1019 is full scale and upward, and the first conversion after every step is scored,
+       at 96 and 120 MHz (rows staircase, staircase_10msps)
+   * - R3
+     - the VCM kick at the sampling instant is too large to call common
+     - medium
+     - 90 pF decap, 60 uA tail; REFH's capacitance and impedance to AC ground equal TOP's (identical switch, the same
+       units, a 20 ohm hold return; design failures C7, C8)
+     - vcm_kick_error, vcm_kick_slope; comp_decision at VCM and VCM +/- 30 mV; swin_sample_offset
+   * - R4
+     - TG resistance varies with the input level and distorts a Nyquist input
+     - medium
+     - bootstrapped NMOS gates (plain TGs could not meet the budget at slow cold)
+     - swin_tau_mid, swin_tau_spread; the near-Nyquist sine run that feeds the model comes with the model (next issue)
+   * - R5
+     - LSB decided and word registered on the same edge: every even code reads one high
+     - high
+     - DOUT <= {D[9:1], CMP} at the edge after cycle 11; levels at code centres
+     - staircase_typ (every code exact); logic_release_failures (each word against the code converted); the logic bench
+       around the model comes with the model
+   * - R6
+     - model agreement compared unlike runs
+     - medium
+     - nominal block parameters for model_agree; mismatch and noise only for the SNDR rows
+     - model_agreement, with the model (next issue; signoff/pending)
+   * - R7
+     - wake from a discharged VCM misses 1 us
+     - high
+     - boost tail (>= 250 uA) for the first 40 cycles after release
+     - wake at every corner from VCM = 0 V; vcm_wake_settle
+   * - R8
+     - an asynchronous PD or RST_N release breaks the ring; PD entry fakes an EOC
+     - high
+     - asynchronous assertion, two-flop release; self-correcting ring; EOC and DOUT only for a finished conversion
+     - logic_release_failures (16 release phases, PD in every cycle, ring upsets), logic_reset; the flow's recovery and
+       removal constraints come with the flow (next issue)
+   * - R9
+     - d_cosim gives the slow corner zero logic delay
+     - medium
+     - 0.751 ns clock-to-output on every bridge at every corner (kit slow Liberty x 1.05)
+     - staircase and dac_settling with that delay; logic_setup_slack with the flow (next issue)
+   * - R10
+     - sign-off time over 30 minutes
+     - low
+     - whole-converter decks kept short; offset by a binary search in one run; faults aimed at short benches
+     - .ci/run prints CI's wall time
+   * - case 1
+     - the plan's six staircase levels hide 16 of the 45 swapped DAC bit pairs
+     - high
+     - levels 6, 1019, 513, 423, 682, 194: every stuck bit and swapped pair reads wrong on some level
+     - tests/levels.test; row levels_cover (0 missed)
+   * - R11
+     - the first word after power-down release is wrong at typical and hot (920 at fast, input code 1000), and EOC
+       flags it; the wake post skipped it
+     - high
+     - the logic flags no word (EOC, DOUT) for a conversion that sampled while the VCM boost ran, after PD or RST_N
+       release (design failures C17); the wake post scores every flagged word, the staircase its warm-up word too
+     - wake at every corner (first flagged word within 2 LSB); wake_bad_words (input code 1023) and
+       wake_bad_words_code0 (code 0), 0 at every corner; logic_release_failures checks the hold at every release phase
+   * - R12
+     - the comparator's noise referred to the input through alpha (1/0.69) leaves the SNDR row about 1.4 dB of margin
+       and the stretch row out of reach; the noise row saw the comparator node at typical only
+     - high
+     - see doc/design-failures.md (comparator) and README.md for the mend and its figures
+     - comp_noise: the .noise estimate referred to the ADC input through the alpha that the same run measures on the
+       array, at every corner; the model's SNDR rows (next issue)
+   * - R13
+     - the crossings of the ranges were never run (ff at 1.14 V and 110 C, ss at 110 C, passives against transistors)
+     - medium
+     - run each block's short benches there; mend or list
+     - ``make crossings`` (bench/crossings.toml), its table doc/crossings.md; a crossing that misses a row gets a row of
+       signoff/breve.toml or a line of signoff/pending
+   * - R14
+     - device voltages in the bootstrapped switch at the process limit (1.65 V), unguarded
+     - medium
+     - cbn gets its own hold command, released once the g line is up and raised ahead of the g pull-down at track end
+       (design failures, sw_in 6): mzk's VGS 1.69 V and the cascode's VDS 1.71 V are gone
+     - swin_dev_volts: the largest VGS, VGD or VDS of any sw_in device over full-scale steps and PD, at every corner
+       (bench sw_in_track with meas/dev_volts.tcl, which reads the devices from spice/sw_in.spice)
+   * - R15
+     - the VCM buffer's boosted mode and its hand-off are not shown
+     - low
+     - none needed: the boosted loop has the same single dominant pole
+     - vcm_stability_boost (vcm_loop with BOOST = 1, at every corner); vcm_wake prints handoff_step_mv
 
-**Fixed.** The levels are now codes 6, 1019, 513, 423, 682 and 194 (``meas/levels.tcl``; the staircase deck
-holds the same codes, checked by levels-2.1). They still give a level near 0, one near VREF reached by a
-full-scale upward step (design review R2), a mid-scale level with the MSB set (R1), and odd and even codes at
-code centres (R5). An ideal SAR with any DAC bit stuck at 0 or 1, or any pair of DAC bits swapped, now reads
-at least one level more than 0.5 LSB wrong, and every stuck or swapped pair of output bits changes at least
-one level's word. This is checked over every such fault by ``tests/levels.test`` and, as a row of the project's
-own configuration, by the bench ``levels_cover`` (row ``levels_cover``: no fault missed).
-
-Where the model is built, its agreement with the transistors and the logic bench must use these same levels
-(``signoff/pending`` carries that rule with the model's rows).
+Mismatch runs where matching matters (fixed seeds, the typical corner): comp_offset_sigma (30 samples),
+dac_dnl_sigma (the CDAC's DNL at the MSB carry with every unit's mismatch, 30 samples), and
+swin_sample_offset_mismatch (the top switch against its twin, 12 samples). The drawn core's own rows:
+dac_settling on the extracted array (signoff/cdac_core.toml), dac_dnl_nominal (the array's wiring), and the planted
+layout fault, caught by LVS.
