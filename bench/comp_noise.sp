@@ -12,7 +12,19 @@ comp_noise: input-referred noise of the comparator, a .noise estimate
 *    sinc^2(f*t_int) (whose single-sided noise bandwidth is 1/(2*t_int)) and integrated from 1 MHz (below,
 *    flicker acts as a slowly moving offset over a conversion) to 100 GHz.
 * The latch's own noise, divided by the preamplifier's gain (~5 at the firing point), is left out.
-* Prints t_int_ns, the white input-referred density sn_nv (nV/sqrt(Hz) at 1 GHz) and vn_uv (uV rms).
+* 3. Attenuation alpha = dTOP/dBP, in the same transient, on two instances of the array (cdac_core: its
+*    attenuation capacitor and top-switch junction included), each with VCM from a bench source at 0.4*vdd
+*    and the 30 fF wire estimate that spice/breve_core.spice puts on TOP and on REFH. Their top switches are
+*    on at the operating point (TOP, REFH at VCM) and open at 5 ns; all bottom plates step by 0.1 V at 10 ns;
+*    alpha from TOP at 9.9 ns and 20 ns. The cell's preamplifier loads TOP and REFH: on the first array at its
+*    evaluation bias (as in 2), where the pair's gate capacitance is largest and the DAC's charge is shared
+*    with it while the comparator decides, so that array's alpha refers the noise: vn_in = vn/alpha; on the
+*    second in reset (ACTN high, pair off), as the plates see it while the bottom plates switch (alpha_rst).
+* 4. Input capacitance of one input at 10 MHz (AC), the preamplifier at its evaluation bias (as in 2) and in
+*    reset: the load that the pair puts on TOP and, alike, on REFH.
+* Prints t_int_ns, the white input-referred density sn_nv (nV/sqrt(Hz) at 1 GHz), vn_uv (uV rms at the
+* comparator's input), alpha, alpha_rst, vn_in_uv = vn_uv/alpha (uV rms referred to the ADC input), and
+* cin_eval_ff, cin_rst_ff.
 
 .param tclk = '1/96e6'
 .param vcm0 = '0.4*vdd'
@@ -45,13 +57,46 @@ vhn ndn 0 '0.3*vdd'
 hp outp 0 vhp 1k
 hn outn 0 vhn 1k
 
+* ---- part 3: the array's attenuation, the preamplifier on TOP and REFH evaluating (a), in reset (r) ----
+vacm acm 0 'vcm0'
+vaph aphi 0 pwl(0 'vdd' 5n 'vdd' 5.1n 0)
+vba  ba 0 pwl(0 0 10n 0 10.1n 0.1)
+xdaca ba ba ba ba ba ba ba ba ba ba ba atop arefh acm aphi 0 cdac_core
+xprea atop arefh nactn adp adn vdd 0 comp_pre
+vhpa adp 0 '0.3*vdd'
+vhna adn 0 '0.3*vdd'
+xwta atop 0 cparasitic c=30f     $ breve_core.spice's top-plate trunk estimate, until the core is drawn
+xwra arefh 0 cparasitic c=30f    $ and REFH's, the same
+xdacr ba ba ba ba ba ba ba ba ba ba ba rtop rrefh acm aphi 0 cdac_core
+xprer rtop rrefh vdd rdp rdn vdd 0 comp_pre
+xwtr rtop 0 cparasitic c=30f
+xwrr rrefh 0 cparasitic c=30f
+
+* ---- part 4: input capacitance in reset (evaluating: vnin of part 2) ----
+vcin cinp 0 dc 'vcm0' ac 1
+xprec cinp ninn vdd cdp cdn vdd 0 comp_pre
+
 .control
 * figures live in the const plot (defined before any analysis), so each analysis's plot sees them
 let tint = 0
 let t_int_ns = 0
 let sn_nv = 0
 let vn_uv = 0
+let alpha = 0
+let alpha_rst = 0
+let cin_eval_ff = 0
+let cin_rst_ff = 0
+ac lin 1 10meg 10meg
+let cin_eval_ff = -imag(i(vnin))/(2*pi*1e7)*1e15
+let cin_rst_ff = -imag(i(vcin))/(2*pi*1e7)*1e15
+let vn_in_uv = 0
 tran 10p 42n
+meas tran ta0 find v(atop) at=9.9n
+meas tran ta1 find v(atop) at=20n
+let alpha = (ta1 - ta0)/0.1
+meas tran tr0 find v(rtop) at=9.9n
+meas tran tr1 find v(rtop) at=20n
+let alpha_rst = (tr1 - tr0)/0.1
 let vh = vddv/2
 let vfire = 0.6*vddv
 let td = 3*1/96e6
@@ -74,6 +119,7 @@ let fb = f[1,n-1]
 let parts = (ya + yb)/2*(fb - fa)
 let vn2 = mean(parts)*length(parts)
 let vn_uv = sqrt(vn2)*1e6
+let vn_in_uv = vn_uv/alpha
 * 1 GHz is point 60 of the grid (20 a decade from 1 MHz)
 let sn_nv = inoise_spectrum[60]*1e9
 let sn_10m = inoise_spectrum[20]*1e9
@@ -83,5 +129,10 @@ echo "sn_100meg_nv = $&sn_100m"
 echo "t_int_ns = $&t_int_ns"
 echo "sn_nv = $&sn_nv"
 echo "vn_uv = $&vn_uv"
+echo "alpha = $&alpha"
+echo "alpha_rst = $&alpha_rst"
+echo "vn_in_uv = $&vn_in_uv"
+echo "cin_eval_ff = $&cin_eval_ff"
+echo "cin_rst_ff = $&cin_rst_ff"
 .endc
 .end

@@ -17,43 +17,57 @@
 *   voltage (more current) rises first. INN > INP: DP rises first, MP5 turns off first, the latch (MT2 now on)
 *   pulls OA low and OB returns to VDD; OA = 0 -> SA = 1 sets the NOR latch: CMP = 1.
 *
-* Budgets (architecture.md): 2.0 ns at 1 mV at slow cold, offset sigma <= 3 mV, noise <= 250 uV rms,
-* <= 60 uW at 96 MHz. Kit mismatch (sg13g2_moslv_mismatch.lib): sigma(dVt) of one PMOS = 2.2 mV*um/sqrt(WL),
+* Budgets (architecture.md): 2.0 ns at 1 mV at slow cold, offset sigma <= 3 mV, <= 60 uW at 96 MHz; noise
+* <= 300 uV rms referred to the ADC input (vn/alpha) at every corner (design review R12; the plan's 250 uV was
+* at the comparator, at typical). Kit mismatch (sg13g2_moslv_mismatch.lib): sigma(dVt) of one PMOS = 2.2 mV*um/sqrt(WL),
 * one NMOS = 3.9 mV*um/sqrt(WL).
 * Devices: sg13_lv (1.2 V core), as/ad from the kit's pre-layout estimate (w, ng).
 *
 * Schematic figures (bench/comp_decision.sp, comp_offset.sp, comp_noise.sp), typ / slow cold / fast hot:
-*   decision at 1 mV, worst of VCM, VCM +/- 30 mV and both polarities: 1.22 / 1.57 / 1.09 ns
-*   supply power at 96 MHz, CMP toggling every cycle:                  51 / 46 / 59 uW
-*   offset sigma, 30 kit mismatch samples, typical:                    2.08 mV (nominal 0.005 mV)
-*   input-referred noise, .noise estimate:                              239 / 195 / 308 uV rms
-*   power-down (PD = 1, clock stopped), fast hot:                       ~0.1 uA of leakage
+*   decision at 1 mV, worst of VCM, VCM +/- 30 mV and both polarities: 1.27 / 1.61 / 1.14 ns
+*   supply power at 96 MHz, CMP toggling every cycle:                  84 / 71 / 101 uW
+*   offset sigma, 30 kit mismatch samples, typical:                    1.42 mV (2.08 with the 16u pair)
+*   noise at the comparator's input, .noise estimate:                   143 / 119 / 179 uV rms
+*   array attenuation alpha, the pair evaluating on TOP:                0.664 / 0.668 / 0.661
+*   noise referred to the ADC input (vn/alpha), .noise estimate:        215 / 178 / 271 uV rms
+*   input capacitance of each input, evaluating / reset (typical):      178 / 79 fF
+*   power-down (PD = 1, clock stopped), fast hot:                       ~0.1 uA of leakage (16u pair);
+*                                      the macro's pd_current with this cell 1.48 uA (1.47 with the 16u pair)
 
 * ---- stage 1: integrating preamplifier (PMOS pair, PMOS tail), its own subcircuit so that the noise
 * bench (bench/comp_noise.sp) can bias this very stage at mid-integration ----
 .subckt comp_pre INP INN ACTN DP DN VDD VSS
 * MT1: switch tail, 4u x 0.13u. Not wider: its drop lowers TS, so the pair runs nearer moderate inversion
 * (higher gm/Id, more preamp gain before the latch fires). 8u -> 4u cut the latch's input-referred share
-* by a quarter for +90 ps at slow cold; 2u would cost another 200 ps.
+* by a quarter for +90 ps at slow cold; 2u would cost another 200 ps. With the 56u pair, 6u integrates
+* faster: 186 against 179 uV at fast hot, for 1.47 against 1.61 ns at slow cold (comp_noise, comp_decision).
 xmt1 TS ACTN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-* M1/M2: input pair. Pelgrom: WL = 16u x 0.5u = 8 um2 -> sigma(dVt) of the pair = sqrt(2) x 2.2/sqrt(8)
-* = 1.1 mV. L = 0.5u, not shorter: the kit's length mismatch (2 nm a device, not scaled by area) is
-* 0.4 % of current at 0.5u (0.8 % at 0.25u; a 16u x 0.25u pair measured no better than 8u x 0.5u).
-* Input capacitance (equal on INP and INN): ~13 fF in reset (pair off), ~60-80 fF while evaluating,
-* i.e. <= 3.4 % of the 2.4 pF on TOP / REFH.
+* M1/M2: input pair, 56u x 0.5u, 28 fingers of 2 um. Wide for gm/Id: the pair runs in moderate inversion,
+* so at the same tail a wider pair has more gm, and the noise of an integrating stage goes as 1/(gm/Id)
+* (white density at fast hot 9.1 nV/sqrt(Hz) at 16u, 6.4 at 40u, 6.0 at 48u, 5.7 at 56u; at the ADC input,
+* with CD sized for each, 296 uV at 40u / 6.5u, 286 at 48u / 6u, 271 at 56u / 6u: comp_noise, fast hot).
+* Not wider: the gate capacitance also lowers alpha, and the kickback grows. Pelgrom: WL = 28 um2 ->
+* sigma(dVt) of the pair = sqrt(2) x 2.2/sqrt(28) = 0.59 mV. L = 0.5u, not shorter: the kit's length
+* mismatch (2 nm a device, not scaled by area) is 0.4 % of current at 0.5u (0.8 % at 0.25u; a 16u x 0.25u
+* pair measured no better than 8u x 0.5u).
+* Input capacitance, equal on INP and INN, so it loads TOP and REFH alike: 79 fF in reset (pair off),
+* 178 fF while evaluating (comp_noise, typical; 23 and 59 fF at 16u), i.e. 2.3 % and 5 % of the ~3.5 pF on
+* TOP. The DAC's charge is shared with the evaluating pair, so alpha falls from 0.687 to 0.664 at typical.
 * Bulk on VDD (the common n-well).
-xm1 DP INP TS VDD sg13_lv_pmos w=16u l=0.5u ng=8
-xm2 DN INN TS VDD sg13_lv_pmos w=16u l=0.5u ng=8
-* MR1/MR2: reset DP/DN to VSS while ACT = 0; small (only a few tens of fF to discharge in half a cycle).
-xmr1 DP ACTN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xmr2 DN ACTN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-* CD1/CD2: integration capacitors on DP/DN, beside the devices' own ~30 fF (pair drains, MP5/MP6 gates).
+xm1 DP INP TS VDD sg13_lv_pmos w=56u l=0.5u ng=28
+xm2 DN INN TS VDD sg13_lv_pmos w=56u l=0.5u ng=28
+* MR1/MR2: reset DP/DN to VSS while ACT = 0; small, but 1u (0.6u before) for the ~0.1 pF now on DP/DN
+* (CD, the 56u pair's drains): by hand ~0.3 ns of time constant against 4.2 ns of reset at 120 MHz.
+xmr1 DP ACTN VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmr2 DN ACTN VSS VSS sg13_lv_nmos w=1u l=0.13u
+* CD1/CD2: integration capacitors on DP/DN, beside the devices' own (pair drains, MP5/MP6 gates).
 * Noise of an integrating stage: vn^2 = 4kT*gamma/((gm/Id)*C*Vx) (Vx ~ 0.6*VDD, where the latch fires),
-* so C sets the noise against the integration time. 4.5u x 4.5u = 31 fF (1.5 fF/um2 + 0.04 fF/um):
-* bench/comp_noise.sp estimates 240 uV rms at typical (3u x 3u: 270 uV; 5u x 5u: 230 uV for +80 ps at
-* slow cold). MIM: linear over the 0..VDD ramp; its 1%.um/sqrt(A) mismatch (0.22 %) is ~0.1 mV at the input.
-xcd1 DP VSS cap_cmim w=4.5u l=4.5u
-xcd2 DN VSS cap_cmim w=4.5u l=4.5u
+* so C sets the noise against the integration time, and C*VDD^2 the preamp's energy a decision.
+* 6u x 6u = 55 fF (1.5 fF/um2 + 0.04 fF/um): 271 uV at the ADC input at fast hot, the worst corner (5.5u:
+* 278 uV for 1.56 against 1.61 ns at slow cold; the 4.5u of the 16u pair: 448 uV). MIM: linear over the
+* 0..VDD ramp; its 1%.um/sqrt(A) mismatch (0.17 %) is ~0.1 mV at the input.
+xcd1 DP VSS cap_cmim w=6u l=6u
+xcd2 DN VSS cap_cmim w=6u l=6u
 .ends comp_pre
 
 .subckt comp INP INN CLK CMP_EN PD CMP VDD VSS
