@@ -19,8 +19,9 @@
 *
 * Budgets (architecture.md): 2.0 ns at 1 mV at slow cold, offset sigma <= 3 mV, <= 60 uW at 96 MHz; noise
 * <= 300 uV rms referred to the ADC input (vn/alpha) at every corner (design review R12; the plan's 250 uV was
-* at the comparator, at typical). Kit mismatch (sg13g2_moslv_mismatch.lib): sigma(dVt) of one PMOS = 2.2 mV*um/sqrt(WL),
-* one NMOS = 3.9 mV*um/sqrt(WL).
+* at the comparator, at typical). The noise fix costs the 60 uW: 84 uW at typical (the macro's active power
+* 0.191 mW against 0.4 mW, staircase at typical). Kit mismatch (sg13g2_moslv_mismatch.lib): sigma(dVt) of
+* one PMOS = 2.2 mV*um/sqrt(WL), one NMOS = 3.9 mV*um/sqrt(WL).
 * Devices: sg13_lv (1.2 V core), as/ad from the kit's pre-layout estimate (w, ng).
 *
 * Schematic figures (bench/comp_decision.sp, comp_offset.sp, comp_noise.sp), typ / slow cold / fast hot:

@@ -301,6 +301,21 @@ fast_1v26_110.
 - **Tried and dropped:** a self-timed latch tail gated by DP and DN (no fight before DP/DN pass Vtn) cut the
   latch's current from 21 to 6 uA but took 2.05–2.36 ns at slow cold, where Vtn is highest.
 
+### 7. Noise at the ADC input over budget at fast hot (design review R12)
+- **Failed:** the array's attenuation (alpha ~0.69, cdac_core's attenuation capacitor, C11) makes the
+  comparator's noise count 1/alpha at the input; the old row judged the comparator node at typical only.
+  comp_noise, now referred through the alpha it measures on the array: 348 / 283 / 448 uV rms at the input
+  (typ / slow / fast; 239 / 195 / 308 uV at the comparator), against 300 uV.
+- **Cause:** the preamp's noise goes as 1/((gm/Id)·C_D·V_x). CD (31 fF) was sized for 250 uV at the
+  comparator at typical; at fast hot the integration is short (0.43 ns) and kT high. The 16u pair ran in
+  moderate inversion, with gm/Id to spare at a wider width.
+- **Fix:** pair 16u -> 56u x 0.5u (white density at fast 9.1 -> 5.7 nV/sqrt(Hz)), CD 4.5u -> 6u square,
+  MR 0.6u -> 1u, tail unchanged: 215 / 178 / 271 uV at the input. The pair's evaluating gate capacitance
+  (178 fF) lowers alpha from 0.687 to 0.664 at typical, so alpha is measured with the pair on TOP.
+  Decision 1.27 / 1.61 / 1.14 ns, offset sigma 1.42 mV (30 samples, typical), 84 uW at typical (the plan's
+  60 uW is exceeded); staircase exact at typical and slow cold, also at 120 MHz; active power 0.191 mW.
+  Runs of commit 140caba's cell (comp_noise, comp_decision at the three corners; comp_offset, staircase).
+
 ### Bench faults
 - **.meas param on other measures:** `.meas tran x param='tr0*1e9'` in the netlist fails in ngspice's
   parameter parser (Undefined parameter [tr0]). Fix: measures and arithmetic in .control, printed by echo.
