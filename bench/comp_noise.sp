@@ -1,6 +1,6 @@
-comp_noise: input-referred noise of the comparator, a .noise estimate
+comp_noise: noise of the comparator at its input and referred to the ADC input, a .noise estimate
 * ngspice has no periodic steady-state or periodic noise analysis, and its devices are silent in a
-* transient, so this is an estimate, in two parts:
+* transient, so the noise is an estimate, from parts 1 and 2; parts 3 and 4 refer it to the ADC input:
 * 1. Integration time: the whole cell (xdut), loaded as in comp_decision (2.4 pF kit cap_cmim on INP and INN
 *    through kit rppd, CLK through a kit sg13g2_buf_4, CMP into a kit sg13g2_buf_1), decides at 1 mV.
 *    t_int is the time from ACTN falling (50 %) to DP and DN's mean crossing 0.6*vdd, where MP5/MP6 let go
@@ -86,10 +86,10 @@ let alpha = 0
 let alpha_rst = 0
 let cin_eval_ff = 0
 let cin_rst_ff = 0
+let vn_in_uv = 0
 ac lin 1 10meg 10meg
 let cin_eval_ff = -imag(i(vnin))/(2*pi*1e7)*1e15
 let cin_rst_ff = -imag(i(vcin))/(2*pi*1e7)*1e15
-let vn_in_uv = 0
 tran 10p 42n
 meas tran ta0 find v(atop) at=9.9n
 meas tran ta1 find v(atop) at=20n
