@@ -89,7 +89,9 @@ limit rests on; **low**, a case that no limit sees yet.
      - the comparator's noise referred to the input through alpha (1/0.69) leaves the SNDR row about 1.4 dB of margin
        and the stretch row out of reach; the noise row saw the comparator node at typical only
      - high
-     - see doc/design-failures.md (comparator) and README.md for the mend and its figures
+     - the comparator's input pair 16 -> 56 um (more gm at the same current in moderate inversion) and its
+       integration capacitors 4.5 -> 6 um square (design failures, comparator 7); it costs comparator power, within
+       the active-power row
      - comp_noise: the .noise estimate referred to the ADC input through the alpha that the same run measures on the
        array, at every corner; the model's SNDR rows (next issue)
    * - R13
