@@ -4,6 +4,7 @@ Generator of doc/crossings.md; run by `make crossings` after its `signoff sim` r
 Each row's status is signoff's (spec/table.md); the row's name and bench come from the configurations.
 Usage: python3 doc/crossings.py RUN_LABEL CORNER...   (the label names the run, e.g. "make crossings, commit abc1234")
 """
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -31,7 +32,15 @@ def table(path):
     lines = path.read_text().splitlines()
     if len(lines) < 3 or not lines[0].startswith("| Row |"):
         raise ValueError(f"{path}: not a signoff row table")
-    return [[c.strip() for c in line.strip().strip("|").split("|")] for line in lines[2:] if line.strip()]
+    rows = []
+    for line in lines[2:]:
+        if not line.strip():
+            continue
+        cells = [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
+        if len(cells) != 8:
+            raise ValueError(f"{path}: a row of {len(cells)} cells: {line}")
+        rows.append(cells)
+    return rows
 
 
 def main():
