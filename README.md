@@ -9,9 +9,11 @@ on VCM are common to both inputs; a two-stage dynamic comparator; a five-transis
 synthesisable SystemVerilog, run inside the transistor simulations through ngspice's d_cosim with Icarus.
 One conversion takes 12 cycles of a 96 MHz clock (120 MHz for 10 MS/s).
 
-Status: the whole converter is built as first-cut transistors and converts at every corner. The drawn core, the
-real-number model, the logic bench and flow, and the planted faults are not built yet; `signoff/pending` lists
-them and every other open item. Nothing here is signed off (see *Sign-off*).
+Status: the whole converter is built as transistors and converts at every corner; the CDAC core (the unit arrays
+on TOP and REFH and the two top-plate switches) is drawn from the kit's PCells by layout/cdac_core.py, DRC-clean and
+LVS-matched, and every bench that uses it simulates its extracted netlist. The real-number model, the logic bench
+and flow, and two of the four planted faults are not built yet; `signoff/pending` lists them and every other open
+item. Nothing here is signed off (see *Sign-off*).
 
 ## Block diagram
 
@@ -89,19 +91,23 @@ on the way, its cause and fix).
 | `make corners CORNER=slow_1v14_m20` | the same at a corner (typ_1v20_27, slow_1v14_m20, fast_1v26_110) |
 | `make wake [CORNER=...]` | power-down release with VCM from 0 V, and the codes that follow |
 | `make test` | the tcltest suite of the measurement code (tests/*.test) |
+| `make layout` | the drawn CDAC core, build/layout/cdac_core.gds, from the kit's PCells (layout/cdac_core.py) |
+| `make drc`, `make lvs`, `make pex` | the core through signoff: DRC errors, the LVS match, the extracted netlist (build/extracted/) |
+| `make crossings` | each block's short benches at the crossings of the ranges that the three corners leave out; writes doc/crossings.md |
 | `make logic-reset`, `make logic-release` | the SAR logic in Icarus: reset test, PD/RST_N release at every clock phase |
 | `make check` | the test command: build from source, run the tests, `signoff run` on each configuration in signoff/, print signoff/pending |
 | `make pending` | print signoff/pending |
 
-`make check` is what CI runs (`.ci/run`, which also installs make, Tcl and rsync where missing and prints the
-wall time). A whole `signoff run` takes about 26 minutes on 8 cores (1553 s for its spec group in the run above).
+`make check` is what CI runs (`.ci/run`, which also installs make, Tcl and rsync where missing, checks for Python
+with KLayout's module, Magic and netgen, and prints the wall time). A whole `signoff run` takes about 26 minutes on 8 cores (1553 s for its spec group in the run above).
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`), besides ngspice 45 with d_cosim,
-Icarus Verilog 13, tclsh with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every bench at
-every corner and holds each figure to the specification's locked rows (signoff/breve.limits.toml, an equal copy
-of the shared lock). Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
+Icarus Verilog 13, tclsh with tcltest, Python with KLayout's module (`$PYTHON_EXE`) for the layout script, Magic and
+netgen (which signoff's LVS and extraction run), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every bench at
+every corner and holds each figure to the specification's locked rows (signoff/breve.limits.toml and, for the drawn
+core, signoff/cdac_core.limits.toml, equal copies of the shared lock). Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending` with its reason; that is the state of this macro today.
 
 ## Layout of the repository
@@ -109,9 +115,11 @@ that everything that failed stands in `signoff/pending` with its reason; that is
 | path | contents |
 |---|---|
 | spice/ | the five leaf cells (sw_in, cdac_drv, cdac_core, comp, vcm_buf), one file each, and breve_core, the level that connects them |
+| layout/ | cdac_core.py (the drawn core from the kit's PCells) and plot.py (its PNG) |
 | rtl/ | sar_ctrl.sv (the SAR logic) and sar_cosim.sv (its d_cosim wrapper) |
 | bench/ | plain ngspice decks, one a bench |
 | meas/ | Tcl measurement code: code error, decision timing, wake, the staircase levels and their cover |
-| tests/ | tcltest suites (tests/*.test), logic benches (tests/logic/), test inputs (tests/cases/, with their generator) |
-| signoff/ | breve.toml (cells, benches, own rows), breve.limits.toml (the locked rows), pending |
-| doc/ | datasheet, review table, design-failure notes |
+| tests/ | tcltest suites (tests/*.test), logic benches (tests/logic/), test inputs (tests/cases/, with their generator), planted faults (tests/faults/) |
+| signoff/ | breve.toml (cells, benches, own rows, faults) and cdac_core.toml (the drawn core), their locked limits, pending |
+| bench/crossings.toml | the crossings' corners for `make crossings` (not a sign-off configuration) |
+| doc/ | datasheet, review table (design_review.rst), crossings table, design-failure notes, plots and their generators |
