@@ -100,13 +100,16 @@ plots:
 # The crossings of the specification's ranges that the three corners leave out (design review R13), and the slow
 # corner beside them; too long for CI. Each corner's runs go to build/crossings/CORNER; doc/crossings.md is
 # written from signoff's own tables of those runs, with every row, met or not. A corner whose run fails fails.
+# The corners run side by side, two simulations each.
 XCORNERS := slow_1v14_m20 ff_1v14_110 ss_1v14_110 ss_bcs_1v14_m20 ff_wcs_1v26_110
 XBENCHES := sw_in_track dac_settling dac_weights comp_decision comp_noise vcm_loop vcm_wake vcm_kick pd_current wake
 crossings: build
-	@status=0; for c in $(XCORNERS); do \
-	  echo "== crossing $$c"; \
-	  signoff sim bench/crossings.toml $(XBENCHES) --corner $$c --samples 0 -j 4 --out build/crossings/$$c || status=1; \
-	done; \
+	@pids=(); for c in $(XCORNERS); do \
+	  signoff sim bench/crossings.toml $(XBENCHES) --corner $$c --samples 0 -j 2 --out build/crossings/$$c \
+	    > build/crossings.$$c.log 2>&1 & pids+=($$!); \
+	done; status=0; \
+	for p in $${pids[@]}; do wait $$p || status=1; done; \
+	for c in $(XCORNERS); do echo "== crossing $$c"; grep '^row' build/crossings.$$c.log; done; \
 	$(PYTHON) doc/crossings.py "make crossings, commit $$(git rev-parse --short HEAD), $$(date -u +%F)" $(XCORNERS) || status=1; \
 	exit $$status
 
