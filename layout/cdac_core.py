@@ -14,7 +14,8 @@
 # Unit: cap_cmim 1.2 x 1.2 um at a 4.0 x 3.6 um pitch. Every unit, active or dummy, is the same PCell with
 # the same Metal5 plate (a tab below the MIM holds its Via4 0.81 um clear of the MIM). TOP runs on a
 # TopMetal1 pad on every unit and, through a TopVia2 on each, on a TopMetal2 strip a column; the bit plates
-# drop through a Metal4 copy of the plate to Metal3 lines under their column and Metal2 trunks below the array.
+# drop through a wider Metal4 copy of the plate to Metal3 lines under their column, each line as wide as its share of
+# the column's units over its run, and Metal2 trunks below the array.
 #
 # Usage: $PYTHON_EXE layout/cdac_core.py [OUT.gds] [N] [CELL]   (N = units a side: 32, or 8 to try the flow)
 import os
@@ -32,6 +33,8 @@ CELL = sys.argv[3] if len(sys.argv) > 3 else 'cdac_core'
 PX = 4.0         # unit pitch across columns: a TopMetal2 strip a column, 2 um wide and 2 um apart (TM2.a, TM2.b)
 PY = 3.6         # unit pitch across rows: 1.9 um TopMetal1 pads 1.7 um apart (TM1.b), plates 0.24 um apart (M5.e)
 XC = 22.0        # half-width of the centre column (switches and attenuation caps)
+W0 = 1.75        # bit line of a full column; the centre columns' six lines, 0.24 um apart (M3.e), fill their Metal4
+M4E = 0.7        # edge columns' Metal4 this much nearer the ring: their units' TOP wiring as the inner columns' (C16)
 LOG = N.bit_length() - 1
 TOPBIT = 2 * LOG - 1   # 9 for 1024 units
 
@@ -86,14 +89,14 @@ def bit_of(c, r):
     k = c - N // 2 - 1 if c > N // 2 else N // 2 - c
     if k:  # whole columns: the ruler sequence spreads each bit over the array (9 8 9 7 9 8 9 6 ...)
         return 'BP%d' % (TOPBIT - ((k & -k).bit_length() - 1))
-    i, a = r - 1, c == N // 2            # the centre pair holds bits LOG..0 and the dummy unit, in row bands
-    if N // 4 <= i < 3 * N // 4:
+    i, a, h = r - 1, c == N // 2, N // 2   # the centre pair holds bits LOG..0 and the dummy unit in row bands,
+    if not N // 4 <= i < 3 * N // 4:        # the smaller bits nearer the middle (their lines short: C16)
         return 'BP%d' % LOG
     for j in range(1, LOG - 1):
         w = N >> (j + 2)
-        if w <= i < 2 * w or N - 2 * w <= i < N - w:
+        if h - 2 * w <= i < h - w or h + w <= i < h + 2 * w:
             return 'BP%d' % (LOG - j)
-    return {(True, 0): 'BP1', (True, N - 1): 'BP0', (False, 0): 'BP10', (False, N - 1): 'BP1'}[(a, i)]
+    return {(True, h - 1): 'BP1', (True, h): 'BP0', (False, h - 1): 'BP10', (False, h): 'BP1'}[(a, i)]
 
 
 NETS = ['BP%d' % b for b in range(TOPBIT, -1, -1)] + ['BP10']   # trunks from the array down
@@ -118,18 +121,22 @@ def array():
         for x, y in [(gx, 0.6), (gx, top + 0.6), (0.6, gy), (right + 0.6, gy)]:
             box(cell, 'tv1', x - 0.21, y - 0.21, x + 0.21, y + 0.21)
             box(cell, 'v4', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    # Active columns: each unit's Metal5 plate has a Metal4 copy under it (Via4), so no unit sees another net's
-    # line beneath it; a Metal3 line a net under the column takes a Via3 from each of its units' Metal4.
+    # Active columns: each unit's Metal5 plate has a wider Metal4 copy under it (Via4); a Metal3 line a net under
+    # the column takes a Via3 from each of its units' Metal4. The extraction couples a line to TOP by its area in
+    # the array, wherever it runs: each line's width is in proportion to its units over its run (C16).
     ybus = {net: -3.0 - 1.6 * i for i, net in enumerate(NETS)}   # trunk tops, 1.2 um wide, 0.4 um apart
     for c in range(1, N + 1):
         nets = [bit_of(c, r) for r in range(1, N + 1)]
         used = sorted(set(nets), key=NETS.index)
-        slot = {n: (-0.55 + 0.41 * i, -0.35 + 0.41 * i) for i, n in enumerate(used)} if len(used) > 1 \
-            else {used[0]: (0.1, 1.1)}
+        slot, a = {}, -1.2
+        for n in used:   # the run: rows up to the net's top unit, and the ring's row
+            t = max(r for r in range(1, N + 1) if nets[r - 1] == n)
+            w = max(0.2, round(W0 * nets.count(n) * (N + 1) / N / (t + 1), 2))
+            slot[n], a = (round(a, 3), round(a + w, 3)), round(a + w + 0.24, 3)
         x = c * PX
         for r in range(1, N + 1):   # every unit its own plate, none joined, 0.24 um apart: all see the same gaps
-            for m in ('m5', 'm4'):
-                box(cell, m, x - 0.6, r * PY - 1.3, x + 1.8, r * PY + 2.06)
+            box(cell, 'm5', x - 0.6, r * PY - 1.3, x + 1.8, r * PY + 2.06)
+            box(cell, 'm4', x - 1.2 - M4E * (c == 1), r * PY - 1.3, x + 2.4 + M4E * (c == N), r * PY + 2.06)
             vias(cell, 'm4', x + 0.1, r * PY - 1.25, x + 1.1, r * PY - 0.96, 0.005)   # in the tab, 1 um from the MIM
         for n in used:
             a, b = slot[n]

@@ -170,7 +170,18 @@ Runs of `signoff run signoff/cdac_core.toml --only drc,lvs,pex`, first on an 8 x
   with the bit lines on Metal3 below and the trunks on Metal2; VSS Metal5 over the lines and trunks below the array.
   Errors left (the layout of the commit that adds this entry, `make pex`, extracted): BP9 -0.08, BP8 +0.06,
   BP5 -0.17, BP2 +0.08 LSB, the rest within 0.05 LSB; 0.403 fF a unit of TOP wiring on every full column.
-- **Tried and dropped:** VSS Metal5 shields between the rows and between the columns changed no bit's wiring.
+- **Second fix:** the extraction couples a Metal3 line to TOP by its area in the array wherever it runs under
+  the plates (trial layouts: a full column's line 0.2, 0.4 or 1.0 um wide gave 0.363, 0.367, 0.381 fF a unit, at any
+  place across the column), and the edge columns' units read 0.009 fF low. Each line is now as wide as its share
+  of its column's units over its run (1.75 um on a full column, 0.2 to 0.88 um in the centre pair), the centre
+  pair's smaller bits sit in the middle rows (shorter lines), the Metal4 copies are 3.6 um wide and the edge
+  columns' reach 0.7 um nearer the ring. Left (extracted, the commit that adds this line, `signoff sim
+  signoff/breve.toml dac_weights --corner typ_1v20_27 --samples 0`): every werrK and dnlK within 0.05 LSB (largest
+  dnl3 -0.050, was dnl5 -0.33 LSB); TOP wiring 0.50 fF a unit; MSB settling 0.87 ns at slow cold (was 0.66 ns,
+  `signoff run signoff/cdac_core.toml`).
+- **Tried and dropped:** VSS Metal5 shields between the rows and between the columns changed no bit's wiring; VSS
+  Metal4 over the gaps between rows lowered every unit's wiring alike (0.023 fF), and over the gaps between columns
+  changed nothing.
 
 ### Traps of the kit met while drawing
 - The 1.2 um cap_cmim PCell draws a 1.26 um TopMetal1 plate, under TM1.a (1.64 um): each unit's 1.9 um TOP pad and
