@@ -40,48 +40,64 @@ Every logic signal enters and leaves the analog blocks through a kit sg13g2 buff
 
 ## Results
 
-All figures are from one run, `make check` (which runs `signoff run signoff/breve.toml`) on commit 319a606,
-on 2026-12-25; all are **schematic** simulations (ngspice 45 with the kit's models; nothing is drawn or extracted
-yet, and nothing comes from a model). Corners: typ_1v20_27, slow_1v14_m20 (1.14 V, -20 C), fast_1v26_110
-(1.26 V, 110 C). The worst corner's figure is given where a row runs at all three.
+All figures are from one run, CI's `.ci/run` (`make check`: `signoff run` on signoff/breve.toml and
+signoff/cdac_core.toml) on a clean clone of commit 2d87271, 2026-12-25, wall time 1563 s on 8 cores. Transistor
+simulations in ngspice 45 with the kit's models; nothing comes from a model yet. **Extracted** means the run
+simulates the drawn CDAC core's extracted netlist (capacitance only; `signoff extract`) with the other blocks as
+schematics; **schematic** means no drawn block is in the run. Corners: typ_1v20_27, slow_1v14_m20 (1.14 V,
+-20 C), fast_1v26_110 (1.26 V, 110 C); the worst corner's figure is given where a row runs at all three.
 
-| row (specification) | limit | figure | corners |
-|---|---|---|---|
-| staircase_typ: largest code error, six levels, typical | <= 0.5 LSB | 0 LSB (every code exact) | typ |
-| staircase: largest code error, every corner | <= 1 LSB | 0 LSB at all three (first conversion after each step too) | typ, slow, fast |
-| staircase_10msps (stretch): 120 MHz clock | <= 1 LSB | 0 LSB | typ |
-| active_power at 8 MS/s | <= 0.4 mW | 0.165 mW (0.146 slow, 0.189 fast; 0.185 at 120 MHz) | typ |
-| comp_decision at 1 mV, VCM and VCM +/- 30 mV | <= 2.5 ns | 1.575 ns slow (1.217 typ, 1.093 fast) | all three |
-| comp_offset_sigma, 30 fixed-seed mismatch samples | <= 5 mV | 2.08 mV (at the comparator input) | typ |
-| dac_settling, MSB cycle (schematic array) | <= 4 ns | 0.46 ns | slow |
-| wake: PD release to the first code within 2 LSB | <= 1000 ns | 263.9 ns typ and fast, 138.9 ns slow | all three |
-| pd_current, clock stopped | <= 5 uA | 1.47 uA | fast |
-| vcm_stability: VCM buffer phase margin | >= 60 deg | 91.0 deg (all three) | all three |
-| sndr, sndr_stretch, model_agreement | >= 56 dB, >= 59 dB, <= 1 LSB | not built yet (model) | |
-| logic_bench, logic_bench_conversions, logic_*_slack, logic_route_violations | | not built yet | |
-| logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | - |
+| row (specification) | limit | figure | corners | netlist |
+|---|---|---|---|---|
+| staircase_typ: largest code error, six levels, typical | <= 0.5 LSB | 0 LSB (every code exact, the warm-up word too) | typ | extracted |
+| staircase: largest code error, every corner | <= 1 LSB | 0 LSB at all three (first conversion after each step too) | typ, slow, fast | extracted |
+| staircase_10msps (stretch): 120 MHz clock | <= 1 LSB | 0 LSB | typ | extracted |
+| active_power at 8 MS/s | <= 0.4 mW | 0.227 mW (0.199 slow, 0.262 fast; 0.263 at 120 MHz) | typ | extracted |
+| comp_decision at 1 mV, VCM and VCM +/- 30 mV | <= 2.5 ns | 1.610 ns slow (1.266 typ, 1.135 fast) | all three | schematic |
+| comp_offset_sigma, 30 fixed-seed mismatch samples | <= 5 mV | 1.42 mV (at the comparator input) | typ | schematic |
+| dac_settling, MSB cycle | <= 4 ns | 0.872 ns (in both configurations) | slow | extracted |
+| wake: PD release to the first flagged word within 2 LSB | <= 1000 ns | 638.9 ns at all three (input at code 1023) | all three | extracted |
+| pd_current, clock stopped | <= 5 uA | 1.45 uA | fast | extracted |
+| vcm_stability: VCM buffer phase margin | >= 60 deg | 91.0 deg (all three) | all three | schematic |
+| sndr, sndr_stretch, model_agreement | >= 56 dB, >= 59 dB, <= 1 LSB | not built yet (model) | | |
+| logic_bench, logic_bench_conversions, logic_*_slack, logic_route_violations | | not built yet | | |
+| logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | - | RTL |
+
+The drawn core (signoff/cdac_core.toml, SIGNOFF PASS): DRC 0 errors, LVS matched, area 47 433 um2 (320.8 x
+147.9 um), 2 x 1024 active units and 264 dummies; dac_settling 0.872 ns at slow on its extracted netlist; the
+planted layout fault caught by LVS. doc/cdac_core_layout.png shows it.
 
 The project's own rows (the plan's block budgets and the design review's runs; they ease nothing):
 
-| own row | budget | figure |
-|---|---|---|
-| swin_tau_mid: input switch tau at mid-rail | <= 100 ps | 57.0 ps slow (44.6 typ, 40.1 fast) |
-| swin_tau_spread: tau spread over 0..VREF, slow cold | <= 30 ps | 11.4 ps |
-| swin_track_err: tracking error after a full-scale step | +/- 0.25 LSB | +0.037 LSB fast (-0.007 typ and slow) |
-| swin_sample_offset: TOP's sampled charge against REFH's | +/- 0.25 LSB | +0.096 LSB fast (+0.025 typ, +0.007 slow) |
-| swin_phase_gaps, swin_drv_gap: PHI_TOP -> TGs -> EN_DRV | >= 100 ps each | 116 ps and 110 ps, fast (152 / 140 typ, 207 / 187 slow) |
-| vcm_wake_settle: VCM within 10 mV after PD release | <= 450 ns | 358 ns slow (271 typ, 207 fast) |
-| vcm_kick_error, vcm_kick_slope at the sampling instants | +/- 30 mV, +/- 0.5 mV/ns | -22.6 mV fast (-18.3 typ, +18.3 slow); slope -0.11 mV/ns worst |
-| comp_noise: .noise estimate at the comparator's input | <= 250 uV | 239 uV typ |
-| logic_release_failures: PD/RST_N released at 16 clock phases | 0 | 0 (40 380 checks) |
-| levels_cover: wiring slips the six levels would miss | 0 | 0 of 65 faults |
+| own row | budget | figure | netlist |
+|---|---|---|---|
+| swin_tau_mid: input switch tau at mid-rail | <= 100 ps | 83.1 ps slow (65.9 typ, 60.9 fast) | extracted |
+| swin_tau_spread: tau spread over 0..VREF, slow cold | <= 30 ps | 17.1 ps | extracted |
+| swin_track_err: tracking error after a full-scale step | +/- 0.25 LSB | +0.078 LSB fast (-0.009 typ, -0.016 slow) | extracted |
+| swin_sample_offset: TOP's sampled charge against REFH's | +/- 0.25 LSB | +0.097 LSB fast | extracted |
+| swin_sample_offset_mismatch: its sigma, 12 mismatch samples | <= 0.25 LSB | 0.050 LSB | extracted |
+| swin_phase_gaps, swin_drv_gap: PHI_TOP -> TGs -> EN_DRV | >= 100 ps each | 122 ps and 118 ps, fast (159 / 148 typ, 217 / 197 slow) | extracted |
+| swin_dev_volts: largest VGS, VGD or VDS in sw_in (R14) | <= 1.65 V | 1.605 V slow (1.581 typ, 1.516 fast) | extracted |
+| dac_dnl_sigma: DNL sigma at the MSB carry, 30 mismatch samples | <= 0.33 LSB | 0.205 LSB | extracted |
+| dac_dnl_nominal: largest DNL at a carry from the array's wiring | <= 0.5 LSB | 0.054 LSB fast (0.050 typ, 0.047 slow) | extracted |
+| vcm_wake_settle: VCM within 10 mV after PD release | <= 450 ns | 358 ns slow (271 typ, 207 fast) | schematic |
+| vcm_kick_error, vcm_kick_slope at the sampling instants | +/- 30 mV, +/- 0.5 mV/ns | -26.2 mV fast (-21.7 typ, +21.8 slow); slope -0.13 mV/ns worst | extracted |
+| vcm_stability_boost: phase margin while boosted (R15) | >= 60 deg | 91.4 deg slow (91.5 typ, 91.7 fast); hand-off step 4.5 mV worst | schematic |
+| comp_noise: .noise estimate referred to the ADC input through alpha (R12) | <= 300 uV | 261 uV fast (208 typ, 172 slow); alpha 0.687-0.689 | extracted (alpha), estimate |
+| wake_bad_words, wake_bad_words_code0: flagged words > 2 LSB off (R11) | 0 | 0 at every corner, codes 1023 and 0 | extracted |
+| logic_release_failures: PD/RST_N released at 16 clock phases | 0 | 0 (88 698 checks, 362 conversions) | RTL |
+| levels_cover: stuck DAC bits and swapped bit pairs the six levels would miss | 0 | 0 | - |
 
-Plots from the same run: doc/staircase_typ.png (the staircase at typical: the input and each code read) and
-doc/wake.png (VCM and the codes after power-down release at each corner), drawn by `make plots` (doc/plots.py).
+The planted circuit fault (tests/faults/tg_before_top_switch.patch) is caught by swin_phase_gaps. The crossings
+of the ranges that the three corners leave out (design review R13) are run by `make crossings`, outside CI; their
+table, doc/crossings.md, names its own run.
 
-Design notes: doc/datasheet.md (the macro as a user sees it), doc/review.md (each design-review finding and the
-run that shows it), doc/design_review.rst (the second review's cases), doc/design-failures.md (each failure met
-on the way, its cause and fix).
+Plots: doc/staircase_typ.png (the staircase at typical: the input and each code read) and doc/wake.png (VCM and
+the codes after power-down release at each corner), drawn by `make plots` (doc/plots.py) from the records of the
+`make check` run whose commit each names; doc/cdac_core_layout.png, drawn from the GDS by layout/plot.py.
+
+Design notes: doc/datasheet.md (the macro as a user sees it), doc/design_review.rst (every design-review finding,
+its fix and the run that shows it), doc/design-failures.md (each failure met on the way, its cause and fix).
 
 ## Make targets
 
@@ -99,7 +115,8 @@ on the way, its cause and fix).
 | `make pending` | print signoff/pending |
 
 `make check` is what CI runs (`.ci/run`, which also installs make, Tcl and rsync where missing, checks for Python
-with KLayout's module, Magic and netgen, and prints the wall time). A whole `signoff run` takes about 26 minutes on 8 cores (1553 s for its spec group in the run above).
+with KLayout's module, Magic and netgen, and prints the wall time). A whole `make check` takes about 26 minutes on 8 cores (1563 s in the run above, of which the spec group of
+signoff/breve.toml took 1458 s, the three staircase runs about 1070 s each).
 
 ## Sign-off
 

@@ -1,8 +1,10 @@
 # breve-telemetry datasheet
 
-10-bit, 8 MS/s SAR ADC hard macro, IHP SG13G2, 1.2 V. Preliminary: the figures below are schematic simulations
-of the first-cut transistors (ngspice 45, the kit's models) from the run named in README.md (*Results*), unless a
-line says *estimate*. Nothing is drawn yet; the extracted figures and the model's SNDR do not exist yet.
+10-bit, 8 MS/s SAR ADC hard macro, IHP SG13G2, 1.2 V. Preliminary: the figures below are transistor simulations
+(ngspice 45, the kit's models) from CI's run named in README.md (*Results*: commit 2d87271) unless a line names
+another run or says *estimate*. The CDAC core is drawn; every run that uses it simulates its extracted netlist
+(**extracted**), with the other blocks as schematics; runs without it are **schematic**. The model's SNDR does not
+exist yet.
 
 ## Ports
 
@@ -58,28 +60,43 @@ after power-up no word is flagged before VCM has had its boost, whatever the ord
 | VCM at the first flagged sample, against the run's last (code 1023) | +0.8 mV | -1.6 mV | +2.0 mV |
 | VCM at the first sample after release (held; code 1023) | 0.139 V | 0.111 V | 0.186 V |
 
-Schematic, bench/wake at each corner, commit d9433a1, four flagged words after release.
+Bench wake at each corner, commit d9433a1 (schematic core), four flagged words after release; CI's run on 2d87271
+(extracted core) read the same: 638.9 ns and no word off at every corner, codes 1023 and 0.
 
 ## Performance
 
-| quantity | condition | figure |
-|---|---|---|
-| code error, six levels | typ, slow, fast; 96 MHz | 0 LSB: every code exact |
-| code error, six levels | typ, 120 MHz | 0 LSB: every code exact |
-| active analog power (VDD + VREF + IBIAS) | 8 MS/s, typ | 0.165 mW (0.146 slow, 0.189 fast) |
-| power-down current (VDD + VREF + IBIAS) | fast, 1.26 V, 110 C, clock stopped | 1.47 uA |
-| wake: PD release to the first flagged word, every flagged word within 2 LSB | VCM from 0 V, codes 1023 and 0 | 638.9 ns at every corner, no word off (limit 1 us) |
-| comparator decision at 1 mV | worst of VCM, VCM +/- 30 mV | 1.22 ns typ, 1.57 slow, 1.09 fast |
-| comparator offset sigma, at its input | typ, 30 mismatch samples | 2.08 mV |
-| comparator noise, at its input | typ, .noise estimate | 239 uV rms |
-| MSB-cycle DAC settling to 0.5 LSB | slow | 0.46 ns |
-| VCM buffer phase margin | all corners | 91 deg |
+| quantity | condition | figure | netlist |
+|---|---|---|---|
+| code error, six levels | typ, slow, fast; 96 MHz | 0 LSB: every code exact | extracted |
+| code error, six levels | typ, 120 MHz | 0 LSB: every code exact | extracted |
+| active analog power (VDD + VREF + IBIAS) | 8 MS/s, typ | 0.227 mW (0.199 slow, 0.262 fast; 0.263 at 120 MHz) | extracted |
+| power-down current (VDD + VREF + IBIAS) | fast, 1.26 V, 110 C, clock stopped | 1.45 uA | extracted |
+| wake: PD release to the first flagged word | VCM from 0 V, codes 1023 and 0 | 638.9 ns at every corner, no flagged word off (limit 1 us) | extracted |
+| comparator decision at 1 mV | worst of VCM, VCM +/- 30 mV | 1.27 ns typ, 1.61 slow, 1.14 fast | schematic |
+| comparator offset sigma, at its input | typ, 30 mismatch samples | 1.42 mV (about 2.1 mV at VIN) | schematic |
+| comparator noise, referred to VIN | .noise estimate, through alpha | 208 uV typ, 172 slow, 261 fast | extracted (alpha) |
+| MSB-cycle DAC settling to 0.5 LSB | slow | 0.87 ns | extracted |
+| DNL at the bit carries, no mismatch | every corner | within 0.054 LSB | extracted |
+| DNL sigma at the MSB carry | typ, 30 mismatch samples | 0.205 LSB | extracted |
+| VCM buffer phase margin | all corners, normal and boosted | 91 deg | schematic |
 
 The array's attenuation (alpha = 0.69, from the 0.97 pF capacitor that keeps the top plate above VSS) makes the
-comparator's offset and noise count 1/alpha = 1.45x at the input: an offset sigma of about 3.0 mV and a noise of
-about 350 uV rms referred to VIN. *Estimate* (hand sum of the block figures, not the model): quantisation
-338 uV, comparator ~350 uV, kT/C of top plate and hold 48 uV give about 490 uV rms, an SNR of about 58.8 dB for a
-full-scale sine, against the specification's SNDR of at least 56 dB. The SNDR itself will come from the model.
+comparator's offset and noise count 1/alpha = 1.45x at the input. *Estimate* (hand sum of the block figures above,
+not the model): quantisation 338 uV, comparator 261 uV at fast, kT/C of top plate and hold 48 uV and capacitor
+mismatch about 163 uV (the design review's figure, R12) give about 460 uV rms, an SNR of about 59.3 dB for a
+full-scale sine at 1.2 V, against the specification's SNDR of at least 56 dB. The SNDR
+itself will come from the model.
+
+## Drawn core
+
+The CDAC core (cdac_core: both unit arrays, the attenuation capacitors, the hold return and the two top-plate
+switches) is drawn by layout/cdac_core.py from the kit's PCells: 47 433 um2 (320.8 x 147.9 um), two mirrored
+32 x 32 arrays of 1.2 um cap_cmim units, each in a ring of dummy units on VSS, the upper bits in whole columns in
+mirrored pairs about the centre, the top switch and its twin as a mirrored pair between the arrays. DRC 0 errors and
+LVS matched (signoff/cdac_core.toml, CI's run above). Each unit sees the same extracted wiring to TOP, so the bit
+weights stay within 0.05 LSB of binary.
+
+![Drawn CDAC core](cdac_core_layout.png)
 
 ## Plots
 
@@ -87,9 +104,10 @@ full-scale sine, against the specification's SNDR of at least 56 dB. The SNDR it
 
 ![Wake from power-down](wake.png)
 
-Both from the run named in README.md (*Results*), schematic.
+Both drawn by `make plots` from the records of a `make check` run; each plot names its run.
 
 ## Not yet characterised
 
-The drawn core and its extracted figures; SNDR near Nyquist (the model); linearity beyond the six levels; the
-logic's timing through the flow. signoff/pending lists each.
+SNDR near Nyquist (the model); linearity beyond the six levels; the logic's timing through the flow; the rest of
+the macro's layout (only the CDAC core is drawn). signoff/pending lists each. The crossings of the ranges that the
+three corners leave out are in doc/crossings.md.
