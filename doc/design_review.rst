@@ -97,7 +97,8 @@ limit rests on; **low**, a case that no limit sees yet.
    * - R13
      - the crossings of the ranges were never run (ff at 1.14 V and 110 C, ss at 110 C, passives against transistors)
      - medium
-     - run each block's short benches there; mend or list
+     - none needed: every row is met at the four crossings (doc/crossings.md); the nearest to its limit is the
+       input switches' tau at mid-rail, 92.8 ps at ss, 1.14 V, 110 C (budget 100 ps)
      - ``make crossings`` (bench/crossings.toml), its table doc/crossings.md; a crossing that misses a row gets a row of
        signoff/breve.toml or a line of signoff/pending
    * - R14

@@ -90,7 +90,8 @@ The project's own rows (the plan's block budgets and the design review's runs; t
 
 The planted circuit fault (tests/faults/tg_before_top_switch.patch) is caught by swin_phase_gaps. The crossings
 of the ranges that the three corners leave out (design review R13) are run by `make crossings`, outside CI; their
-table, doc/crossings.md, names its own run.
+table, doc/crossings.md, names its own run (commit 49c34d8): every row met at every crossing, the nearest to its
+budget swin_tau_mid at 92.8 ps (ss, 1.14 V, 110 C).
 
 Plots: doc/staircase_typ.png (the staircase at typical: the input and each code read) and doc/wake.png (VCM and
 the codes after power-down release at each corner), drawn by `make plots` (doc/plots.py) from the records of the
