@@ -19,9 +19,7 @@ proc ::breve::wave::read_wrdata {path nvec} {
         if {[llength $words] != 2 * $nvec} {
             error "$path row $row: [llength $words] numbers where [expr {2 * $nvec}] were expected"
         }
-        foreach w $words {
-            if {![string is double -strict $w]} { error "$path row $row: '$w' is not a number" }
-        }
+        numbers $path $row $words
         set t [lindex $words 0]
         for {set i 0} {$i < $nvec} {incr i} {
             if {[lindex $words [expr {2 * $i}]] != $t} { error "$path row $row: the times of the vectors differ" }
@@ -30,12 +28,24 @@ proc ::breve::wave::read_wrdata {path nvec} {
         lset cols 0 end+1 $t
     }
     if {$row < 2} { error "$path holds no waveform" }
-    set prev -Inf
-    foreach t [lindex $cols 0] {
-        if {$t < $prev} { error "$path: time runs backwards at $t" }
-        set prev $t
-    }
+    time_order $path [lindex $cols 0]
     return $cols
+}
+
+# Errors unless every word of a record's row is a number.
+proc ::breve::wave::numbers {path row words} {
+    foreach w $words {
+        if {![string is double -strict $w]} { error "$path row $row: '$w' is not a number" }
+    }
+}
+
+# Errors where a record's time column runs backwards.
+proc ::breve::wave::time_order {path t} {
+    set prev -Inf
+    foreach x $t {
+        if {$x < $prev} { error "$path: time runs backwards at $x" }
+        set prev $x
+    }
 }
 
 # Times at which v crosses level, linearly interpolated; dir is rise or fall.
@@ -109,7 +119,7 @@ proc ::breve::wave::word_at {t bits x vdd} {
 
 # Read a file written by ngspice's wrdata with wr_vecnames and wr_singlescale set: a header line of names (the
 # first is the scale, time), then one row of numbers a time point. Returns a dict: name (lower case) -> column,
-# time included. Errors as read_wrdata does, and on a repeated name.
+# time included. Errors as read_wrdata does (numbers, time order), and on a repeated name.
 proc ::breve::wave::read_named {path} {
     if {![file readable $path]} { error "no waveform file $path" }
     set f [open $path r]
@@ -125,13 +135,11 @@ proc ::breve::wave::read_named {path} {
         incr row
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != $n} { error "$path row $row: [llength $words] numbers where $n were expected" }
-        for {set i 0} {$i < $n} {incr i} {
-            set w [lindex $words $i]
-            if {![string is double -strict $w]} { error "$path row $row: '$w' is not a number" }
-            lset cols $i end+1 $w
-        }
+        numbers $path $row $words
+        for {set i 0} {$i < $n} {incr i} { lset cols $i end+1 [lindex $words $i] }
     }
     if {$row < 2} { error "$path holds no waveform" }
+    time_order $path [lindex $cols 0]
     set record {}
     foreach name $names col $cols { dict set record $name $col }
     return $record

@@ -51,6 +51,10 @@ test devv-2.3 {a cut-off row fails} -body {
     ::breve::wave::read_named [write short.dat " time a b\n 0 0 0\n 1e-9 1\n"]
 } -returnCodes error -match glob -result {*2 numbers where 3 were expected}
 
+test devv-2.5 {a named record whose time runs backwards fails} -body {
+    ::breve::wave::read_named [write back.dat " time a\n 0 0\n 2e-9 1\n 1e-9 1\n"]
+} -returnCodes error -match glob -result {*time runs backwards at 1e-9}
+
 test devv-2.4 {a missing record fails} -body {
     ::breve::wave::read_named [file join $tmp none.dat]
 } -returnCodes error -match glob -result {no waveform file*}
