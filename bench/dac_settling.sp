@@ -1,7 +1,7 @@
 * dac_settling: MSB-cycle settling of the DAC, from EN_DRV rising to the top plate within 0.5 LSB of its final value
 * The array is driven as in the converter: sw_in's phase generator ends tracking and enables the drivers,
 * cdac_drv drives the bottom plates with the MSB trial (D9 = 1), cdac_core carries the top plate, loaded by the
-* comparator (held in reset) and the estimated wire loads of spice/breve_core.spice, with VCM from vcm_buf.
+* comparator (held in reset) and the estimated wire loads that spice/breve_core.spice keeps, with VCM from vcm_buf.
 * The input sits at code 0's centre, so the MSB trial moves the top plate by the most (about 0.54 V).
 * Figure: t_settle_ns (the extracted array, where the configuration gives cdac_core its layout).
 * The blocks around the array, as schematics: in signoff/cdac_core.toml, where cdac_core alone is a cell, they come

@@ -73,14 +73,18 @@ xdaca ba ba ba ba ba ba ba ba ba ba ba topa refha vcm 0 0 cdac_core
 .control
 save v(topa) v(xdac.hb) v(vsrc) v(vin) v(top) v(refh) v(trk) v(pd) v(phi_top) v(en_drv) v(xsw.g) v(xsw.h) i(vsw)
 + v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bp5) v(bp6) v(bp7) v(bp8) v(bp9) v(bp10) v(vdd_sw)
-foreach n cbn cbp g gx h hc hcm hg pdb s s1 s1m s3 s3m1 s3m2 t tgb tgm w x xm1 xm2 y ym z
+* sw_in's inner nodes, once: saved here, written for meas/dev_volts.tcl after the run
+set swnodes = ( cbn cbp g gx h hc hcm hg pdb s s1 s1m s3 s3m1 s3m2 t tgb tgm w x xm1 xm2 y ym z )
+foreach n $swnodes
   save v(xsw.$n)
 end
 tran 20p 255n
 
 * --- every node of sw_in, for the device voltages (meas/dev_volts.tcl)
-foreach n cbn cbp g gx h hc hcm hg pdb s s1 s1m s3 s3m1 s3m2 t tgb tgm w x xm1 xm2 y ym z
+set dvnames = ( )
+foreach n $swnodes
   let n_$n = v(xsw.$n)
+  set dvnames = ( $dvnames n_$n )
 end
 let p_vin = v(vin)
 let p_trk = v(trk)
@@ -94,7 +98,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10
 end
 set wr_vecnames
 set wr_singlescale
-wrdata dev_volts.dat n_cbn n_cbp n_g n_gx n_h n_hc n_hcm n_hg n_pdb n_s n_s1 n_s1m n_s3 n_s3m1 n_s3m2 n_t n_tgb n_tgm n_w n_x n_xm1 n_xm2 n_y n_ym n_z
+wrdata dev_volts.dat $dvnames
 + p_vin p_trk p_pd p_phi_top p_en_drv p_vdd p_vss p_bp0 p_bp1 p_bp2 p_bp3 p_bp4 p_bp5 p_bp6 p_bp7 p_bp8 p_bp9 p_bp10
 unset wr_vecnames
 unset wr_singlescale
