@@ -336,6 +336,15 @@ and fix are C7 (the 20 ohm hold return in cdac_core and the reservoir on VIN in 
   is gated by t. Worst pair now 1.60 V (slow), 1.58 V (typ), 1.51 V (fast), all on mgc's VDS; tau at mid-rail
   57 -> 60 ps at slow, every other sw_in row still met.
 
+### Bench faults of this issue's benches
+- **dac_weights, AC source by name:** `alter @vb0[acmag] = 1` inside a control loop left every transfer at 0 ("no
+  transfer to TOP"). Fix: `alter vb0 acmag = 1` (the source's name, then the parameter).
+- **dac_weights, vectors lost with their plot:** transfers stored with `let h[k]` inside each AC analysis's plot
+  went with `destroy`. Fix: the vector lives in the const plot, made before any analysis; each value is copied there
+  through a variable. ngspice has no `sum`: mean times length.
+- **sw_in_track, two wildcards:** `wrdata dev_volts.dat n_* p_*` is read as arithmetic (syntax error) and no
+  record was written, so the post failed. Fix: the vector names listed (the inner nodes from one variable).
+
 ## Block: comp (comparator)
 Schematic runs of bench/comp_decision.sp, comp_offset.sp and comp_noise.sp at typ_1v20_27, slow_1v14_m20 and
 fast_1v26_110.
