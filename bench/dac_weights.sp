@@ -9,6 +9,8 @@ dac_weights: the bit weights of the CDAC array and the DNL at each bit's major c
 *     dnl_k = w_k - sum_{j<k} w_j - 1      (the step at the carry from code 2^k - 1 to 2^k, less 1 LSB)
 * Prints w_k - 2^k as werrK_lsb and dnlK_lsb for K = 0..9, and dnl_max_lsb, the largest |dnlK_lsb|.
 * The MSB carry has the largest spread (sqrt(1023) unit draws); a nominal run reads 0 everywhere.
+* kT/C: the total noise on TOP and on REFH with the top switches on (.noise from 1 kHz to 100 GHz, every
+* bottom plate at AC ground), the charge noise each holds once its switch opens: vn_top_uv, vn_refh_uv.
 
 .param vcm0 = '0.4*vdd'
 
@@ -64,5 +66,15 @@ while k < 10
   let k = k + 1
 end
 echo "dnl_max_lsb = $&dnl_max_lsb"
+alter vvcm acmag = 1
+noise v(top) vvcm dec 20 1k 100g
+set vnt = $&onoise_total
+noise v(refh) vvcm dec 20 1k 100g
+set vnr = $&onoise_total
+setplot const
+let vn_top_uv = $vnt*1e6
+let vn_refh_uv = $vnr*1e6
+echo "vn_top_uv = $&vn_top_uv"
+echo "vn_refh_uv = $&vn_refh_uv"
 .endc
 .end

@@ -1,0 +1,138 @@
+// breve_model: real-number model of breve-telemetry's analog part around its SAR logic
+//
+// The logic is the product's own rtl/sar_ctrl.sv. The analog part, in volts at the VIN pin:
+//   sample (TRK falls, the top switch opens first):
+//       vs = vin - e_trk(vin, slope) + n_ktc,   e_trk = -e_samp + tau(vin) * slope,   n_ktc ~ N(0, sigma_ktc)
+//   DAC level of code d (weights in LSB, mismatch included):
+//       vdac(d) = (vref / 1024) * sum_k d[k] * w[k]
+//   trial (CLK falls while CMP_EN is high): the bit switched at the last rising edge has had t_dac to settle,
+//       x = vs - vdac(d) - (vdac(d_prev) - vdac(d)) * exp(-t_dac / tau_dac) + vos_in + n_comp
+//       n_comp ~ N(0, sigma_comp);  CMP = (x > 0)
+//   a decision later than the evaluation window keeps the previous CMP (the comparator's SR latch):
+//       t_dec = t_dec_1m + tau_regen * ln(1 mV / (alpha * |x|)) > t_window
+// Every parameter is read at time 0 from the file named by +params=FILE, as `name value` lines (SI units);
+// the model stops on a missing, unknown or garbled line. +seed=N seeds the noise (xorshift64*, Box-Muller).
+`timescale 1ps / 1fs
+module breve_model (
+    input  real        vin,        // V at the VIN pin, valid at each rising CLK edge
+    input  real        vin_slope,  // V/s at the same instant
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pd,
+    output logic [9:0] dout,
+    output logic       eoc,
+    output real        vs          // the sampled input of the conversion under way (for benches)
+);
+    // --- parameters (from +params) ---
+    real vref, alpha, vos_in, e_samp, sigma_ktc, sigma_comp;
+    real t_dec_1m, tau_regen, t_window, tau_dac, t_dac;
+    real w [10];
+    real tau_lv [11];       // tracking time constant at VIN = 0.1, 0.2, ... 1.1 V
+    int  noise;
+
+    // --- the logic ---
+    logic       cmp, trk, cmp_en;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic       boost;      // VCM is not modelled: the logic flags no word while it boosts
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [9:0] d, d_prev;
+
+    sar_ctrl u_ctrl (
+        .clk(clk), .rst_n(rst_n), .pd(pd), .cmp(cmp),
+        .trk(trk), .cmp_en(cmp_en), .boost(boost), .d(d), .dout(dout), .eoc(eoc)
+    );
+
+    // --- noise: xorshift64* and Box-Muller ---
+    longint unsigned rng;
+
+    function automatic real uniform();
+        rng ^= rng >> 12;
+        rng ^= rng << 25;
+        rng ^= rng >> 27;
+        return (real'((rng * 64'd2685821657736338717) >> 11) + 1.0) / 9007199254740993.0;
+    endfunction
+
+    function automatic real gauss();
+        real u1, u2;
+        u1 = uniform();
+        u2 = uniform();
+        return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+    endfunction
+
+    function automatic real noisy(real sigma);
+        return noise != 0 ? sigma * gauss() : 0.0;
+    endfunction
+
+    // --- the analog equations ---
+    function automatic real vdac(logic [9:0] code);
+        real v = 0.0;
+        for (int k = 0; k < 10; k++) if (code[k]) v += w[k];
+        return v * vref / 1024.0;
+    endfunction
+
+    function automatic real tau_at(real v);    // linear between the tracking run's levels, held at the ends
+        real p = v / 0.1 - 1.0;
+        int  i;
+        if (p <= 0.0) return tau_lv[0];
+        if (p >= 10.0) return tau_lv[10];
+        i = int'($floor(p));
+        return tau_lv[i] + (p - i) * (tau_lv[i + 1] - tau_lv[i]);
+    endfunction
+
+    // sample: TRK falls; the top plate holds vs until the next track
+    always @(negedge trk) vs <= vin + e_samp - tau_at(vin) * vin_slope + noisy(sigma_ktc);
+
+    // trial: the comparator evaluates while CLK is low
+    always @(negedge clk) if (cmp_en) begin
+        real v_from, x, t_dec;
+        v_from = (d == 10'h200) ? vs : vdac(d_prev);   // the MSB trial starts from the plates at vs
+        x      = vs - vdac(d) - (v_from - vdac(d)) * $exp(-t_dac / tau_dac) + vos_in + noisy(sigma_comp);
+        t_dec  = t_dec_1m + tau_regen * $ln(1e-3 / (alpha * ((x < 0.0 ? -x : x) + 1e-30)));
+        if (t_dec <= t_window) cmp <= (x > 0.0);
+        d_prev <= d;
+    end
+
+    // --- parameters from the file ---
+    initial begin
+        string path, name;
+        int    fd, n, seed, seen;
+        real   value;
+        cmp = 1'b0;
+        if (!$value$plusargs("params=%s", path)) $fatal(1, "breve_model: no +params=FILE");
+        if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        rng = 64'h9E3779B97F4A7C15 ^ longint'(seed);
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "breve_model: can't read %s", path);
+        seen = 0;
+        while (!$feof(fd)) begin
+            n = $fscanf(fd, "%s %f\n", name, value);
+            if (n == -1) break;
+            if (n != 2) $fatal(1, "breve_model: %s: a line is not `name value`", path);
+            seen++;
+            case (name)
+                "vref":       vref = value;
+                "alpha":      alpha = value;
+                "vos_in":     vos_in = value;
+                "e_samp":     e_samp = value;
+                "sigma_ktc":  sigma_ktc = value;
+                "sigma_comp": sigma_comp = value;
+                "t_dec_1m":   t_dec_1m = value;
+                "tau_regen":  tau_regen = value;
+                "t_window":   t_window = value;
+                "tau_dac":    tau_dac = value;
+                "t_dac":      t_dac = value;
+                "noise":      noise = int'(value);
+                "w0": w[0] = value;  "w1": w[1] = value;  "w2": w[2] = value;  "w3": w[3] = value;
+                "w4": w[4] = value;  "w5": w[5] = value;  "w6": w[6] = value;  "w7": w[7] = value;
+                "w8": w[8] = value;  "w9": w[9] = value;
+                "tau_0p1": tau_lv[0] = value;  "tau_0p2": tau_lv[1] = value;  "tau_0p3": tau_lv[2] = value;
+                "tau_0p4": tau_lv[3] = value;  "tau_0p5": tau_lv[4] = value;  "tau_0p6": tau_lv[5] = value;
+                "tau_0p7": tau_lv[6] = value;  "tau_0p8": tau_lv[7] = value;  "tau_0p9": tau_lv[8] = value;
+                "tau_1p0": tau_lv[9] = value;  "tau_1p1": tau_lv[10] = value;
+                default: $fatal(1, "breve_model: %s: unknown parameter %s", path, name);
+            endcase
+        end
+        $fclose(fd);
+        if (seen != 33) $fatal(1, "breve_model: %s holds %0d parameters, 33 expected", path, seen);
+    end
+endmodule

@@ -1,0 +1,118 @@
+// tb_model: breve_model converting a sine, a ramp or a staircase, at 96 MHz (8 MS/s)
+//
+// The clock's first rising edge is at T/2 and RST_N rises at T, PD stays low, as in bench/staircase.sp.
+// VIN and its slope are set at each falling CLK edge for the next rising edge, where the model samples.
+//   +stim=sine  +cycles=C +points=N [+dbfs=A]  VIN = vref/2 + A sin(2 pi C/N fs t), A = 10^(dbfs/20) vref/2
+//   +stim=ramp  +points=N                       VIN from -2 LSB to vref + 2 LSB over N conversions
+//   +stim=steps +steps=FILE                     VIN piecewise constant: `time_s vin_v` lines, each from its time
+//   +words=W +out=FILE                          write the first W words that EOC flags, as `n code` lines
+// +params=FILE and +seed=N go to the model. The run fails when the W words don't come in time.
+`timescale 1ps / 1fs
+module tb_model;
+    localparam real T  = 1.0e12 / 96.0e6;        // ps
+    localparam real FS = 96.0e6 / 12.0;          // conversions per second
+
+    logic       clk = 1'b0, rst_n = 1'b0, pd = 1'b0;
+    logic [9:0] dout;
+    logic       eoc;
+    real        vin, vin_slope, vs;
+
+    breve_model u_adc (.vin(vin), .vin_slope(vin_slope), .clk(clk), .rst_n(rst_n), .pd(pd),
+                       .dout(dout), .eoc(eoc), .vs(vs));
+
+    string stim, out, steps_path;
+    int    cycles, points, words, fd, n;
+    real   dbfs, vref;
+    real   st_t [$];
+    real   st_v [$];
+
+    function automatic void stimulus(real t, output real v, output real s);   // t in s
+        real a, wn;
+        case (stim)
+            "sine": begin
+                a  = $pow(10.0, dbfs / 20.0) * vref / 2.0;
+                wn = 6.283185307179586 * cycles / points * FS;
+                v  = vref / 2.0 + a * $sin(wn * t);
+                s  = a * wn * $cos(wn * t);
+            end
+            "ramp": begin
+                s = (vref + 4.0 * vref / 1024.0) * FS / points;
+                v = -2.0 * vref / 1024.0 + s * t;
+            end
+            default: begin
+                v = st_v[0];
+                for (int i = 0; i < st_t.size(); i++) if (t >= st_t[i]) v = st_v[i];
+                s = 0.0;
+            end
+        endcase
+    endfunction
+
+    initial begin
+        if (!$value$plusargs("stim=%s", stim)) $fatal(1, "tb_model: no +stim");
+        if (!$value$plusargs("out=%s", out)) $fatal(1, "tb_model: no +out");
+        if (!$value$plusargs("words=%d", words)) $fatal(1, "tb_model: no +words");
+        if (!$value$plusargs("vref=%f", vref)) $fatal(1, "tb_model: no +vref");
+        if (stim == "sine") begin
+            if (!$value$plusargs("cycles=%d", cycles) || !$value$plusargs("points=%d", points))
+                $fatal(1, "tb_model: a sine needs +cycles and +points");
+            if (!$value$plusargs("dbfs=%f", dbfs)) dbfs = -0.5;
+        end else if (stim == "ramp") begin
+            if (!$value$plusargs("points=%d", points)) $fatal(1, "tb_model: a ramp needs +points");
+        end else if (stim == "steps") begin
+            real t, v;
+            int  sfd, k;
+            if (!$value$plusargs("steps=%s", steps_path)) $fatal(1, "tb_model: steps need +steps=FILE");
+            sfd = $fopen(steps_path, "r");
+            if (sfd == 0) $fatal(1, "tb_model: can't read %s", steps_path);
+            while (!$feof(sfd)) begin
+                k = $fscanf(sfd, "%f %f\n", t, v);
+                if (k == -1) break;
+                if (k != 2) $fatal(1, "tb_model: %s: a line is not `time vin`", steps_path);
+                st_t.push_back(t);
+                st_v.push_back(v);
+            end
+            $fclose(sfd);
+            if (st_t.size() == 0) $fatal(1, "tb_model: %s holds no step", steps_path);
+        end else $fatal(1, "tb_model: unknown +stim=%s", stim);
+        fd = $fopen(out, "w");
+        if (fd == 0) $fatal(1, "tb_model: can't write %s", out);
+        $fdisplay(fd, "# breve_model, +stim=%s: n code", stim);
+        n = 0;
+    end
+
+    // clock: first rising edge at T/2; reset released at T
+    initial begin
+        #(T / 2.0);
+        forever begin
+            clk = 1'b1;
+            #(T / 2.0);
+            clk = 1'b0;
+            #(T / 2.0);
+        end
+    end
+    initial #(T) rst_n = 1'b1;
+
+    // VIN for the next rising edge
+    always @(negedge clk) begin
+        real v, s;
+        stimulus(($realtime + T / 2.0) * 1e-12, v, s);
+        vin <= v;
+        vin_slope <= s;
+    end
+
+    // words: read at the falling edge of the cycle in which EOC is high
+    always @(negedge clk) if (eoc) begin
+        $fdisplay(fd, "%0d %0d", n, dout);
+        n <= n + 1;
+        if (n + 1 == words) begin
+            $fclose(fd);
+            $finish;
+        end
+    end
+
+    // every word comes within 12 cycles of the last, after the 62 cycles of the hold after release
+    initial begin
+        #((64.0 + 12.0 * (words + 2)) * T);
+        $fatal(1, "tb_model: %0d of %0d words in time", n, words);
+    end
+endmodule
