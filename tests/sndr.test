@@ -10,8 +10,9 @@ proc near {x ref tol} { expr {abs($x - $ref) <= $tol ? "ok" : "$x is not within 
 set ideal_db [expr {6.02 * 10 + 1.76}]
 
 # The SNDR of a 1024-point, 511-cycle ideally quantised sine of amplitude amp from its noise power averaged
-# over k phases spread across one step of the record's phase grid (2 pi / 1024): one record alone varies by
-# about +-0.35 dB with its phase, as the quantisation error of 1024 points is not uniform enough.
+# over k phases spread across one step of the record's phase grid (2 pi / 1024). One record alone lies
+# 0.42 dB below to 0.29 dB above 61.96 dB over 40 phases at this amplitude: the quantisation error of
+# 1024 points is not uniform enough for 0.1 dB.
 proc sndr_phase_mean {amp k} {
     set pi [expr {acos(-1.0)}]
     set sum 0.0
@@ -53,7 +54,7 @@ test sndr-1.4 {the ideal record from file: its SNDR, ENOB and level, as measure 
     set d [::breve::sndr::from_file [model_case sine_ideal] 511]
     set sndr [dict get $d sndr_db]
     list [expr {$d eq [::breve::sndr::measure [::breve::cases::sine 1024 511 511.9 0.1] 511]}] \
-        [near $sndr $ideal_db 0.35] [near [dict get $d enob] [expr {($sndr - 1.76) / 6.02}] 1e-9] \
+        [near $sndr $ideal_db 0.45] [near [dict get $d enob] [expr {($sndr - 1.76) / 6.02}] 1e-9] \
         [near [dict get $d signal_dbfs] 0.0 0.01] [dict get $d n] [dict get $d signal_bin]
 } -result {1 ok ok ok 1024 511}
 
@@ -62,19 +63,34 @@ test sndr-1.5 {a sine 6.02 dB below full scale is measured at -6.02 dBFS} -body 
 } -result ok
 
 test sndr-2.1 {a 3rd harmonic at -50 dBc on a finely quantised sine gives SNDR and SFDR of 50 dB, its bin the spur} -body {
-    set d [::breve::sndr::measure [::breve::cases::sine 1024 101 500000.0 0.2 20 [expr {10 ** -2.5}]] 101 20]
+    set d [::breve::sndr::measure [::breve::cases::sine 1024 101 500000.0 0.2 20 [list 3 [expr {10 ** -2.5}]]] 101 20]
     list [near [dict get $d sndr_db] 50.0 0.1] [near [dict get $d sfdr_db] 50.0 0.1] [dict get $d spur_bin]
 } -result {ok ok 303}
 
 test sndr-2.2 {a 3rd harmonic aliased from 1533 to bin 509 counts alike} -body {
-    set d [::breve::sndr::measure [::breve::cases::sine 1024 511 500000.0 0.2 20 [expr {10 ** -2.5}]] 511 20]
+    set d [::breve::sndr::measure [::breve::cases::sine 1024 511 500000.0 0.2 20 [list 3 [expr {10 ** -2.5}]]] 511 20]
     list [near [dict get $d sndr_db] 50.0 0.1] [near [dict get $d sfdr_db] 50.0 0.1] [dict get $d spur_bin]
 } -result {ok ok 509}
 
 test sndr-2.3 {a 3rd harmonic at -40 dBc gives 40 dB, not 50: the harmonic's level is read} -body {
-    set d [::breve::sndr::measure [::breve::cases::sine 1024 101 500000.0 0.2 20 0.01] 101 20]
+    set d [::breve::sndr::measure [::breve::cases::sine 1024 101 500000.0 0.2 20 {3 0.01}] 101 20]
     list [near [dict get $d sndr_db] 40.0 0.1] [near [dict get $d sfdr_db] 40.0 0.1]
 } -result {ok ok}
+
+test sndr-2.4 {3rd and 5th harmonics each at -50 dBc: SNDR 46.99 dB (both count), SFDR 50 dB (the larger alone)} -body {
+    set h [list 3 [expr {10 ** -2.5}] 5 [expr {10 ** -2.5}]]
+    set d [::breve::sndr::measure [::breve::cases::sine 1024 101 500000.0 0.2 20 $h] 101 20]
+    list [near [dict get $d sndr_db] [expr {50.0 - 10.0 * log10(2.0)}] 0.1] [near [dict get $d sfdr_db] 50.0 0.1]
+} -result {ok ok}
+
+test sndr-2.5 {a tone at Nyquist (bin N/2, counted once) at -50 dBc gives SNDR and SFDR of 50 dB} -body {
+    # (-1)^i a has power a^2, the sine A^2/2: a = A sqrt(1e-5 / 2)
+    set a [expr {round(500000.0 * sqrt(0.5e-5))}]
+    set i 0
+    set c [lmap x [::breve::cases::sine 1024 101 500000.0 0.2 20] { expr {$x + ([incr i] % 2 ? $a : -$a)} }]
+    set d [::breve::sndr::measure $c 101 20]
+    list [near [dict get $d sndr_db] 50.0 0.1] [near [dict get $d sfdr_db] 50.0 0.1] [dict get $d spur_bin]
+} -result {ok ok 512}
 
 test sndr-3.1 {a non-coherent record (511.3 cycles) fails} -body {
     ::breve::sndr::from_file [model_case sine_noncoherent] 511

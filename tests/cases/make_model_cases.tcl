@@ -8,16 +8,18 @@ namespace eval ::breve::cases {
 }
 
 # n codes of an ideal nbits quantiser (code = floor(x), clipped to 0..2^nbits-1) on the sine
-# 2^(nbits-1) + amp sin(2 pi cycles i / n + phase); h3 adds a 3rd harmonic of amplitude h3 * amp.
-proc ::breve::cases::sine {n cycles amp phase {nbits 10} {h3 0.0}} {
+# 2^(nbits-1) + amp sin(2 pi cycles i / n + phase); harmonics, a list of order and amplitude (of amp) pairs,
+# adds amp * a_k sin(k (2 pi cycles i / n + phase)) for each.
+proc ::breve::cases::sine {n cycles amp phase {nbits 10} {harmonics {}}} {
     variable pi
     set mid [expr {2.0 ** ($nbits - 1)}]
     set top [expr {(1 << $nbits) - 1}]
     set codes {}
     for {set i 0} {$i < $n} {incr i} {
         set a [expr {2.0 * $pi * $cycles * $i / $n + $phase}]
-        set x [expr {$mid + $amp * (sin($a) + $h3 * sin(3.0 * $a))}]
-        lappend codes [expr {min($top, max(0, int(floor($x))))}]
+        set y [expr {sin($a)}]
+        foreach {k ak} $harmonics { set y [expr {$y + $ak * sin($k * $a)}] }
+        lappend codes [expr {min($top, max(0, int(floor($mid + $amp * $y))))}]
     }
     return $codes
 }
