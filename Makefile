@@ -11,6 +11,7 @@ CORECFG := signoff/cdac_core.toml
 PYTHON_EXE ?= python3
 
 .PHONY: all build typ corners wake test check pending clean help logic-reset logic-release plots crossings layout drc lvs pex
+.PHONY: model linearity logic logic-bench
 
 help:
 	@echo "make typ                      whole converter at typical on the six-level staircase: codes and errors"
@@ -19,13 +20,17 @@ help:
 	@echo "make test                     the tcltest suite of the measurements"
 	@echo "make layout                   the drawn CDAC core: $(GDS) from the kit's PCells"
 	@echo "make drc | lvs | pex          the core through signoff: DRC errors, LVS match, extracted netlist"
+	@echo "make model                    the real-number model at typical: block runs, then SNDR of a 1024-point sine"
+	@echo "make linearity                DNL and INL from a 32-hit-a-code model ramp, three mismatch samples: doc/linearity.md"
+	@echo "make logic                    the logic bench around the model, the reset and release tests, the OpenROAD flow"
+	@echo "make logic-bench              the self-checking logic bench alone: conversions and failures"
 	@echo "make logic-reset              reset test of the SAR logic in Icarus: unknown output bits"
 	@echo "make logic-release            PD and RST_N released at every clock phase (design review R8)"
 	@echo "make check                    build, tests, signoff run on each configuration, then signoff/pending"
 	@echo "make plots                    doc/*.png from the records of the last make check (needs matplotlib)"
 	@echo "make crossings                each block's shortest benches at the crossings of the ranges: doc/crossings.md"
 
-all build: $(VVP) $(GDS)
+all build: $(VVP) $(GDS) $(MODEL) $(LBENCH)
 
 # The SAR logic for ngspice's d_cosim (Icarus, simulation="ivlng"), built from source.
 $(VVP): $(RTL)
@@ -43,6 +48,28 @@ wake: $(VVP)
 
 test:
 	tclsh tests/all.tcl
+
+# --- The real-number model (model/breve_model.sv around rtl/sar_ctrl.sv) in Verilator, built from source ---
+MODEL   := build/model/tb_model
+LBENCH  := build/model/tb_logic
+VFLAGS  := --binary --timing -Wall -Irtl
+
+$(MODEL): model/tb_model.sv model/breve_model.sv rtl/sar_ctrl.sv
+	@mkdir -p $(dir $@)
+	verilator $(VFLAGS) --top-module tb_model -Mdir build/model/tb_model.obj -o ../tb_model $^
+
+$(LBENCH): tests/logic/tb_logic.sv model/breve_model.sv rtl/sar_ctrl.sv
+	@mkdir -p $(dir $@)
+	verilator $(VFLAGS) --top-module tb_logic -Mdir build/model/tb_logic.obj -o ../tb_logic $^
+
+# The bench `model` of signoff/breve.toml at typical, nominal: the block runs, their parameters, the SNDR.
+model: $(MODEL) $(GDS) $(VVP)
+	signoff sim $(CONFIG) model --corner $(TYP) --samples 0
+
+# DNL and INL from the model (model/long.toml, too long for CI): three mismatch samples at typical.
+linearity: $(MODEL) $(GDS) $(VVP)
+	signoff sim model/long.toml model_linearity --corner $(TYP) --samples 3 -j 3 --out build/linearity
+	$(PYTHON) doc/linearity.py "make linearity, commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
 # --- The drawn CDAC core (signoff/cdac_core.toml): layout, DRC, LVS and extraction, all judged by signoff ---
 layout: $(GDS)
@@ -78,6 +105,13 @@ logic-reset: $(LOGIC)tb_sar_reset.vvp
 
 logic-release: $(LOGIC)tb_sar_release.vvp
 	@vvp -n $< | awk '{ print } /^failures = [0-9]+$$/ { ok = 1 } END { exit !ok }'
+
+# The self-checking logic bench around the model with ideal parameters (rows logic_bench, logic_bench_conversions).
+logic-bench: $(LBENCH)
+	@$< +params=tests/cases/model_ideal.params | grep -v '^- ' | \
+	  awk '{ print } /^conversions = [0-9]+$$/ { c = 1 } /^failures = [0-9]+$$/ { f = 1 } END { exit !(c && f) }'
+
+logic: logic-bench logic-reset logic-release
 
 pending:
 	@echo "== signoff/pending: what is not built or not met, with its reason =="

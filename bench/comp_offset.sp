@@ -6,7 +6,7 @@ comp_offset: comparator input offset by a binary search inside one run
 * run's mismatch sample stays the same through the search). Each step is a short transient of three clock
 * cycles (31 ns), starting from its own operating point; the decision read is the third one, at the end
 * of the third evaluation. CMP = 1 means vd lies below the trip point, so the search moves up.
-* 12 halvings from +/-20 mV leave a 10 uV bracket.
+* 15 halvings from +/-100 mV leave a 6 uV bracket; a trip point at the edge of the range fails the run.
 * vos_mv: the trip point of vd = V(INP) - V(INN), in mV, signed (CMP = 1 for vd < vos).
 
 .param tclk = '1/96e6'
@@ -36,10 +36,10 @@ let tc = 1/96e6
 let tread = 3*tc
 let tstop = 3*tc + 0.1n
 let vh = vddv/2
-let lo = -20m
-let hi = 20m
+let lo = -100m
+let hi = 100m
 let n = 0
-while n < 12
+while n < 15
   let mid = (lo + hi)/2
   let hp = mid/2
   let hn = -mid/2
@@ -56,6 +56,10 @@ while n < 12
   let n = n + 1
 end
 let vos_mv = (lo + hi)/2*1e3
+if abs(vos_mv) > 99.9
+  echo "comp_offset: the trip point lies outside +/-100 mV"
+  quit 1
+end
 echo "vos_mv = $&vos_mv"
 .endc
 .end

@@ -10,7 +10,8 @@
 //       n_comp ~ N(0, sigma_comp);  CMP = (x > 0)
 //   a decision later than the evaluation window keeps the previous CMP (the comparator's SR latch):
 //       t_dec = t_dec_1m + tau_regen * ln(1 mV / (alpha * |x|)) > t_window
-// Every parameter is read at time 0 from the file named by +params=FILE, as `name value` lines (SI units);
+// Every parameter is read at time 0 from the file named by +params=FILE, as `name value` lines (SI units,
+// `#` starts a comment line);
 // the model stops on a missing, unknown or garbled line. +seed=N seeds the noise (xorshift64*, Box-Muller).
 `timescale 1ps / 1fs
 module breve_model (
@@ -94,8 +95,9 @@ module breve_model (
 
     // --- parameters from the file ---
     initial begin
-        string path, name;
-        int    fd, n, seed, seen;
+        string path, name, line;
+        int    fd, seed;
+        bit    got [string];
         real   value;
         cmp = 1'b0;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "breve_model: no +params=FILE");
@@ -103,12 +105,11 @@ module breve_model (
         rng = 64'h9E3779B97F4A7C15 ^ longint'(seed);
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "breve_model: can't read %s", path);
-        seen = 0;
-        while (!$feof(fd)) begin
-            n = $fscanf(fd, "%s %f\n", name, value);
-            if (n == -1) break;
-            if (n != 2) $fatal(1, "breve_model: %s: a line is not `name value`", path);
-            seen++;
+        while ($fgets(line, fd) != 0) begin
+            if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
+            if ($sscanf(line, "%s %f", name, value) != 2) $fatal(1, "breve_model: %s: '%s' is not `name value`", path, line);
+            if (got.exists(name)) $fatal(1, "breve_model: %s: %s given twice", path, name);
+            got[name] = 1'b1;
             case (name)
                 "vref":       vref = value;
                 "alpha":      alpha = value;
@@ -133,6 +134,6 @@ module breve_model (
             endcase
         end
         $fclose(fd);
-        if (seen != 33) $fatal(1, "breve_model: %s holds %0d parameters, 33 expected", path, seen);
+        if (got.size() != 33) $fatal(1, "breve_model: %s holds %0d parameters, 33 expected", path, got.size());
     end
 endmodule

@@ -15,7 +15,10 @@ module tb_model;
     logic       clk = 1'b0, rst_n = 1'b0, pd = 1'b0;
     logic [9:0] dout;
     logic       eoc;
-    real        vin, vin_slope, vs;
+    real        vin, vin_slope;
+    /* verilator lint_off UNUSEDSIGNAL */
+    real        vs;         // the model's sample: not scored here
+    /* verilator lint_on UNUSEDSIGNAL */
 
     breve_model u_adc (.vin(vin), .vin_slope(vin_slope), .clk(clk), .rst_n(rst_n), .pd(pd),
                        .dout(dout), .eoc(eoc), .vs(vs));
@@ -112,7 +115,8 @@ module tb_model;
 
     // every word comes within 12 cycles of the last, after the 62 cycles of the hold after release
     initial begin
-        #((64.0 + 12.0 * (words + 2)) * T);
+        #1;
+        repeat (64 + 12 * (words + 2)) @(posedge clk);
         $fatal(1, "tb_model: %0d of %0d words in time", n, words);
     end
 endmodule

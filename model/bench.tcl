@@ -1,0 +1,239 @@
+# model bench: breve_model with the block parameters of this corner and sample
+#
+#   tclsh model/bench.tcl sndr       block runs, then SNDR of a coherent sine near Nyquist (noise on)
+#   tclsh model/bench.tcl agree      nominal block runs, the transistor staircase, and the model on its levels
+#   tclsh model/bench.tcl linearity  block runs, then DNL and INL from a slow ramp, 32 conversions a code
+#                                    (noise on; for make linearity, too long for CI)
+#
+# A command bench of signoff: SIGNOFF_HEADER (models, corner, seed), SIGNOFF_NETLIST (the cells: the
+# extracted cdac_core where it is drawn), SIGNOFF_DIR, SIGNOFF_VDD. Each block run is a project bench deck,
+# simulated as signoff simulates it: the header, the cells and the kit's standard cells, then the deck's body.
+# The parameters go to build/model/tb_model through SIGNOFF_DIR/params.txt. Exits non-zero when a simulation
+# fails or a figure is missing.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root meas codes.tcl]
+source [file join $root meas sndr.tcl]
+source [file join $root meas linearity.tcl]
+source [file join $root meas staircase.tcl]
+source [file join $root meas levels.tcl]
+
+set model [file join $root build model tb_model]
+set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+set tclk [expr {1.0 / 96e6}]
+set t_window 3.7e-9      ;# CMP may arrive until 3.7 ns after CLK falls (flow/sar_ctrl.sdc)
+set t_co 0.751e-9        ;# the logic's clock-to-output (spice/breve_core.spice)
+set cycles 511           ;# sine: 511 periods in 1024 conversions, 3.992 MHz at 8 MS/s
+set points 1024
+
+proc fail {msg} { puts stderr "model bench: $msg"; exit 1 }
+
+foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
+    if {![info exists ::env($v)]} { fail "$v is not set" }
+}
+set dir $::env(SIGNOFF_DIR)
+set vdd $::env(SIGNOFF_VDD)
+set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : 1}]
+if {![file executable $model]} { fail "no model $model (make model)" }
+
+proc slurp {path} { set f [open $path r]; set t [read $f]; close $f; return $t }
+
+# A bench deck as signoff runs it: title line dropped, the deck's own .include of cell files dropped (the
+# cells come from SIGNOFF_NETLIST), breve_core inlined with $ROOT set; params overrides .param lines.
+proc deck {name {params {}}} {
+    global root dir stdcells
+    set out [slurp $::env(SIGNOFF_HEADER)]
+    append out ".include $::env(SIGNOFF_NETLIST)\n.include $stdcells\n"
+    set lines [lrange [split [slurp [file join $root bench $name.sp]] \n] 1 end]
+    foreach line $lines {
+        if {[regexp {^\.include\s+\.\./spice/(\S+)} $line -> file]} {
+            if {$file eq "breve_core.spice"} {
+                append out [string map [list {$ROOT} $root] [slurp [file join $root spice $file]]] \n
+            }
+            continue
+        }
+        foreach {p v} $params {
+            if {[regexp "^\\.param\\s+$p\\s*=" $line]} { set line ".param $p = $v" }
+        }
+        append out $line \n
+    }
+    file mkdir [file join $dir blocks]
+    set path [file join $dir blocks $name.sp]
+    set f [open $path w]; puts -nonewline $f $out; close $f
+    return $path
+}
+
+# Run a deck in its own folder; returns its `name = number` figures. Any ngspice error voids the run.
+proc simulate {name {params {}}} {
+    global dir
+    set path [deck $name $params]
+    set log [file join $dir blocks $name.log]
+    set wd [pwd]
+    cd [file join $dir blocks]
+    set rc [catch {exec ngspice -b $path > $log 2>@1}]
+    cd $wd
+    set text [slurp $log]
+    if {$rc} { fail "$name: ngspice failed (see $log)" }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|simulation\(s\) aborted|quit 1} $line]} { fail "$name: $line (see $log)" }
+    }
+    set figs [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> k v] && [string is double -strict $v]} {
+            dict set figs $k $v
+        }
+    }
+    return $figs
+}
+
+proc need {figs name what} {
+    if {![dict exists $figs $what]} { fail "$name printed no $what" }
+    return [dict get $figs $what]
+}
+
+# --- block runs ---
+proc blocks {} {
+    global vdd tclk t_window t_co
+    set lsb [expr {$vdd / 1024.0}]
+    set off [simulate comp_offset]
+    set vos_mv [need $off comp_offset vos_mv]
+    set reg [simulate comp_regen [list vofs [expr {$vos_mv * 1e-3}]]]
+    set noi [simulate comp_noise]
+    set dw  [simulate dac_weights]
+    set set [simulate dac_settling]
+    set trk [simulate sw_in_track]
+
+    set alpha [need $noi comp_noise alpha]
+    set p [dict create vref $vdd alpha $alpha]
+    dict set p vos_in [expr {$vos_mv * 1e-3 / $alpha}]
+    dict set p e_samp [expr {[need $trk sw_in_track samp_err_lsb] * $lsb}]
+    set vt [need $dw dac_weights vn_top_uv]
+    set vr [need $dw dac_weights vn_refh_uv]
+    dict set p sigma_ktc [expr {hypot($vt, $vr) * 1e-6 / $alpha}]
+    dict set p sigma_comp [expr {[need $noi comp_noise vn_in_uv] * 1e-6}]
+    dict set p t_dec_1m [expr {[need $reg comp_regen t_dec_1m_ns] * 1e-9}]
+    dict set p tau_regen [expr {[need $reg comp_regen tau_regen_ps] * 1e-12}]
+    dict set p t_window $t_window
+    # the MSB step settles to 0.5 LSB at the top plate in t_settle: one pole of that mean rate
+    set ts [expr {[need $set dac_settling t_settle_ns] * 1e-9}]
+    set step [expr {[need $set dac_settling step_mv] * 1e-3}]
+    set band [expr {0.5 * $lsb * [need $set dac_settling alpha]}]
+    dict set p tau_dac [expr {$ts / log($step / $band)}]
+    dict set p t_dac [expr {$tclk / 2 - $t_co}]
+    for {set k 0} {$k < 10} {incr k} {
+        dict set p w$k [expr {2 ** $k + [need $dw dac_weights werr${k}_lsb]}]
+    }
+    foreach lv {0p1 0p2 0p3 0p4 0p5 0p6 0p7 0p8 0p9 1p0 1p1} {
+        dict set p tau_$lv [expr {[need $trk sw_in_track tau_${lv}_ps] * 1e-12}]
+    }
+    return $p
+}
+
+proc write_params {p noise} {
+    global dir
+    dict set p noise $noise
+    set path [file join $dir params.txt]
+    set f [open $path w]
+    dict for {k v} $p { puts $f "$k $v" }
+    close $f
+    return $path
+}
+
+# the parameters as figures, in the units of the datasheet
+proc print_params {p} {
+    global vdd
+    set lsb [expr {$vdd / 1024.0}]
+    puts [format "alpha = %.4f" [dict get $p alpha]]
+    puts [format "vos_in_mv = %.4f" [expr {[dict get $p vos_in] * 1e3}]]
+    puts [format "e_samp_lsb = %.4f" [expr {[dict get $p e_samp] / $lsb}]]
+    puts [format "sigma_ktc_uv = %.2f" [expr {[dict get $p sigma_ktc] * 1e6}]]
+    puts [format "sigma_comp_uv = %.2f" [expr {[dict get $p sigma_comp] * 1e6}]]
+    puts [format "t_dec_1m_ns = %.4f" [expr {[dict get $p t_dec_1m] * 1e9}]]
+    puts [format "tau_regen_ps = %.2f" [expr {[dict get $p tau_regen] * 1e12}]]
+    puts [format "tau_dac_ps = %.2f" [expr {[dict get $p tau_dac] * 1e12}]]
+    for {set k 0} {$k < 10} {incr k} {
+        puts [format "werr%d_lsb = %.4f" $k [expr {[dict get $p w$k] - 2 ** $k}]]
+    }
+}
+
+proc run_model {params args} {
+    global model seed dir vdd
+    set out [file join $dir codes.dat]
+    if {[catch {exec $model +params=$params +seed=$seed +vref=$vdd +out=$out {*}$args > [file join $dir model.log] 2>@1} err]} {
+        fail "the model failed: $err (see [file join $dir model.log])"
+    }
+    return $out
+}
+
+switch -- [lindex $argv 0] {
+    sndr {
+        set p [blocks]
+        print_params $p
+        set codes [run_model [write_params $p 1] +stim=sine +cycles=$cycles +points=$points +words=$points]
+        if {[catch {::breve::sndr::from_file $codes $cycles} r]} { fail "SNDR: $r" }
+        # the spectrum, for the datasheet's plot: bin and power over the signal's, dBc
+        set c [::breve::codes::read $codes]
+        set mean [expr {[tcl::mathop::+ {*}$c] / double([llength $c])}]
+        set pw [::breve::sndr::power [lmap x $c { expr {$x - $mean} }]]
+        set sig [lindex $pw $cycles]
+        set f [open [file join $dir spectrum.dat] w]
+        puts $f "# bin dBc (model, $points points, signal in bin $cycles)"
+        for {set k 1} {$k < [llength $pw]} {incr k} {
+            puts $f [format "%d %.2f" $k [expr {10.0 * log10(max([lindex $pw $k], 1e-30) / $sig)}]]
+        }
+        close $f
+        puts "note: comparator noise is an estimate from .noise (bench/comp_noise.sp)"
+        puts [format "sfdr_db = %.3f" [dict get $r sfdr_db]]
+        puts [format "enob = %.3f" [dict get $r enob]]
+        puts [format "sndr_db = %.3f" [dict get $r sndr_db]]
+    }
+    agree {
+        # the transistor staircase runs beside the block runs
+        set sdeck [deck staircase]
+        set slog [file join $dir blocks staircase.log]
+        set wd [pwd]
+        cd [file join $dir blocks]
+        set pipe [open [list | ngspice -b $sdeck >& $slog] w]
+        cd $wd
+        set p [blocks]
+        if {[catch {close $pipe} err]} { fail "staircase: ngspice failed: $err (see $slog)" }
+        foreach line [split [slurp $slog] \n] {
+            if {[regexp -nocase {^\s*error|simulation\(s\) aborted} $line]} { fail "staircase: $line (see $slog)" }
+        }
+        if {[catch {::breve::staircase::score [file join $dir blocks staircase.dat] $vdd} rows]} {
+            fail "staircase: $rows"
+        }
+        set spice_codes [lmap row $rows { lindex $row 1 }]
+        # the model on the deck's levels and times (bench/staircase.sp: ts_k, 1 ns steps, codes at their centres)
+        set lsb [expr {$vdd / 1024.0}]
+        set levels $::breve::levels
+        set steps [file join $dir steps.txt]
+        set f [open $steps w]
+        puts $f "0 [expr {([lindex $levels end] + 0.5) * $lsb}]"
+        for {set k 0} {$k < 6} {incr k} {
+            set ts [expr {(52.5 + 24 * $k) * $tclk + 3e-9 + 0.5e-9}]
+            puts $f "$ts [expr {([lindex $levels $k] + 0.5) * $lsb}]"
+        }
+        close $f
+        print_params $p
+        set codes [run_model [write_params $p 0] +stim=steps +steps=$steps +words=[llength $spice_codes]]
+        if {[catch {::breve::codes::read $codes} model_codes]} { fail "model record: $model_codes" }
+        foreach s $spice_codes m $model_codes r $rows {
+            puts [format "conversion %2d: level %4d  transistors %4d  model %4d" [lindex $r 0] [lindex $r 2] $s $m]
+        }
+        if {[catch {::breve::codes::diff_max $model_codes $spice_codes} d]} { fail "agreement: $d" }
+        puts "diff_max_lsb = $d"
+    }
+    linearity {
+        set p [blocks]
+        print_params $p
+        set n [expr {32 * 1024}]
+        set codes [run_model [write_params $p 1] +stim=ramp +points=$n +words=$n]
+        if {[catch {::breve::linearity::ramp [::breve::codes::read $codes]} r]} { fail "linearity: $r" }
+        ::breve::linearity::to_file $r [file join $dir linearity.dat]
+        foreach k {dnl_min dnl_max inl_min inl_max} {
+            puts [format "%s_lsb = %.4f" $k [dict get $r $k]]
+        }
+        puts "missing_codes = [llength [dict get $r missing]]"
+    }
+    default { fail "usage: model/bench.tcl sndr|agree|linearity" }
+}
