@@ -10,7 +10,7 @@ GDS     := build/layout/cdac_core.gds
 CORECFG := signoff/cdac_core.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all build typ corners wake test check pending clean help logic-reset logic-release plots crossings layout drc lvs pex
+.PHONY: all build typ corners wake test check pending clean help logic-reset logic-release plots crossings source-impedance layout drc lvs pex
 
 help:
 	@echo "make typ                      whole converter at typical on the six-level staircase: codes and errors"
@@ -24,6 +24,7 @@ help:
 	@echo "make check                    build, tests, signoff run on each configuration, then signoff/pending"
 	@echo "make plots                    doc/*.png from the records of the last make check (needs matplotlib)"
 	@echo "make crossings                each block's shortest benches at the crossings of the ranges: doc/crossings.md"
+	@echo "make source-impedance         the source resistance that VIN needs, swept at three corners: doc/source_impedance.md"
 
 all build: $(VVP) $(GDS)
 
@@ -112,6 +113,21 @@ crossings: build
 	for c in $(XCORNERS); do echo "== crossing $$c"; grep '^row' build/crossings.$$c.log; done; \
 	$(PYTHON) doc/crossings.py "make crossings, commit $$(git rev-parse --short HEAD), $$(date -u +%F)" $(XCORNERS) || status=1; \
 	exit $$status
+
+# The source resistance that VIN needs: bench/source_impedance.sp over rsrc at the three corners, two simulations at
+# once, into build/source_impedance; doc/source_impedance.md is written from signoff's outputs of that run. signoff
+# sim exits 1 for a row missed at a large rsrc as for a failed run: the generator tells them apart (a point
+# without its figures fails), and an exit above 1 (a configuration it can't read) fails at once.
+SRC_CORNERS := typ_1v20_27,slow_1v14_m20,fast_1v26_110
+SRC_GRID    := 50,100,125,150,175,200,250,300,400,800,1600
+SRC_CMD     := signoff sim bench/sweeps.toml source_impedance --corner $(SRC_CORNERS) --at rsrc=$(SRC_GRID) \
+               --samples 0 -j 2 --out build/source_impedance
+source-impedance: build
+	@$(SRC_CMD) > build/source_impedance.log 2>&1; status=$$?; \
+	grep '^row' build/source_impedance.log; \
+	if [ $$status -gt 1 ]; then tail -5 build/source_impedance.log; exit 1; fi; \
+	run="\`$(SRC_CMD)\` (make source-impedance), commit $$(git rev-parse --short HEAD), $$(date -u +%F)"; \
+	$(PYTHON) doc/source_impedance.py "$$run" $(SRC_CORNERS) $(SRC_GRID)
 
 clean:
 	rm -rf build

@@ -1,0 +1,148 @@
+* source_impedance: the largest source resistance that VIN tolerates, on the input switches and the real DAC array
+*
+* sw_in drives cdac_core as in sw_in_track: the top plate is held at VCM by the array's own top switch, VCM comes
+* from a bench source of 0.4*vdd through a 50 ohm rppd, TRK and PD come from sources through kit buf_1 cells,
+* EN_DRV is loaded with 97 fF of cap_cmim. VIN comes from an ideal source through a kit rppd of rsrc ohm at
+* typical (its width kept at 4 um, its length follows rsrc; at the corners the rppd moves with its sheet:
+* r_src_ohm prints the value the run had).
+* Source capacitance: none on the source side (the ideal source would short it); on the pin side a route of
+* ~1 mm to the macro, 0.1 pF of cparasitic. A driver needs no charge bucket of its own: sw_in's 7.5 pF input
+* reservoir is one, and any capacitance on the pin adds to it and lengthens the step's time constant.
+*
+* Time line, T = 1/96 MHz, track = 2T, hold = 10T as in the converter; 1 ns after a track's end the TGs are open:
+*  0-3 ns hold; 3-8 track at VIN = 0; 8-13 hold;
+*  ta = 13 ns: TRK rises and the source steps 0 -> vdd together, 2T track. A step that lands as tracking starts
+*    is the worst a step can land: the source has only the track time to carry the reservoir and the array;
+*  1 ns after: the source steps vdd -> 0 in the hold (a step at the sampling edge, as a multiplexer switched
+*    then makes); tb = ta + 12T: 2T track. The reservoir has followed the source in the hold: what the source
+*    carries in the track is the array's charge kick alone;
+*  1 ns after: the source steps 0 -> vdd in the hold; tc = tb + 12T: 2T track (the kick, upward);
+*  td = tc + 2T + 3 ns: TRK rises and the source steps vdd -> 0 together, 2T track (the short hold is enough:
+*    the reservoir and the plates stand at vdd already, as after 10T at vdd);
+*  te = td + 2T + 2 ns: a long track, with the source ramped 0 -> vdd -> 0 from tr0 = te + 1 ns, each half in
+*    t_half.
+*
+* Figures:
+*  err_up_lsb, err_dn_lsb: charge-weighted bottom-plate voltage sum(C_i*V(BP_i))/Ctot minus the source when the
+*    TRK source starts to fall after 2T of tracking (sw_in_track's measure), in LSB of vdd/1024, for the two
+*    steps at track start; track_err_lsb: the larger in magnitude of the two, with its sign.
+*  kick_up_lsb, kick_dn_lsb: the same for the two steps at the sampling edge; kick_err_lsb: the larger.
+*  tau_total_ps: lag of the charge-weighted bottom plate behind the source over the ramp's slope (sw_in_track's
+*    tau_src_mid_ps): rsrc times the pin's capacitance plus the array's own R_i*C_i. Mean of the up ramp at
+*    0.9*vdd and the down ramp at 0.1*vdd, each 0.9*t_half after its start: t_half is at least 7 time
+*    constants of the estimate rsrc*11 pF, so the lag has settled there to better than 0.5%.
+*  tau_array_ps: the same from the VIN pin (the array and switches alone).
+*  c_vin_pf: the source's current over the ramp's slope: the capacitance that the source charges.
+*  r_src_ohm: a copy of the source rppd under 0.1 V: its resistance at the run's corner.
+
+.param rsrc = 100
+.param tclk = {1/96e6}
+.param wsrc = 4u
+* rppd: 260 ohm a square at typical on w + 6 nm, and a head of 35 ohm.um at each end (the kit's resistors_mod.lib)
+.param lsrc = {(rsrc - 2*35e-6/wsrc)*(wsrc + 6n)/260}
+.param ta = 13n
+.param tb = {ta + 12*tclk}
+.param tc = {tb + 12*tclk}
+.param td = {tc + 2*tclk + 3n}
+.param te = {td + 2*tclk + 2n}
+.param tr0 = {te + 1n}
+.param t_half = {max(30n, 7*11p*rsrc)}
+.param tstop = {tr0 + 1.9*t_half + 0.2n}
+
+vdd vdd 0 {vdd}
+vtrk trk_src 0 pwl(0 0 3n 0 3.1n {vdd} 8n {vdd} 8.1n 0
++ {ta} 0 {ta+0.1n} {vdd} {ta+2*tclk} {vdd} {ta+2*tclk+0.1n} 0
++ {tb} 0 {tb+0.1n} {vdd} {tb+2*tclk} {vdd} {tb+2*tclk+0.1n} 0
++ {tc} 0 {tc+0.1n} {vdd} {tc+2*tclk} {vdd} {tc+2*tclk+0.1n} 0
++ {td} 0 {td+0.1n} {vdd} {td+2*tclk} {vdd} {td+2*tclk+0.1n} 0
++ {te} 0 {te+0.1n} {vdd})
+xbtrk trk trk_src vdd 0 sg13g2_buf_1
+vpd pd_src 0 0
+xbpd pd pd_src vdd 0 sg13g2_buf_1
+vin vsrc 0 pwl(0 0 {ta} 0 {ta+0.1n} {vdd} {ta+2*tclk+1n} {vdd} {ta+2*tclk+1.1n} 0
++ {tb+2*tclk+1n} 0 {tb+2*tclk+1.1n} {vdd} {td} {vdd} {td+0.1n} 0
++ {tr0} 0 {tr0+t_half} {vdd} {tr0+2*t_half} 0)
+xrin vsrc vin 0 rppd w={wsrc} l={lsrc}             $ the source: rsrc at typical
+xwin vin 0 cparasitic c=100f                        $ ~1 mm route to the macro pin
+vvcm vcm_src 0 {0.4*vdd}
+xrvcm vcm_src vcm 0 rppd w=8u l=1.27u              $ 50 ohm: the VCM buffer's output
+xcen en_drv 0 cap_cmim w=8u l=8u                   $ 97 fF: ten driver enables
+* a copy of the source resistor, for its value at this corner
+vrm rm_src 0 0.1
+xrm rm_src 0 0 rppd w={wsrc} l={lsrc}
+
+xsw vin bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 trk pd phi_top en_drv vdd 0 sw_in
+xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 top refh vcm phi_top 0 cdac_core
+
+.csparam vddc = {vdd}
+.csparam tac = {ta}
+.csparam tbc = {tb}
+.csparam tcc = {tc}
+.csparam tdc = {td}
+.csparam ttrk = {2*tclk}
+.csparam tr0c = {tr0}
+.csparam thalf = {t_half}
+.csparam tstopc = {tstop}
+
+* The top plate and REFH float between capacitors at the start (hold): the operating point starts them at VCM;
+* the bottom plates start at VIN = 0, as after a conversion of code 0.
+.ic v(top)={0.4*vdd} v(refh)={0.4*vdd} v(bp0)=0 v(bp1)=0 v(bp2)=0 v(bp3)=0 v(bp4)=0 v(bp5)=0 v(bp6)=0
++ v(bp7)=0 v(bp8)=0 v(bp9)=0 v(bp10)=0
+.control
+save v(vsrc) v(vin) i(vin) i(vrm) v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bp5) v(bp6) v(bp7) v(bp8) v(bp9) v(bp10)
+* 20 ps output step; steps up to 100 ps where nothing moves (the truncation error sets them at every edge)
+tran 20p $&tstopc 0 100p
+let lsb = vddc/1024
+let bpw = (512*v(bp9)+256*v(bp8)+128*v(bp7)+64*v(bp6)+32*v(bp5)+16*v(bp4)+8*v(bp3)+4*v(bp2)+2*v(bp1)+v(bp0)+v(bp10))/1024
+
+* --- tracking error 2T after each full-scale step: at track start (ta, td) and at the sampling edge (tb, tc)
+let k = 0
+foreach tdv $&tac $&tbc $&tcc $&tdc
+  let tt = $tdv + ttrk
+  meas tran bwx find bpw at=$&tt
+  meas tran vsx find v(vsrc) at=$&tt
+  let ex = (bwx - vsx)/lsb
+  if k = 0
+    let err_up_lsb = ex
+  end
+  if k = 1
+    let kick_dn_lsb = ex
+  end
+  if k = 2
+    let kick_up_lsb = ex
+  end
+  if k = 3
+    let err_dn_lsb = ex
+  end
+  let k = k + 1
+end
+let track_err_lsb = err_up_lsb
+if abs(err_dn_lsb) > abs(err_up_lsb)
+  let track_err_lsb = err_dn_lsb
+end
+let kick_err_lsb = kick_up_lsb
+if abs(kick_dn_lsb) > abs(kick_up_lsb)
+  let kick_err_lsb = kick_dn_lsb
+end
+print err_up_lsb err_dn_lsb track_err_lsb kick_up_lsb kick_dn_lsb kick_err_lsb
+
+* --- time constants and the pin's capacitance, from the ramp
+let slope = vddc/thalf
+let tm1 = tr0c + 0.9*thalf
+let tm2 = tr0c + 1.9*thalf
+meas tran bu find bpw at=$&tm1
+meas tran su find v(vsrc) at=$&tm1
+meas tran pu find v(vin) at=$&tm1
+meas tran iu find i(vin) at=$&tm1
+meas tran bd find bpw at=$&tm2
+meas tran sd find v(vsrc) at=$&tm2
+meas tran pdn find v(vin) at=$&tm2
+meas tran idn find i(vin) at=$&tm2
+let tau_total_ps = 0.5*((su - bu) + (bd - sd))/slope*1e12
+let tau_array_ps = 0.5*((pu - bu) + (bd - pdn))/slope*1e12
+let c_vin_pf = 0.5*(abs(iu) + abs(idn))/slope*1e12
+meas tran irm find i(vrm) at=$&tm1
+let r_src_ohm = 0.1/abs(irm)
+print tau_total_ps tau_array_ps c_vin_pf r_src_ohm
+.endc
+.end
