@@ -27,6 +27,9 @@
 *    TRK source starts to fall after 2T of tracking (sw_in_track's measure), in LSB of vdd/1024, for the two
 *    steps at track start; track_err_lsb: the larger in magnitude of the two, with its sign.
 *  kick_up_lsb, kick_dn_lsb: the same for the two steps at the sampling edge; kick_err_lsb: the larger.
+*  i_pin_lo_ua, i_pin_hi_ua: the current out of VIN into the source at the end of the tracks after the steps at
+*    track start, at VIN = 0 and VIN = vdd: once the step has settled (small rsrc), the input's leakage, whose
+*    drop in rsrc is an error of the sample.
 *  tau_total_ps: lag of the charge-weighted bottom plate behind the source over the ramp's slope (sw_in_track's
 *    tau_src_mid_ps): rsrc times the pin's capacitance plus the array's own R_i*C_i. Mean of the up ramp at
 *    0.9*vdd and the down ramp at 0.1*vdd, each 0.9*t_half after its start: t_half is at least 7 time
@@ -101,9 +104,11 @@ foreach tdv $&tac $&tbc $&tcc $&tdc
   let tt = $tdv + ttrk
   meas tran bwx find bpw at=$&tt
   meas tran vsx find v(vsrc) at=$&tt
+  meas tran ix find i(vin) at=$&tt
   let ex = (bwx - vsx)/lsb
   if k = 0
     let err_up_lsb = ex
+    let i_pin_hi_ua = ix*1e6
   end
   if k = 1
     let kick_dn_lsb = ex
@@ -113,6 +118,7 @@ foreach tdv $&tac $&tbc $&tcc $&tdc
   end
   if k = 3
     let err_dn_lsb = ex
+    let i_pin_lo_ua = ix*1e6
   end
   let k = k + 1
 end
@@ -125,6 +131,7 @@ if abs(kick_dn_lsb) > abs(kick_up_lsb)
   let kick_err_lsb = kick_dn_lsb
 end
 print err_up_lsb err_dn_lsb track_err_lsb kick_up_lsb kick_dn_lsb kick_err_lsb
+print i_pin_lo_ua i_pin_hi_ua
 
 * --- time constants and the pin's capacitance, from the ramp
 let slope = vddc/thalf

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "source_impedance" / "spec"
 LIMIT = 0.25  # LSB, the own row swin_track_err (signoff/breve.toml)
 ROWS = {"srcimp_track_err": "start", "srcimp_kick_err": "kick", "srcimp_tau": "tau"}
-LOGGED = ["r_src_ohm", "c_vin_pf", "tau_array_ps"]
+LOGGED = ["r_src_ohm", "c_vin_pf", "tau_array_ps", "i_pin_lo_ua", "i_pin_hi_ua"]
 
 
 def fail(msg):
@@ -111,6 +111,7 @@ def main():
             p = points[(c, r)]
             got = logged(c, r)
             p["r"], p["c"], p["tau_arr"] = got["r_src_ohm"], got["c_vin_pf"], got["tau_array_ps"]
+            p["i_lo"], p["i_hi"] = got["i_pin_lo_ua"], got["i_pin_hi_ua"]
 
     def mark(v):
         return f"{v:+.3f}" if abs(v) <= LIMIT else f"**{v:+.3f}**"
@@ -134,19 +135,21 @@ def main():
         "| error | charge-weighted bottom-plate voltage minus the source at the end of tracking, the larger of the two directions |",
         f"| limit | +-{LIMIT} LSB (LSB = VREF/1024), the own row swin_track_err |",
         "| tau_total | lag of the bottom plates behind the source on a ramp, over its slope: R times C at VIN plus the array's own |",
+        "| current out of VIN | through the source at the end of the tracks after the steps at track start, at VIN = 0 and VIN = VREF; "
+        "at small R, where the step has settled, the input's leakage |",
         "",
         "## Results",
         "",
         "Errors outside the limit are in bold.",
         "",
-        "| corner | rsrc (typ) ohm | R in run ohm | C at VIN pF | tau_total ps | array alone ps | error, step at track start LSB | error, step at sampling edge LSB |",
-        "|---|---|---|---|---|---|---|---|",
+        "| corner | rsrc (typ) ohm | R in run ohm | C at VIN pF | tau_total ps | array alone ps | error, step at track start LSB | error, step at sampling edge LSB | current out of VIN at 0, at VREF, uA |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for c in corners:
         for r in grid:
             p = points[(c, r)]
             out.append(f"| {c} | {r:g} | {p['r']:.1f} | {p['c']:.2f} | {p['tau']:.0f} | {p['tau_arr']:.0f} | "
-                       f"{mark(p['start'])} | {mark(p['kick'])} |")
+                       f"{mark(p['start'])} | {mark(p['kick'])} | {p['i_lo']:+.2f}, {p['i_hi']:+.2f} |")
     out += [
         "",
         "## Largest source resistance",
