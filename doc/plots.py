@@ -1,8 +1,11 @@
-"""Draws the datasheet's plots (doc/*.png) from the records of a `make check` run (build/signoff/breve/spec).
+"""plots.py: the datasheet's plots from the posts' and the model's outputs of a `make check` run.
 
-Generator of doc/staircase_typ.png and doc/wake.png; run by `make plots` after `make check`. Needs matplotlib.
+Generator of doc/staircase.png, doc/wake.png and doc/spectrum.png; run by `make plots` after `make check`.
+It reads what the runs printed or wrote as results (build/signoff/breve/spec): the staircase post's codes, the
+wake post's word times and codes, the model's spectrum.dat; never the waveforms. Needs matplotlib.
 Usage: python3 doc/plots.py RUN_LABEL   (the label names the run on each plot, e.g. "make check, commit abc1234")
 """
+import re
 import sys
 from pathlib import Path
 
@@ -13,89 +16,71 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "breve" / "spec"
-VDD = {"typ_1v20_27": 1.20, "slow_1v14_m20": 1.14, "fast_1v26_110": 1.26}
+CORNERS = ["typ_1v20_27", "slow_1v14_m20", "fast_1v26_110"]
 
 
-def read_wrdata(path, nvec):
-    """Columns of an ngspice wrdata file of nvec (time, value) pairs: [time, v1, ..., vn]."""
-    cols = [[] for _ in range(nvec + 1)]
-    for line in path.read_text().split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 * nvec:
-            raise ValueError(f"{path}: {len(words)} numbers where {2 * nvec} were expected")
-        cols[0].append(float(words[0]))
-        for i in range(nvec):
-            cols[i + 1].append(float(words[2 * i + 1]))
-    return cols
-
-
-def rising(t, v, level):
-    """Times at which v rises through level, interpolated."""
-    out = []
-    for i in range(1, len(t)):
-        if v[i - 1] < level <= v[i]:
-            out.append(t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]))
-    return out
-
-
-def value_at(t, v, x):
-    for i in range(1, len(t)):
-        if t[i] >= x:
-            return v[i - 1] + (x - t[i - 1]) * (v[i] - v[i - 1]) / (t[i] - t[i - 1])
-    return v[-1]
-
-
-def words(t, eoc, bits, vdd):
-    """(time, code) of each conversion: the word 2 ns after EOC rises."""
-    out = []
-    for x in rising(t, eoc, vdd / 2):
-        code = sum(1 << b for b in range(10) if value_at(t, bits[b], x + 2e-9) > vdd / 2)
-        out.append((x, code))
+def lines(path, pattern):
+    """The groups of every line of path that matches pattern; none is an error."""
+    out = [m.groups() for m in (re.match(pattern, x) for x in path.read_text().split("\n")) if m]
+    if not out:
+        raise SystemExit(f"{path}: no line matches {pattern}")
     return out
 
 
 def staircase(label):
-    corner = "typ_1v20_27"
-    vdd = VDD[corner]
-    c = read_wrdata(RUNS / "staircase" / corner / "staircase.dat", 13)
-    t, eoc, bits, vin = c[0], c[1], c[2:12], c[12]
-    lsb = vdd / 1024
-    fig, ax = plt.subplots(figsize=(6.4, 3.4), dpi=100)
-    ax.plot([x * 1e9 for x in t], [v / lsb - 0.5 for v in vin], lw=1, label="VIN / LSB - 0.5 (the code it should read)")
-    conv = words(t, eoc, bits, vdd)
-    ax.plot([x * 1e9 for x, _ in conv], [k for _, k in conv], "o", ms=5, mfc="none", label="DOUT at each EOC")
-    ax.set_xlabel("time (ns)")
+    fig, ax = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    for k, corner in enumerate(CORNERS):
+        rows = lines(RUNS / "staircase" / corner / "post.log",
+                     r"^conversion +(\d+): level +(\d+) +code +(\d+) +error (-?\d+) LSB")
+        n = [int(r[0]) for r in rows]
+        if k == 0:
+            ax.step(n, [int(r[1]) for r in rows], where="mid", color="grey", lw=1, label="level (its code)")
+        ax.plot([x + 0.1 * (k - 1) for x in n], [int(r[2]) for r in rows], "o", ms=4, mfc="none", label=f"DOUT, {corner}")
+    ax.set_xlabel("flagged conversion")
     ax.set_ylabel("code")
-    ax.set_title(f"Staircase, whole converter, typical, 96 MHz (transistors, CDAC core extracted; {label})", fontsize=8)
+    ax.set_title(f"Staircase, whole converter, 96 MHz (transistors, CDAC core extracted; {label})", fontsize=8)
     ax.legend(fontsize=7, loc="center right")
     ax.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(ROOT / "doc" / "staircase_typ.png")
+    fig.savefig(ROOT / "doc" / "staircase.png")
 
 
 def wake(label):
-    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=100, sharex=True)
-    for corner, vdd in VDD.items():
-        c = read_wrdata(RUNS / "wake" / corner / "wake.dat", 13)
-        t, pd, eoc, bits, vcm = c[0], c[1], c[2], c[3:13], c[13]
-        rel = [x for x in range(1, len(t)) if pd[x - 1] > vdd / 2 >= pd[x]]
-        t0 = t[rel[0]] if rel else 0.0
-        ax1.plot([(x - t0) * 1e9 for x in t], [v / vdd for v in vcm], lw=1, label=corner)
-        conv = [(x, k) for x, k in words(t, eoc, bits, vdd) if x > t0]
-        ax2.plot([(x - t0) * 1e9 for x, _ in conv], [k for _, k in conv], "o-", ms=4, lw=0.8, label=corner)
-    ax1.set_ylabel("VCM / VDD")
-    ax1.axhline(0.4, color="grey", lw=0.6)
-    ax1.legend(fontsize=7)
-    ax1.grid(alpha=0.3)
-    ax2.set_ylabel("code (input at 1023)")
-    ax2.set_xlabel("time after PD release (ns)")
-    ax2.axvline(1000, color="red", lw=0.8)
-    ax2.grid(alpha=0.3)
-    ax1.set_title(f"Wake from power-down, VCM from 0 V (transistors, CDAC core extracted; {label})", fontsize=8)
+    fig, ax = plt.subplots(figsize=(6.4, 3.0), dpi=100)
+    for corner in CORNERS:
+        for run, tag in ((corner, "code 1023"), (corner + "_code_0", "code 0")):
+            rows = lines(RUNS / "wake" / run / "post.log",
+                         r"^flagged word (\d+), ([0-9.]+) ns after release: code (\d+), ([-+]\d+) LSB")
+            ax.plot([float(r[1]) for r in rows], [int(r[3]) for r in rows], "o-", ms=4, lw=0.8,
+                    label=f"{corner}, {tag}")
+    ax.axvline(1000, color="red", lw=0.8)
+    ax.text(1005, 1.5, "1 us", color="red", fontsize=7)
+    ax.set_xlabel("time after PD release (ns)")
+    ax.set_ylabel("code error of each flagged word (LSB)")
+    ax.set_ylim(-3, 3)
+    ax.set_xlim(0, 1100)
+    ax.legend(fontsize=6, ncol=2)
+    ax.grid(alpha=0.3)
+    ax.set_title(f"Wake from power-down, VCM from 0 V (transistors, CDAC core extracted; {label})", fontsize=8)
     fig.tight_layout()
     fig.savefig(ROOT / "doc" / "wake.png")
+
+
+def spectrum(label):
+    run = RUNS / "model" / "typ_1v20_27_sample_1"
+    rows = lines(run / "spectrum.dat", r"^(\d+) (-?[0-9.]+)$")
+    sndr = lines(run / "command.log", r"^sndr_db = (\S+)$")[0][0]
+    fs = 8.0
+    fig, ax = plt.subplots(figsize=(6.4, 3.0), dpi=100)
+    ax.plot([int(r[0]) * fs / 1024 for r in rows], [float(r[1]) for r in rows], lw=0.7)
+    ax.set_xlabel("frequency (MHz), fs = 8 MS/s")
+    ax.set_ylabel("power (dBc)")
+    ax.set_ylim(-130, 5)
+    ax.grid(alpha=0.3)
+    ax.set_title(f"Model, typical, mismatch sample 1: 3.992 MHz sine at -0.5 dBFS, 1024 points, "
+                 f"SNDR {float(sndr):.1f} dB ({label})", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "spectrum.png")
 
 
 if __name__ == "__main__":
@@ -103,3 +88,4 @@ if __name__ == "__main__":
         sys.exit(__doc__)
     staircase(sys.argv[1])
     wake(sys.argv[1])
+    spectrum(sys.argv[1])
