@@ -10,7 +10,7 @@ GDS     := build/layout/cdac_core.gds
 CORECFG := signoff/cdac_core.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all build typ corners wake test check pending clean help logic-reset logic-release plots crossings layout drc lvs pex
+.PHONY: all build typ corners wake test check pending clean help logic-reset logic-release logic-flow plots crossings layout drc lvs pex
 
 help:
 	@echo "make typ                      whole converter at typical on the six-level staircase: codes and errors"
@@ -21,6 +21,7 @@ help:
 	@echo "make drc | lvs | pex          the core through signoff: DRC errors, LVS match, extracted netlist"
 	@echo "make logic-reset              reset test of the SAR logic in Icarus: unknown output bits"
 	@echo "make logic-release            PD and RST_N released at every clock phase (design review R8)"
+	@echo "make logic-flow               the SAR logic through the kit's OpenROAD flow: slack, violations, area, cells"
 	@echo "make check                    build, tests, signoff run on each configuration, then signoff/pending"
 	@echo "make plots                    doc/*.png from the records of the last make check (needs matplotlib)"
 	@echo "make crossings                each block's shortest benches at the crossings of the ranges: doc/crossings.md"
@@ -78,6 +79,11 @@ logic-reset: $(LOGIC)tb_sar_reset.vvp
 
 logic-release: $(LOGIC)tb_sar_release.vvp
 	@vvp -n $< | awk '{ print } /^failures = [0-9]+$$/ { ok = 1 } END { exit !ok }'
+
+# The SAR logic through the kit's stock OpenROAD flow to a routed block (flow/run.sh, output in build/flow/):
+# worst slack after routing at slow and fast with a 5% derate, route and antenna violations, area and cells.
+logic-flow:
+	@flow/run.sh
 
 pending:
 	@echo "== signoff/pending: what is not built or not met, with its reason =="

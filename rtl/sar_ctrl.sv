@@ -98,10 +98,16 @@ module sar_ctrl #(
         end
 
     // Boost counter: counts cycles after release; BOOST is high until it reaches BOOST_CYCLES.
+    // BOOST is registered from the count's next value (the same cycles as boost_cnt != BOOST_CYCLES), so it
+    // leaves the logic straight from a flip-flop within the interface's clock-to-output.
     logic [5:0] boost_cnt;
+    wire  [5:0] boost_cnt_next = (boost_cnt != 6'(BOOST_CYCLES)) ? boost_cnt + 6'd1 : boost_cnt;
     always_ff @(posedge clk or negedge run_s_n)
-        if (!run_s_n)                            boost_cnt <= 6'd0;
-        else if (boost_cnt != 6'(BOOST_CYCLES)) boost_cnt <= boost_cnt + 6'd1;
-
-    assign boost = (boost_cnt != 6'(BOOST_CYCLES));
+        if (!run_s_n) begin
+            boost_cnt <= 6'd0;
+            boost     <= (6'd0 != 6'(BOOST_CYCLES));
+        end else begin
+            boost_cnt <= boost_cnt_next;
+            boost     <= (boost_cnt_next != 6'(BOOST_CYCLES));
+        end
 endmodule
