@@ -10,7 +10,7 @@ GDS     := build/layout/cdac_core.gds
 CORECFG := signoff/cdac_core.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all build typ corners wake test check pending clean help logic-reset logic-release plots crossings source-impedance layout drc lvs pex
+.PHONY: all build typ corners wake test check pending clean help logic-reset logic-release logic-flow plots crossings source-impedance layout drc lvs pex
 .PHONY: model linearity logic logic-bench
 
 help:
@@ -26,6 +26,7 @@ help:
 	@echo "make logic-bench              the self-checking logic bench alone: conversions and failures"
 	@echo "make logic-reset              reset test of the SAR logic in Icarus: unknown output bits"
 	@echo "make logic-release            PD and RST_N released at every clock phase (design review R8)"
+	@echo "make logic-flow               the SAR logic through the kit's OpenROAD flow: slack, violations, area, cells"
 	@echo "make check                    build, tests, signoff run on each configuration, then signoff/pending"
 	@echo "make plots                    doc/*.png from the records of the last make check (needs matplotlib)"
 	@echo "make crossings                each block's shortest benches at the crossings of the ranges: doc/crossings.md"
@@ -112,7 +113,12 @@ logic-bench: $(LBENCH)
 	@$< +params=tests/cases/model_ideal.params | grep -v '^- ' | \
 	  awk '{ print } /^conversions = [0-9]+$$/ { c = 1 } /^failures = [0-9]+$$/ { f = 1 } END { exit !(c && f) }'
 
-logic: logic-bench logic-reset logic-release
+# The SAR logic through the kit's stock OpenROAD flow to a routed block (flow/run.sh, output in build/flow/):
+# worst slack after routing at slow and fast with a 5% derate, route and antenna violations, area and cells.
+logic-flow:
+	@flow/run.sh
+
+logic: logic-bench logic-reset logic-release logic-flow
 
 pending:
 	@echo "== signoff/pending: what is not built or not met, with its reason =="
