@@ -21,7 +21,7 @@ help:
 	@echo "make layout                   the drawn CDAC core: $(GDS) from the kit's PCells"
 	@echo "make drc | lvs | pex          the core through signoff: DRC errors, LVS match, extracted netlist"
 	@echo "make model                    the real-number model at typical: block runs, then SNDR of a 1024-point sine"
-	@echo "make linearity                DNL and INL from a 32-hit-a-code model ramp, three mismatch samples: doc/linearity.md"
+	@echo "make linearity                DNL and INL from a 256-hit-a-code model ramp, three mismatch samples: doc/linearity.md"
 	@echo "make logic                    the logic bench around the model, the reset and release tests, the OpenROAD flow"
 	@echo "make logic-bench              the self-checking logic bench alone: conversions and failures"
 	@echo "make logic-reset              reset test of the SAR logic in Icarus: unknown output bits"

@@ -2,7 +2,7 @@
 #
 #   tclsh model/bench.tcl sndr       block runs, then SNDR of a coherent sine near Nyquist (noise on)
 #   tclsh model/bench.tcl agree      nominal block runs, the transistor staircase, and the model on its levels
-#   tclsh model/bench.tcl linearity  block runs, then DNL and INL from a slow ramp, 32 conversions a code
+#   tclsh model/bench.tcl linearity  block runs, then DNL and INL from a slow ramp, 256 conversions a code
 #                                    (noise on; for make linearity, too long for CI)
 #
 # A command bench of signoff: SIGNOFF_HEADER (models, corner, seed), SIGNOFF_NETLIST (the cells: the
@@ -226,7 +226,7 @@ switch -- [lindex $argv 0] {
     linearity {
         set p [blocks]
         print_params $p
-        set n [expr {32 * 1024}]
+        set n [expr {256 * 1024}]
         set codes [run_model [write_params $p 1] +stim=ramp +points=$n +words=$n]
         if {[catch {::breve::linearity::ramp [::breve::codes::read $codes]} r]} { fail "linearity: $r" }
         ::breve::linearity::to_file $r [file join $dir linearity.dat]
