@@ -1,30 +1,8 @@
 comp_noise: noise of the comparator at its input and referred to the ADC input, a .noise estimate
-* ngspice has no periodic steady-state or periodic noise analysis, and its devices are silent in a
-* transient, so the noise is an estimate, from parts 1 and 2; parts 3 and 4 refer it to the ADC input:
-* 1. Integration time: the whole cell (xdut), loaded as in comp_decision (2.4 pF kit cap_cmim on INP and INN
-*    through kit rppd, CLK through a kit sg13g2_buf_4, CMP into a kit sg13g2_buf_1), decides at 1 mV.
-*    t_int is the time from ACTN falling (50 %) to DP and DN's mean crossing 0.6*vdd, where MP5/MP6 let go
-*    and the latch takes over. Taken on the fourth evaluation.
-* 2. Noise of the first stage: the cell's own preamplifier (subcircuit comp_pre of spice/comp.spice) at its
-*    evaluation bias (ACTN = 0: tail on, reset off), DP and DN held at 0.3*vdd (the middle of their ramp)
-*    by DC sources, whose currents are the output (through noiseless CCVS, 1 kohm). The input-referred
-*    spectrum S(f) (INP, INN at 0.4*vdd) is weighted by the integrate-and-dump window |H(f)|^2 =
-*    sinc^2(f*t_int) (whose single-sided noise bandwidth is 1/(2*t_int)) and integrated from 1 MHz (below,
-*    flicker acts as a slowly moving offset over a conversion) to 100 GHz.
-* The latch's own noise, divided by the preamplifier's gain (~5 at the firing point), is left out.
-* 3. Attenuation alpha = dTOP/dBP, in the same transient, on two instances of the array (cdac_core: its
-*    attenuation capacitor and top-switch junction included), each with VCM from a bench source at 0.4*vdd
-*    and the 30 fF wire estimate that spice/breve_core.spice puts on TOP and on REFH. Their top switches are
-*    on at the operating point (TOP, REFH at VCM) and open at 5 ns; all bottom plates step by 0.1 V at 10 ns;
-*    alpha from TOP at 9.9 ns and 20 ns. The cell's preamplifier loads TOP and REFH: on the first array at its
-*    evaluation bias (as in 2), where the pair's gate capacitance is largest and the DAC's charge is shared
-*    with it while the comparator decides, so that array's alpha refers the noise: vn_in = vn/alpha; on the
-*    second in reset (ACTN high, pair off), as the plates see it while the bottom plates switch (alpha_rst).
-* 4. Input capacitance of one input at 10 MHz (AC), the preamplifier at its evaluation bias (as in 2) and in
-*    reset: the load that the pair puts on TOP and, alike, on REFH.
-* Prints t_int_ns, the white input-referred density sn_nv (nV/sqrt(Hz) at 1 GHz), vn_uv (uV rms at the
-* comparator's input), alpha, alpha_rst, vn_in_uv = vn_uv/alpha (uV rms referred to the ADC input), and
-* cin_eval_ff, cin_rst_ff.
+* The preamplifier's .noise at its evaluation bias, weighted by the integrate-and-dump window sinc^2(f*t_int),
+* 1 MHz to 100 GHz, and referred to the ADC input through the array's alpha; the latch's own noise is left out.
+* Prints t_int_ns, sn_nv (nV/sqrt(Hz) at 1 GHz), vn_uv and vn_in_uv = vn_uv/alpha (uV rms), alpha, alpha_rst,
+* cin_eval_ff and cin_rst_ff (fF, one input evaluating and in reset).
 
 .param tclk = '1/96e6'
 .param vcm0 = '0.4*vdd'
@@ -34,7 +12,8 @@ comp_noise: noise of the comparator at its input and referred to the ADC input, 
 vdd  vdd  0 'vdd'
 vddc vddc 0 'vdd'
 
-* ---- part 1: the whole cell, for the integration time ----
+* ---- part 1: the whole cell, loaded as in comp_decision, for the integration time ----
+* t_int: ACTN falling to the mean of DP and DN crossing 0.6*vdd (the latch takes over), fourth evaluation
 vclk clk_src 0 pulse('vdd' 0 'tclk/2' 100p 100p 'tclk/2-100p' 'tclk')
 xbclk clkc clk_src vdd 0 sg13g2_buf_4
 vcm  cm 0 'vcm0'
@@ -48,6 +27,7 @@ xdut inp inn clkc vdd 0 cmp vddc 0 comp
 xload cmp_buf cmp vdd 0 sg13g2_buf_1
 
 * ---- part 2: the cell's preamplifier at its evaluation bias ----
+* DP, DN held at 0.3*vdd (mid-ramp) by sources whose currents are the output, through noiseless 1 kohm CCVS
 vnin  ninp 0 dc 'vcm0' ac 1
 vninn ninn 0 dc 'vcm0'
 vactn nactn 0 0
@@ -58,6 +38,7 @@ hp outp 0 vhp 1k
 hn outn 0 vhn 1k
 
 * ---- part 3: the array's attenuation, the preamplifier on TOP and REFH evaluating (a), in reset (r) ----
+* top switches open at 5 ns, bottom plates step by 0.1 V at 10 ns; alpha from TOP at 9.9 and 20 ns
 vacm acm 0 'vcm0'
 vaph aphi 0 pwl(0 'vdd' 5n 'vdd' 5.1n 0)
 vba  ba 0 pwl(0 0 10n 0 10.1n 0.1)

@@ -1,13 +1,7 @@
 comp_offset: comparator input offset by a binary search inside one run
-* The comparator is loaded as in comp_decision (2.4 pF kit cap_cmim on INP and INN, each fed through a kit
-* rppd; CLK at 96 MHz with 100 ps edges through a kit sg13g2_buf_4; CMP into a kit sg13g2_buf_1), at the
-* common mode 0.4*vdd.
-* The differential input vd = V(INP) - V(INN) is set with `alter` of the two DC sources (no re-parse, so the
-* run's mismatch sample stays the same through the search). Each step is a short transient of three clock
-* cycles (31 ns), starting from its own operating point; the decision read is the third one, at the end
-* of the third evaluation. CMP = 1 means vd lies below the trip point, so the search moves up.
-* 15 halvings from +/-100 mV leave a 6 uV bracket; a trip point at the edge of the range fails the run.
-* vos_mv: the trip point of vd = V(INP) - V(INN), in mV, signed (CMP = 1 for vd < vos).
+* Loaded as in comp_decision, common mode 0.4*vdd. 15 halvings of vd = V(INP) - V(INN) from +/-100 mV, set by
+* `alter` (the run's mismatch sample stays), each a three-cycle transient; a trip point at the edge fails the run.
+* Prints vos_mv, the trip point in mV, signed (CMP = 1 for vd < vos).
 
 .param tclk = '1/96e6'
 .param vcm0 = '0.4*vdd'

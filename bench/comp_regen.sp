@@ -1,12 +1,7 @@
 comp_regen: the comparator's decision time against its overdrive, about its own trip point
-* The comparator loaded as in comp_decision (2.4 pF kit cap_cmim on INP and INN through kit rppd, CLK at
-* 96 MHz with 100 ps edges through a kit sg13g2_buf_4, CMP into a kit sg13g2_buf_1), common mode 0.4*vdd.
-* The differential input alternates vofs +/- vod every cycle, vofs being the trip point that comp_offset
-* finds in the same sample (0 when run alone), so CMP toggles at each decision. Two transients of eight
-* cycles: vod = 1 mV, then vod = 100 uV; cycles 6 and 7 of each (one rising, one falling CMP) are timed
-* from CLK falling through vdd/2 to CMP crossing vdd/2.
-* Prints t_dec_1m_ns, t_dec_100u_ns (the later of rise and fall) and the regeneration time constant
-* tau_regen_ps = (t_dec_100u - t_dec_1m) / ln(10), for the model's late decisions.
+* Loaded as in comp_decision; vd alternates vofs +/- vod (vofs: comp_offset's trip point, 0 alone), eight cycles
+* at vod = 1 mV, then at 100 uV; cycles 6 and 7 timed from CLK falling to CMP crossing vdd/2.
+* Prints t_dec_1m_ns, t_dec_100u_ns (the later of rise and fall) and tau_regen_ps = (t_100u - t_1m)/ln(10).
 .param tclk = '1/96e6'
 .param vcm0 = '0.4*vdd'
 .param vofs = 0

@@ -1,11 +1,7 @@
 * dac_settling: MSB-cycle settling of the DAC, from EN_DRV rising to the top plate within 0.5 LSB of its final value
-* The array is driven as in the converter: sw_in's phase generator ends tracking and enables the drivers,
-* cdac_drv drives the bottom plates with the MSB trial (D9 = 1), cdac_core carries the top plate, loaded by the
-* comparator (held in reset) and the estimated wire loads that spice/breve_core.spice keeps, with VCM from vcm_buf.
-* The input sits at code 0's centre, so the MSB trial moves the top plate by the most (about 0.54 V).
-* Figure: t_settle_ns (the extracted array, where the configuration gives cdac_core its layout).
-* The blocks around the array, as schematics: in signoff/cdac_core.toml, where cdac_core alone is a cell, they come
-* from these files; where a configuration lists them as cells (signoff/breve.toml), its own copies are simulated.
+* sw_in, cdac_drv, cdac_core (loaded by the comparator in reset) and vcm_buf as in the converter; the input at code
+* 0's centre, so the MSB trial moves TOP the most (~0.54 V). Prints step_mv, alpha and t_settle_ns.
+* The blocks other than cdac_core from these files where it alone is a cell (signoff/cdac_core.toml).
 .include ../spice/sw_in.spice
 .include ../spice/cdac_drv.spice
 .include ../spice/comp.spice

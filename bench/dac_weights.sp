@@ -1,16 +1,7 @@
 dac_weights: the bit weights of the CDAC array and the DNL at each bit's major carry, with capacitor mismatch
-* cdac_core alone, VCM at 0.4*vdd, its top switch on (PHI_TOP = vdd), so TOP has its operating point. Each
-* bottom plate in turn gets a 1 V AC source (the others at AC ground). The transfer BP_k -> TOP at 1 MHz is
-* jwC_k / Y_TOP, where Y_TOP (the whole array, the attenuation capacitor, the switch) is the same for every k:
-* the ratios of the transfers are the ratios of the plates' capacitances, which set the charge each moves onto
-* TOP after sampling, with every unit's own cap_cmim mismatch draw (a run is one sample). Weights in LSB are
-* normalised to the sum of all eleven plates (the dummy on BP10 included), which is 1024 LSB:
-*     w_k = 1024 * H_k / sum_j H_j
-*     dnl_k = w_k - sum_{j<k} w_j - 1      (the step at the carry from code 2^k - 1 to 2^k, less 1 LSB)
-* Prints w_k - 2^k as werrK_lsb and dnlK_lsb for K = 0..9, and dnl_max_lsb, the largest |dnlK_lsb|.
-* The MSB carry has the largest spread (sqrt(1023) unit draws); a nominal run reads 0 everywhere.
-* kT/C: the total noise on TOP and on REFH with the top switches on (.noise from 1 kHz to 100 GHz, every
-* bottom plate at AC ground), the charge noise each holds once its switch opens: vn_top_uv, vn_refh_uv.
+* cdac_core alone, top switch on; each bottom plate in turn drives TOP with 1 V AC at 1 MHz: w_k = 1024 H_k / sum_j H_j
+* (dummy included), dnl_k = w_k - sum_{j<k} w_j - 1. Prints werrK_lsb = w_k - 2^k and dnlK_lsb (K = 0..9),
+* dnl_max_lsb, and the kT/C noise held on TOP and REFH, vn_top_uv and vn_refh_uv (.noise, 1 kHz to 100 GHz).
 
 .param vcm0 = '0.4*vdd'
 

@@ -1,8 +1,6 @@
 * pd_current: current into the analog macro's VDD, VREF and bias inputs while parked, clock stopped
-* The converter runs for 30 cycles (two conversions, still inside the hold that follows the reset's release, so
-* EOC flags no word), PD is raised, and the clock stops two cycles later (low). The current is
-* averaged over the last 200 ns of a 700 ns run, once the parked state has settled (a transient, not an
-* operating point, so no latch is left metastable). DVDD (the logic) is not counted. Figure: i_pd_ua.
+* 30 cycles of conversion, then PD high and the clock stopped low two cycles later; averaged over the last 200 ns
+* of 700 ns of transient (no latch left metastable). DVDD is not counted. Prints i_pd_ua.
 .include ../spice/breve_core.spice
 
 .param fclk=96e6

@@ -1,48 +1,16 @@
 * source_impedance: the largest source resistance that VIN tolerates, on the input switches and the real DAC array
-*
-* sw_in drives cdac_core as in sw_in_track: the top plate is held at VCM by the array's own top switch, VCM comes
-* from a bench source of 0.4*vdd through a 50 ohm rppd, TRK and PD come from sources through kit buf_1 cells,
-* EN_DRV is loaded with 97 fF of cap_cmim. VIN comes from an ideal source through a kit rppd of rsrc ohm at
-* typical (its width kept at 4 um, its length follows rsrc; at the corners the rppd moves with its sheet:
-* r_src_ohm prints the value the run had).
-* Source capacitance: none on the source side (the ideal source would short it); on the pin side a route of
-* ~1 mm to the macro, 0.1 pF of cparasitic. A driver needs no charge bucket of its own: sw_in's 7.5 pF input
-* reservoir is one, and any capacitance on the pin adds to it and lengthens the step's time constant.
-*
-* Time line, T = 1/96 MHz, track = 2T, hold = 10T as in the converter; 1 ns after a track's end the TGs are open:
-*  0-3 ns hold; 3-8 track at VIN = 0; 8-13 hold;
-*  ta = 13 ns: TRK rises and the source steps 0 -> vdd together, 2T track. A step that lands as tracking starts
-*    is the worst a step can land: the source has only the track time to carry the reservoir and the array;
-*  1 ns after: the source steps vdd -> 0 in the hold (a step at the sampling edge, as a multiplexer switched
-*    then makes); tb = ta + 12T: 2T track. The reservoir has followed the source in the hold: what the source
-*    carries in the track is the array's charge kick alone;
-*  1 ns after: the source steps 0 -> vdd in the hold; tc = tb + 12T: 2T track (the kick, upward);
-*  td = tc + 2T + 3 ns: TRK rises and the source steps vdd -> 0 together, 2T track (the short hold is enough:
-*    the reservoir and the plates stand at vdd already, as after 10T at vdd);
-*  te = td + 2T + 2 ns: a long track, with the source ramped 0 -> vdd -> 0 from tr0 = te + 1 ns, each half in
-*    t_half.
-*
-* Figures:
-*  err_up_lsb, err_dn_lsb: charge-weighted bottom-plate voltage sum(C_i*V(BP_i))/Ctot minus the source when the
-*    TRK source starts to fall after 2T of tracking (sw_in_track's measure), in LSB of vdd/1024, for the two
-*    steps at track start; track_err_lsb: the larger in magnitude of the two, with its sign.
-*  kick_up_lsb, kick_dn_lsb: the same for the two steps at the sampling edge; kick_err_lsb: the larger.
-*  i_pin_lo_ua, i_pin_hi_ua: the current out of VIN into the source at the end of the tracks after the steps at
-*    track start, at VIN = 0 and VIN = vdd: once the step has settled (small rsrc), the input's leakage, whose
-*    drop in rsrc is an error of the sample.
-*  tau_total_ps: lag of the charge-weighted bottom plate behind the source over the ramp's slope (sw_in_track's
-*    tau_src_mid_ps): rsrc times the pin's capacitance plus the array's own R_i*C_i. Mean of the up ramp at
-*    0.9*vdd and the down ramp at 0.1*vdd, each 0.9*t_half after its start: t_half is at least 7 time
-*    constants of the estimate rsrc*11 pF, so the lag has settled there to better than 0.5%.
-*  tau_array_ps: the same from the VIN pin (the array and switches alone).
-*  c_vin_pf: the source's current over the ramp's slope: the capacitance that the source charges.
-*  r_src_ohm: a copy of the source rppd under 0.1 V: its resistance at the run's corner.
+* sw_in on cdac_core as in sw_in_track; VIN from a source through a kit rppd of rsrc ohm at typical, 0.1 pF of route.
+* Prints, in LSB after 2T of tracking: err_up_lsb, err_dn_lsb and track_err_lsb (the larger) for steps at track
+* start, kick_up_lsb, kick_dn_lsb and kick_err_lsb for steps at the sampling edge; i_pin_lo_ua, i_pin_hi_ua (out of
+* VIN at the tracks' end); from the ramp tau_total_ps, tau_array_ps (from the pin), c_vin_pf; r_src_ohm.
 
 .param rsrc = 100
 .param tclk = {1/96e6}
 .param wsrc = 4u
 * rppd: 260 ohm a square at typical on w + 6 nm, and a head of 35 ohm.um at each end (the kit's resistors_mod.lib)
 .param lsrc = {(rsrc - 2*35e-6/wsrc)*(wsrc + 6n)/260}
+* time line, T = 1/96 MHz: ta, td: TRK rises as the source steps (up, down); tb, tc: the source stepped 1 ns after
+* the last track (down, up), in the hold; te: a long track, the ramp 0 -> vdd -> 0 from tr0, each half in t_half
 .param ta = 13n
 .param tb = {ta + 12*tclk}
 .param tc = {tb + 12*tclk}

@@ -1,10 +1,7 @@
 * staircase: the whole breve-telemetry converter on a six-level staircase
-* Transistor-level blocks with the SAR logic in d_cosim. One warm-up conversion at the last level, then two
-* conversions at each of six levels at code centres; the first conversion after each step is scored too.
-* VCM starts from the operating point (preset); the VCM boost runs for the first 40 cycles after reset release,
-* and the logic flags no word for the four conversions that sample while it runs (design review R11): they run
-* at the warm-up level, before the warm-up conversion.
-* The post (meas/staircase_post.tcl) reads staircase.dat and prints each code, its error and err_max_lsb.
+* After the four conversions that the logic holds while the VCM boost runs (R11), one warm-up conversion at the
+* last level, then two at each of six code centres; VCM preset. Prints p_active_mw (mW); meas/staircase_post.tcl
+* reads staircase.dat and prints each code, its error and err_max_lsb.
 .include ../spice/breve_core.spice
 
 .param fclk=96e6

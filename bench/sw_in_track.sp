@@ -1,45 +1,8 @@
 * sw_in_track: input switches and phase generator on the real DAC array
-*
-* sw_in drives cdac_core: the top plate is held at VCM by the array's own top switch, VCM comes from a bench
-* source of 0.4*vdd through a 50 ohm rppd (the VCM buffer's output), REFH stays on its hold capacitor.
-* VIN comes from a bench source through a 100 ohm rppd; TRK and PD come from sources through kit buf_1 cells;
-* EN_DRV is loaded with 97 fF of cap_cmim, the ten driver enables it will drive.
-*
-* Time line (ns): 0-3 hold (the bootstrap capacitor charges); 3-13 track at VIN = 0; 15 VIN steps to vdd;
-* 23-43.84 track (20.84 ns, two cycles) after the full-scale upward step; 46 VIN steps back to 0;
-* 53.84-74.68 track after the full-scale downward step; from 84.68 a long track with VIN ramped 0 -> vdd
-* -> 0 at 20 mV/ns (beyond the 14 mV/ns peak slope of a full-scale Nyquist sine); 222 PD rises.
-*
-* Figures:
-*  tau_LEVEL_ps: tracking time constant of the array at the VIN pin level LEVEL, from the ramp: in a steady
-*    ramp of slope S the top plate stands still, each C_i charges at S, and the bottom plates lag the VIN pin
-*    by R_i*C_i*S. The lag of the charge-weighted bottom plate sum(C_i*V(BP_i))/Ctot over the pin's slope is
-*    the array's sum(C_i*R_i*C_i)/Ctot, the time constant that sets the sampled value's error (the 100 ohm
-*    source adds a lag common to every level, printed apart as tau_src_mid_ps). Mean of the up and down
-*    ramps, so a static offset cancels.
-*  tau_mid_ps at vdd/2; tau_spread_ps = max - min over the eleven levels 0.1..1.1 V and vdd/2.
-*  tau_msb_mid_ps, tau_lsb_mid_ps: bits 9 and 0 alone at vdd/2 (the binary sizing).
-*  t_top_to_tg_ps: PHI_TOP falling through vdd/2 to the N gate line g falling through vdd/2: the TG opens when
-*    its NMOS does (near VIN = 0 the NMOS alone conducts; higher up the boosted NMOS still conducts after the
-*    PMOS is off); t_top_to_pgate_ps: the same to the P gate line h rising through vdd/2, for the record.
-*  t_tg_to_drv_ps: the later of the two TG gates through vdd/2 to EN_DRV rising through vdd/2.
-*  t_trk_to_drv_ps: TRK at the sw_in pin falling through vdd/2 to EN_DRV rising through vdd/2.
-*    Each is the worst of the two track ends (VIN = vdd and VIN = 0: g falls from a different level).
-*  t_drv_to_top_ps, t_top_to_tgon_ps: track start: EN_DRV falling to PHI_TOP rising, and PHI_TOP rising to
-*    the first TG gate through vdd/2 (g rising or h falling); worst of the two track starts.
-*  track_err_lsb: charge-weighted bottom-plate voltage minus the VIN source when the TRK source starts to
-*    fall (the track end's edges, coupled through PHI_TOP, would otherwise count), after 20.84 ns of tracking that follows a full-scale step (0 -> vdd, then vdd -> 0); the larger in
-*    magnitude, in LSB of vdd/1024. top_res_lsb: TOP minus REFH at the same instant (the top switch's residue:
-*    cdac_core's figure). samp_err_lsb: the whole sampled error, from the charge kept on TOP, at PHI_TOP
-*    falling through 0.05*vdd (both top switches off, the TGs not yet moving), referred to the input:
-*    (BP - VIN) - (TOP - REFH)/alpha - HB, HB being the hold capacitor's return node in cdac_core and alpha the
-*    array's attenuation dTOP/dBP (0.69: cdac_core's attenuation capacitor), measured on a second array;
-*    it adds the two top switches' charge injection, which TOP and REFH do not share exactly.
-*  pd_*: PHI_TOP, g, EN_DRV (mV) and h (V) 23 ns after PD rises.
-*  i_pd_swin_ua: sw_in's supply current 23-33 ns after PD rises, TRK high (parked: no static path, leakage).
-*  dev_volts.dat: every node of sw_in over the whole run (ports as p_PORT, inner nodes as n_NODE), from which
-*    meas/dev_volts.tcl prints vdev_max_v, the largest |VGS|, |VGD| or |VDS| of any sw_in device, and
-*    vjunc_max_v, the largest drain or source to bulk (design review R14: the process allows 1.65 V).
+* sw_in drives cdac_core; VIN through a 100 ohm rppd, VCM 0.4*vdd through 50 ohm, EN_DRV on 97 fF. Full-scale steps
+* up (track 23-43.84 ns) and down (53.84-74.68 ns), a 20 mV/ns ramp 0 -> vdd -> 0 from 88 ns, PD high at 222 ns.
+* Prints, in ps: tau_LEVEL_ps, tau_mid_ps, tau_spread_ps, tau_{msb,lsb,src}_mid_ps and the phase gaps t_*_ps; in LSB:
+* track_err_lsb, top_res_lsb, samp_err_lsb; pd_*_mv, pd_h_v, i_pd_swin_ua; and dev_volts.dat for meas/dev_volts.tcl.
 
 .param s_ramp = 20e6
 .param t_up = {vdd/s_ramp}
@@ -146,6 +109,7 @@ let top_res_lsb = res_max
 let samp_err_lsb = smp_max
 print track_err_lsb top_res_lsb samp_err_lsb alpha
 
+* --- track end: PHI_TOP to g (the TG opens with its NMOS), TG gates to EN_DRV, TRK to EN_DRV; worst of the two
 let g1 = 1
 let g2 = 1
 foreach tdv 43e-9 74e-9
@@ -185,7 +149,7 @@ foreach tdv 43e-9 74e-9
 end
 print t_top_to_tg_ps t_top_to_pgate_ps t_tg_to_drv_ps t_trk_to_drv_ps
 
-* --- track start: EN_DRV falls, PHI_TOP rises, the TGs close
+* --- track start: EN_DRV falls, PHI_TOP rises, the TGs close (the worst of the two)
 foreach tdv 22.9e-9 53.7e-9
   meas tran tk when v(trk)=$&half rise=1 td=$tdv
   meas tran te when v(en_drv)=$&half fall=1 td=$tdv
@@ -213,7 +177,9 @@ foreach tdv 22.9e-9 53.7e-9
 end
 print t_drv_to_top_ps t_top_to_tgon_ps
 
-* --- tracking time constant against level, from the ramps (up from 88 ns, down from 90 ns + t_up)
+* --- tracking time constant against level, from the ramps (up from 88 ns, down from 90 ns + t_up): in a steady
+*     ramp the bottom plates lag the pin by R_i*C_i*S, so the charge-weighted lag over the slope is the array's
+*     sum(C_i*R_i*C_i)/Ctot; mean of the up and down ramps, so a static offset cancels
 let tdn = 89e-9 + tup
 let tmax = 0
 let tmin = 1e9

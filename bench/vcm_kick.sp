@@ -1,33 +1,8 @@
 * vcm_kick: VCM at the sampling instant under a full-scale alternating input (design review R3)
-* The converter's analog part as in bench/dac_settling.sp: sw_in, cdac_drv, cdac_core, comp (the array's load,
-* held in reset with CLK high), vcm_buf (IBIAS from a kit PMOS mirror of an ideal 5 uA), and the estimated wire
-* loads of spice/breve_core.spice. TRK and the ten D bits come from bench sources through kit sg13g2_buf_2 cells,
-* as the logic's interface buffers drive them, delayed by the logic's conservative clock-to-Q (0.751 ns, the
-* d_cosim delay of breve_core) and with the bridges' 40 ps edges.
-*
-* Conversion n runs cycles 12n .. 12n+11 of T = 10.42 ns: TRK high in cycles 0-1 (falls at the start of cycle 2),
-* D = 1000000000 (the MSB trial) in cycle 2, then D steps straight to the conversion's final code at the start of
-* cycle 3 and holds it through the next conversion's tracking, as sar_ctrl does after its last decision.
-* The search is not run bit by bit: what VCM sees is the bottom plates' charge at track start (the final code
-* against the new input) and the top plate's return to VCM, which the shortcut keeps; the trials of cycles 3..11
-* move the bottom plates and the isolated top plate, not VCM. The comparator is in reset, so CMP is not used.
-*
-* The input, from a bench source through a 100 ohm kit rppd, alternates between the centres of codes 20 and 1003
-* every conversion (a full-scale input at fs/2), switching 4 ns after the clock edge into cycle 2 (about 3 ns after
-* the sampling edge); ten conversions, 1.16 us.
-* At every track start the bottom plates move by about 0.94 V and the top plate, tied to VCM by then, pulls
-* about 2.3 pC through the top switch from VCM; the buffer has until the next sampling instant to recover.
-*
-* Figures, at each sampling instant (PHI_TOP falling through vdd/2) of conversions 2..9:
-*   vcm_err_mv_cN    V(VCM) - 0.4*vdd, mV, signed
-*   vcm_slope_mv_ns_cN  slope of V(VCM) over the 1 ns that ends 0.2 ns before the instant, mV/ns, signed: the
-*                    loop's recovery from the kick. The window stops short of the sampling edge itself, whose
-*                    gate feedthrough (PHI_TOP into VCM through both top switches, ~0.6 mV in ~0.1 ns, the same
-*                    on TOP and REFH) starts about 0.1 ns before the crossing and is not VCM's settling.
-*   vcm_err_mv       the signed error of largest magnitude over conversions 2..9
-*   vcm_slope_mv_ns  the signed slope of largest magnitude over conversions 2..9
-*   vcm_kick_mv      the largest excursion of V(VCM) from 0.4*vdd over conversions 2..9 (for the record)
-* Budget (R3): |vcm_err_mv| <= 30, |vcm_slope_mv_ns| <= 0.5.
+* The analog part as in dac_settling; TRK and D from sources through kit buffers, 0.751 ns late: the MSB trial in
+* cycle 2, then the final code at once (VCM sees the plates' charge at track start alone). The input alternates codes
+* 20 and 1003, ten conversions. Prints, at conversions 2..9, vcm_err_mv_cN (mV) and vcm_slope_mv_ns_cN (mV/ns, over
+* 1 ns ending 0.2 ns before the instant), and the worst: vcm_err_mv, vcm_slope_mv_ns, vcm_kick_mv.
 .param fclk=96e6
 .param tclk={1/fclk}
 .param lsb={vdd/1024}

@@ -1,20 +1,8 @@
 vcm_loop: loop gain of the VCM buffer in unity feedback, with its decap and the array as load
-* The cell vcm_buf is vcm_buf_core with FB tied to VCM; here the same core is closed through a series source
-* VINJ from VCM to FB (the inverting input's gate, a high-impedance node), so the DC operating point is the
-* cell's own (VINJ is 0 V at DC) and, for AC, VINJ breaks the loop (Middlebrook voltage injection):
-*     T = -V(VCM)/V(FB)        (T = +A0 at low frequency, phase from 0 deg down)
-*     phase margin = 180 + phase(T) at |T| = 1
-* Load on VCM: the 90 pF decap inside the cell, and the top plate and the hold capacitor (2.41 pF each, kit
-* cap_cmim) through kit rppd resistors of about 100 ohm standing for the closed NMOS top switches.
-* IBIAS: an ideal 5 uA into a kit PMOS diode, mirrored by a matched kit PMOS into the IBIAS pin.
-* PD is held low; BOOST is the parameter boost (0: normal operation; 1: the boosted mode of the first 40 cycles
-* after power-down release, with its second tail and wider mirror, design review R15).
-* Damping, in the time domain (transient only):
-*  - the same VINJ steps by 2 mV at 1 us: VCM answers with the closed loop's step response (overshoot, 2% settling);
-*  - a second, unbroken instance, the cell vcm_buf itself with the same load, takes a 0.37 pC kick at 1 us through a
-*    kit cap_cmim of 0.25 pF driven by a 1.2 V step (about 4 mV on VCM); its recovery gives the time constant,
-*    to compare with 1/(2 pi UGF), and any undershoot.
-* Prints: pm_deg, ugf_mhz, a0_db, vcm_mv, step_overshoot_pct, step_settle_ns, kick_tau_ns, kick_undershoot_pct.
+* vcm_buf_core closed through VINJ from VCM to FB (Middlebrook voltage injection): T = -V(VCM)/V(FB), phase margin
+* 180 + phase(T) at |T| = 1. Load: TOP and REFH (2.41 pF each) through ~100 ohm; boost = 0 or 1 (R15). In the
+* transient VINJ steps by 2 mV, and the unbroken cell vcm_buf takes a 0.37 pC kick (~4 mV), both at 1 us.
+* Prints pm_deg, ugf_mhz, a0_db, vcm_mv, step_overshoot_pct, step_settle_ns, kick_tau_ns, kick_undershoot_pct.
 
 .param boost=0
 

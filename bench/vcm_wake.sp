@@ -1,15 +1,7 @@
 vcm_wake: VCM buffer wake from a discharged VCM, and its active and parked supply current
-* The buffer starts parked (PD = 1, VCM held at VSS). PD falls at 50 ns; BOOST is high for the first
-* 40 cycles of 10.42 ns after release, as sar_ctrl drives it; at 4.0 us PD rises again and the cell parks.
-* Load on VCM: the top plate and the hold capacitor (2.41 pF each, kit cap_cmim) through kit rppd resistors
-* of about 100 ohm, standing for the closed NMOS top switches (the logic holds cycle 0, tracking, in wake).
-* IBIAS: an ideal 5 uA into a kit PMOS diode, mirrored by a matched kit PMOS into the IBIAS pin.
-* PD and BOOST come from the logic supply through kit sg13g2_buf_2 cells (real edges and drive).
-* Prints: t_vcm_ns (PD release to the last time VCM is 10 mV off its final value), vcm_final_mv,
-* i_active_ua (VDD + VREF + IBIAS pins, settled, BOOST low), i_pd_ua (the same, parked, from the transient),
-* i_wake_ua (the same supply current while VCM slews with BOOST high, 50..100 ns after release),
-* handoff_step_mv (VCM settled after the hand-off less VCM just before BOOST falls: the step that the end of the
-* boost leaves on VCM, design review R15).
+* Parked until PD falls at 50 ns, BOOST high for 40 cycles of 10.42 ns as sar_ctrl drives it, parked again at 4 us;
+* load TOP and REFH (2.41 pF each) through ~100 ohm. Prints t_vcm_ns (to the last time 10 mV off), vcm_final_mv,
+* i_active_ua, i_pd_ua, i_wake_ua (VDD + VREF + IBIAS; settled, parked, slewing) and handoff_step_mv (R15).
 
 .param tpd = 50n
 .param tcyc = 10.42n

@@ -1,11 +1,7 @@
 * wake: power-down release of the whole breve-telemetry converter and its first conversions
-* The macro starts parked (PD high) with VCM discharged to 0 V and the clock running; PD is released at
-* t_rel; the logic restarts through its synchroniser with the VCM boost for 40 cycles. The input sits at the
-* centre of code `code` (.param, default 1023: the MSB trial then takes TOP lowest, where the off top switch
-* leaks if VCM is still low; a row's `at` sets code = 0 for the other end). The post (meas/wake_post.tcl)
-* scores every word that EOC flags after release against the settled code (the last flagged word): t_wake_ns
-* from PD release to the first flagged word, bad_words more than 2 LSB off. The control section prints, for
-* each conversion after release, VCM at its sampling instant and TOP's lowest point in its MSB cycle.
+* Parked with VCM at 0 V and the clock running; PD released at trel; the input at code `code`'s centre (1023: the MSB
+* trial takes TOP lowest). meas/wake_post.tcl scores every word EOC flags: t_wake_ns and bad_words (> 2 LSB off);
+* the deck prints VCM at each sampling instant and TOP's lowest point in each MSB cycle.
 .include ../spice/breve_core.spice
 
 .param fclk=96e6

@@ -1,22 +1,7 @@
 # cdac_core: layout of the CDAC core from the kit's PCells
-#
-# Floor plan (um, x = 0 is the axis of symmetry):
-#
-#   main array (TOP)          centre                    hold array (REFH), mirror image
-#   +--------------------+  +--------------------+  +--------------------+
-#   | ring of VSS dummies|  | TOP atten. | REFH   |  | ring of VSS dummies|
-#   |  32 x 32 units     |  | caps x 2   | caps x2|  |  32 x 32 units     |
-#   |  bit columns in    |  | top switch | twin   |  |  all on HB         |
-#   |  mirrored pairs    |  |   (ptap above/below)|  |                    |
-#   +--------------------+  +--------------------+  +--------------------+
-#   BP0..BP10 trunks (M2) <- ports        VCM PHI_TOP    HB trunks (M2), joined -> rppd -> VSS
-#
-# Unit: cap_cmim 1.2 x 1.2 um at a 4.0 x 3.6 um pitch. Every unit, active or dummy, is the same PCell with
-# the same Metal5 plate (a tab below the MIM holds its Via4 0.81 um clear of the MIM). TOP runs on a
-# TopMetal1 pad on every unit and, through a TopVia2 on each, on a TopMetal2 strip a column; the bit plates
-# drop through a wider Metal4 copy of the plate to Metal3 lines under their column, each line as wide as its share of
-# the column's units over its run, and Metal2 trunks below the array.
-#
+# Two mirrored N x N arrays of 1.2 um cap_cmim units in rings of VSS dummies (TOP's, and the hold array on REFH);
+# between them the attenuation capacitors and the top switch with its twin. TOP on TopMetal1 pads and TopMetal2
+# strips over every unit; bit plates down through Metal4 to Metal3 lines and Metal2 trunks (design-failures C16).
 # Usage: $PYTHON_EXE layout/cdac_core.py [OUT.gds] [N] [CELL]   (N = units a side: 32, or 8 to try the flow)
 import os
 import sys

@@ -1,5 +1,5 @@
-# cdac_core layout plot
-# Usage: $PYTHON_EXE layout/plot.py [GDS] [PNG]   draws the GDS's top cell with the kit's layer colours
+# plot.py: PNG of the cdac_core layout, the GDS's top cell in the kit's layer colours
+# Usage: $PYTHON_EXE layout/plot.py [GDS] [PNG]
 import sys
 import os
 import klayout.lay as lay

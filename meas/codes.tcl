@@ -1,7 +1,6 @@
-# codes.tcl: the code records of breve-telemetry's real-number model, and comparing their codes.
-# A record is a text file of one line a converted word, in order: "<n> <code>", n = 0, 1, 2, ... and code in
-# 0..2^nbits-1. Lines starting with # are comments; blank lines are skipped. Anything else is an error that
-# names the file and line, never an empty result.
+# codes.tcl: reading and comparing the code records of breve-telemetry's real-number model
+# A record: one line a word, "<n> <code>", n = 0, 1, 2, ...; lines starting with # are comments, blank lines
+# are skipped; anything else is an error that names the file and line.
 namespace eval ::breve::codes {}
 
 # Errors unless nbits is a whole count of bits the readers can hold (1..30).

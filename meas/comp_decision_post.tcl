@@ -1,8 +1,5 @@
-# Post of the comp_decision bench: decision time from the comparator's CLK falling through vdd/2 (evaluation
-# starts) to CMP crossing vdd/2. The deck alternates the input's sign every cycle, so CMP must change once in
-# every evaluation: rising in even cycles, falling in odd ones. Cycles 6-7, 14-15 and 22-23 (the last two of
-# each common mode, 0.4 vdd, +30 mV, -30 mV) are scored; a decision missing, late past the next clock edge or
-# of the wrong sign fails the run.
+# comp_decision_post.tcl: decision times of the comp_decision bench, CLK falling to CMP crossing vdd/2
+# Cycles 6-7, 14-15 and 22-23 scored; a decision missing, past the next clock edge or of the wrong sign fails.
 # Usage: tclsh meas/comp_decision_post.tcl [record]   (default $SIGNOFF_DIR/comp_decision.dat; SIGNOFF_VDD)
 source [file join [file dirname [info script]] wave.tcl]
 

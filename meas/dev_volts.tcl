@@ -1,8 +1,5 @@
-# dev_volts.tcl: the largest voltage between the terminals of every MOS device of a cell over a transient
-# (design review R14: every sw_in device within the process's 1.65 V).
-# The deck writes, with wr_vecnames and wr_singlescale, one vector a node of the cell: p_PORT for each port
-# (the net it is wired to in the bench) and n_NODE for each inner node. Every node of every MOS device must be
-# in the record, or the post fails.
+# dev_volts.tcl: the largest voltage between the terminals of any MOS device of a cell over a transient (R14)
+# The record (wr_vecnames, wr_singlescale): p_PORT for each port, n_NODE for each inner node; a node missing fails.
 # Usage: tclsh meas/dev_volts.tcl NETLIST CELL [RECORD]   (default record $SIGNOFF_DIR/dev_volts.dat)
 source [file join [file dirname [info script]] wave.tcl]
 

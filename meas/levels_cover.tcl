@@ -1,8 +1,6 @@
-# levels_cover.tcl: do the six staircase levels (meas/levels.tcl) expose every wiring slip between the logic and
-# the DAC? An ideal 10-bit SAR reads each level at its code centre with one fault in its DAC wiring: each of the
-# 20 bits stuck at 0 or 1, and each of the 45 swapped pairs. A fault is caught where some level reads more than
-# 0.5 LSB (the typical limit) from its code. Prints each missed fault and levels_missed = N.
-# Usage: tclsh meas/levels_cover.tcl
+# levels_cover.tcl: the DAC wiring slips that the six staircase levels (meas/levels.tcl) leave uncaught
+# An ideal SAR with each of the 20 stuck bits and 45 swapped pairs; caught where a level reads > 0.5 LSB off.
+# Prints each missed fault and levels_missed = N. Usage: tclsh meas/levels_cover.tcl
 source [file join [file dirname [info script]] levels.tcl]
 
 namespace eval ::breve::cover { namespace export sar }

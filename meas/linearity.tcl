@@ -1,7 +1,5 @@
-# linearity.tcl: DNL and INL of breve-telemetry's codes from the histogram of a slow uniform full-scale ramp.
-# The end codes 0 and 2^N-1 are excluded (the ramp overdrives them). Code widths are in LSB of the mean width
-# of codes 1..2^N-2 (an end-point fit): DNL_k = h_k / mean(h_1..h_(2^N-2)) - 1. INL is the running sum of DNL
-# over codes 1..2^N-2 less the straight line through its first and last values, so it is 0 at both ends.
+# linearity.tcl: DNL and INL of breve-telemetry's codes from the histogram of a slow uniform full-scale ramp
+# End codes excluded; widths in LSB of the mean width of codes 1..2^N-2; INL end-point fitted (0 at both ends).
 source [file join [file dirname [info script]] codes.tcl]
 
 namespace eval ::breve::linearity {

@@ -1,8 +1,5 @@
-# sndr.tcl: SNDR, SFDR and ENOB of a coherent sine record of breve-telemetry's codes.
-# The record holds N codes (N a power of two, at least 1024) over `cycles` whole periods (cycles odd, so
-# coprime with N, and below N/2). No window: the sine falls in bin `cycles` alone. The one-sided power of
-# bins 1..N/2 is used (bin N/2 counted once, the others twice); DC is excluded, and the mean is taken off
-# before the FFT, which changes bin 0 alone.
+# sndr.tcl: SNDR, SFDR and ENOB of a coherent sine record of breve-telemetry's codes
+# N codes (a power of two, >= 1024) over `cycles` periods (odd, < N/2), no window; one-sided power, DC excluded.
 source [file join [file dirname [info script]] codes.tcl]
 
 namespace eval ::breve::sndr {

@@ -1,10 +1,6 @@
-# staircase.tcl: the code error of breve-telemetry's whole-converter staircase.
-# The deck (bench/staircase.sp) writes staircase.dat with wrdata: EOC, DOUT0..DOUT9, VIN, VCM.
-# Conversion 0 is a warm-up at the last level; conversions 2k-1 and 2k are at level k (1..6), so conversion
-# 2k-1 is the first after a step. These are the words that EOC flags: the logic flags none for the four
-# conversions that sample while the VCM boost runs after reset release (design review R11). Each word is read
-# 2 ns after EOC rises (DOUT and EOC leave one register through equal buffers), and every bit must be a clean
-# logic level there.
+# staircase.tcl: the code error of breve-telemetry's whole-converter staircase
+# staircase.dat (bench/staircase.sp): EOC, DOUT0..DOUT9, VIN, VCM. Conversion 0 is the warm-up at the last level,
+# 2k-1 and 2k are at level k; each word read 2 ns after EOC rises, every bit a clean logic level.
 source [file join [file dirname [info script]] wave.tcl]
 source [file join [file dirname [info script]] levels.tcl]
 

@@ -1,5 +1,4 @@
-# Post of the staircase bench: prints each conversion's code and error in LSB, and err_max_lsb over every
-# word that EOC flags: the warm-up, conversion 0, is scored too (VCM is preset, so it must read the last level).
+# staircase_post.tcl: each conversion's code and error in LSB, and err_max_lsb over every flagged word
 # Usage: tclsh meas/staircase_post.tcl [record]   (default $SIGNOFF_DIR/staircase.dat; vdd from SIGNOFF_VDD)
 source [file join [file dirname [info script]] staircase.tcl]
 

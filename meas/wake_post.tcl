@@ -1,8 +1,5 @@
-# Post of the wake bench: scores every word that EOC flags after PD release (design review R11).
-# The settled code is the last flagged word. bad_words counts the flagged words more than 2 LSB from it;
-# t_wake_ns runs from PD release to the first flagged word (EOC rising), and is printed only when no flagged
-# word is bad: a wrong word that EOC flags is a word the user reads, so it voids the wake time. A record that
-# can't be scored (no PD release, fewer than three flagged words, a bit off the rails) is an error.
+# wake_post.tcl: every word that EOC flags after PD release, against the settled (last flagged) word (R11)
+# Prints bad_words (> 2 LSB off) and t_wake_ns, PD release to the first flagged word, only when none is bad.
 # Usage: tclsh meas/wake_post.tcl [record]   (default $SIGNOFF_DIR/wake.dat; vdd from SIGNOFF_VDD)
 source [file join [file dirname [info script]] wave.tcl]
 

@@ -1,15 +1,9 @@
-# model bench: breve_model with the block parameters of this corner and sample
-#
+# bench.tcl: the model bench, breve_model with the block parameters of this corner and sample
 #   tclsh model/bench.tcl sndr       block runs, then SNDR of a coherent sine near Nyquist (noise on)
 #   tclsh model/bench.tcl agree      nominal block runs, the transistor staircase, and the model on its levels
 #   tclsh model/bench.tcl linearity  block runs, then DNL and INL from a slow ramp, 32 conversions a code
-#                                    (noise on; for make linearity, too long for CI)
-#
-# A command bench of signoff: SIGNOFF_HEADER (models, corner, seed), SIGNOFF_NETLIST (the cells: the
-# extracted cdac_core where it is drawn), SIGNOFF_DIR, SIGNOFF_VDD. Each block run is a project bench deck,
-# simulated as signoff simulates it: the header, the cells and the kit's standard cells, then the deck's body.
-# The parameters go to build/model/tb_model through SIGNOFF_DIR/params.txt. Exits non-zero when a simulation
-# fails or a figure is missing.
+# A command bench of signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD); exits non-zero when a
+# simulation fails or a figure is missing.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root meas codes.tcl]
 source [file join $root meas sndr.tcl]

@@ -1,18 +1,9 @@
-// breve_model: real-number model of breve-telemetry's analog part around its SAR logic
-//
-// The logic is the product's own rtl/sar_ctrl.sv. The analog part, in volts at the VIN pin:
-//   sample (TRK falls, the top switch opens first):
-//       vs = vin - e_trk(vin, slope) + n_ktc,   e_trk = -e_samp + tau(vin) * slope,   n_ktc ~ N(0, sigma_ktc)
-//   DAC level of code d (weights in LSB, mismatch included):
-//       vdac(d) = (vref / 1024) * sum_k d[k] * w[k]
-//   trial (CLK falls while CMP_EN is high): the bit switched at the last rising edge has had t_dac to settle,
-//       x = vs - vdac(d) - (vdac(d_prev) - vdac(d)) * exp(-t_dac / tau_dac) + vos_in + n_comp
-//       n_comp ~ N(0, sigma_comp);  CMP = (x > 0)
-//   a decision later than the evaluation window keeps the previous CMP (the comparator's SR latch):
-//       t_dec = t_dec_1m + tau_regen * ln(1 mV / (alpha * |x|)) > t_window
-// Every parameter is read at time 0 from the file named by +params=FILE, as `name value` lines (SI units,
-// `#` starts a comment line);
-// the model stops on a missing, unknown or garbled line. +seed=N seeds the noise (xorshift64*, Box-Muller).
+// breve_model: real-number model of breve-telemetry's analog part around its SAR logic (rtl/sar_ctrl.sv)
+// Volts at the VIN pin. Sample (TRK falls): vs = vin + e_samp - tau(vin)*slope + n_ktc. Trial (CLK falls, CMP_EN):
+// x = vs - vdac(d) - (vdac(d_prev) - vdac(d))*exp(-t_dac/tau_dac) + vos_in + n_comp, CMP = (x > 0), kept when
+// t_dec_1m + tau_regen*ln(1 mV/(alpha*|x|)) > t_window (the SR latch); vdac(d) = vref/1024 * sum_k d[k]*w[k].
+// Parameters from +params=FILE, `name value` lines in SI units (# lines are comments; a missing, unknown or garbled
+// line stops the run); +seed=N seeds the noise (xorshift64*, Box-Muller).
 `timescale 1ps / 1fs
 module breve_model (
     input  real        vin,        // V at the VIN pin, valid at each rising CLK edge

@@ -1,12 +1,9 @@
-// tb_model: breve_model converting a sine, a ramp or a staircase, at 96 MHz (8 MS/s)
-//
-// The clock's first rising edge is at T/2 and RST_N rises at T, PD stays low, as in bench/staircase.sp.
-// VIN and its slope are set at each falling CLK edge for the next rising edge, where the model samples.
+// tb_model: breve_model converting a sine, a ramp or a staircase, at 96 MHz (8 MS/s), timed as bench/staircase.sp
 //   +stim=sine  +cycles=C +points=N [+dbfs=A]  VIN = vref/2 + A sin(2 pi C/N fs t), A = 10^(dbfs/20) vref/2
 //   +stim=ramp  +points=N                       VIN from -2 LSB to vref + 2 LSB over N conversions
 //   +stim=steps +steps=FILE                     VIN piecewise constant: `time_s vin_v` lines, each from its time
 //   +words=W +out=FILE                          write the first W words that EOC flags, as `n code` lines
-// +params=FILE and +seed=N go to the model. The run fails when the W words don't come in time.
+// +params=FILE and +seed=N go to the model; VIN is set at each falling CLK edge. Fails when the W words don't come.
 `timescale 1ps / 1fs
 module tb_model;
     localparam real T  = 1.0e12 / 96.0e6;        // ps

@@ -1,8 +1,6 @@
-// sar_cosim: the wrapper that runs sar_ctrl in ngspice through d_cosim (Icarus, simulation="ivlng").
-// d_cosim takes one input vector and one output vector; ngspice lists a vector's nodes from its MSB down,
-// so the nodes in spice/breve_core.spice read in the order of the concatenations below.
-// The logic's conservative clock-to-output delay (design review R9) is d_cosim's own output delay, set on
-// its .model in spice/breve_core.spice, where ngspice can schedule it exactly.
+// sar_cosim: sar_ctrl wrapped for ngspice's d_cosim (Icarus, simulation="ivlng"), one vector in and one out
+// ngspice lists a vector's nodes MSB first: spice/breve_core.spice reads them in the order of the concatenations.
+// The clock-to-output delay (R9) is d_cosim's own, on its .model in spice/breve_core.spice.
 `timescale 1ps / 1fs
 module sar_cosim (
     input  logic [3:0]  in,   // {clk, rst_n, pd, cmp}

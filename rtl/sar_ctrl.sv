@@ -1,20 +1,6 @@
-// sar_ctrl: conversion control of breve-telemetry, a 10-bit SAR ADC.
-//
-// One conversion is 12 cycles of CLK (96 MHz, T = 10.42 ns), counted by a one-hot ring:
-//   cycle 0   : EOC high, DOUT holds the new word, TRK high (track)
-//   cycle 1   : TRK high (track)
-//   cycle 2   : TRK low (sample), D = 10'b10_0000_0000 (MSB trial), CMP_EN high
-//   cycle 3..11: bit k = 11 - cycle is tried; the previous bit is kept or cleared from CMP
-//   edge after cycle 11: DOUT <= {D[9:1], CMP}: bit 0 is decided on that edge (design review R5).
-// The comparator evaluates while CLK is low and its SR latch holds CMP through the next rising edge.
-//
-// PD and RST_N are asserted asynchronously and released through two-flop synchronisers (R8).
-// PD holds the logic in cycle 0; BOOST is high for the first BOOST_CYCLES cycles after release (R7).
-// EOC and DOUT skip every conversion that sampled while BOOST was high (R11): VCM is then still rising from
-// VSS (parked in PD, or unknown after a reset), and the MSB trial can take TOP below VSS, where the off top
-// switch leaks and its twin does not. The first word flagged after a release is the fifth conversion's.
-// The ring reloads cycle 0 whenever it is not one-hot, so no glitch can leave it dead or doubled.
-// EOC and DOUT change only when a conversion has run to its end: PD entry never raises EOC.
+// sar_ctrl: conversion control of breve-telemetry, a 10-bit SAR ADC: 12-cycle one-hot ring and code register
+// Cycles as in doc/datasheet.md (Timing); DOUT <= {D[9:1], CMP} on the edge after cycle 11 (R5).
+// PD and RST_N: asynchronous, released through two-flop synchronisers (R8); PD holds cycle 0.
 `timescale 1ps / 1fs
 module sar_ctrl #(
     parameter int BOOST_CYCLES = 40
@@ -46,7 +32,7 @@ module sar_ctrl #(
     wire rst_s_n = rst_sync[1];
     wire run_s_n = run_sync[1];
 
-    // One-hot ring counter over the 12 cycles, self-correcting.
+    // One-hot ring counter over the 12 cycles: reloads cycle 0 whenever it is not one-hot.
     logic [11:0] ring;
     wire         one_hot   = (ring != 12'd0) && ((ring & (ring - 12'd1)) == 12'd0);
     wire  [11:0] ring_next = one_hot ? {ring[10:0], ring[11]} : 12'd1;
@@ -75,17 +61,14 @@ module sar_ctrl #(
             end
         end
 
-    // VCM ready at the sampling edge (into cycle 2): the boost has run its BOOST_CYCLES, the count that brings
-    // VCM from VSS to within 10 mV (R7). The hold is counted after every release, RST_N's too: the logic can't
-    // tell a reset at power-up, with VCM at VSS, from one with VCM settled. Conversions still run while held,
-    // so VCM sees the same kicks before the first flagged word as after it.
+    // VCM ready at the sampling edge (into cycle 2): BOOST low, its BOOST_CYCLES run (R7); after every release,
+    // RST_N's too, as a reset at power-up (VCM at VSS) looks like any other (R11). Held conversions still run.
     logic samp_ready;
     always_ff @(posedge clk or negedge run_s_n)
         if (!run_s_n)     samp_ready <= 1'b0;
         else if (ring[1]) samp_ready <= ~boost;
 
-    // Output word and EOC: only at the end of a conversion that ran to cycle 11 without a hold, with the
-    // ring one-hot: a ring left with bit 11 and another bit hot reloads cycle 0, it does not end a conversion.
+    // Output word and EOC: only at the end of a conversion that ran to cycle 11 unheld, the ring one-hot (C9).
     wire at_end = run_s_n & samp_ready & (ring == 12'b1000_0000_0000);
 
     always_ff @(posedge clk or negedge rst_s_n)

@@ -1,12 +1,6 @@
-* breve_core: the breve-telemetry converter, the level above the five leaf cells.
-* It connects sw_in, cdac_drv, cdac_core, comp and vcm_buf, runs the SAR logic (rtl/sar_ctrl.sv) in ngspice
-* through d_cosim with Icarus, and puts kit sg13g2 buffers at transistor level on every logic interface:
-* each bridge output drives a kit buffer before it reaches an analog block, and CMP enters the logic through
-* a kit buffer and an adc_bridge. Long nets carry estimated wire loads as the kit's cparasitic; a block
-* loses them once it is drawn and extracted. Not a signoff cell: benches .include it.
-*
-* Ports: VIN VREF VDD VSS DVDD IBIAS CLK PD RST_N DOUT0..DOUT9 EOC
-* Supplies: VDD (analog), VREF (DAC reference, = VDD), DVDD (logic and its interface buffers).
+* breve_core: the breve-telemetry converter, its five analog cells and the SAR logic in d_cosim (Icarus)
+* Ports: VIN VREF VDD VSS DVDD IBIAS CLK PD RST_N DOUT0..DOUT9 EOC; VREF (= VDD) the DAC reference, DVDD the logic's.
+* Kit sg13g2 buffers on every logic interface; estimated wire loads until a block is drawn. Benches .include it.
 .subckt breve_core VIN VREF VDD VSS DVDD IBIAS CLK PD RST_N
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 EOC
 
@@ -21,21 +15,18 @@ aadc [clk_a rst_a pd_a cmp_a] [lclk lrst lpd lcmp] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 
 * --- The SAR logic: Icarus through d_cosim. Vector order MSB first, as in rtl/sar_cosim.sv ---
-* delay: the logic's clock-to-output at every corner, conservative (design review R9): the kit slow Liberty
-* (sg13g2_stdcell_slow_1p08V_125C) gives sg13g2_dfrbp_1 CLK->Q 0.429 ns and sg13g2_buf_1 0.286 ns (input slew
-* 0.10-0.17 ns, load 23.4 fF): (0.429 + 0.286) x 1.05 = 0.751 ns. The kit buffers at transistor level after
-* each bridge add their own delay on top. (A 1 ps delay here let ngspice step back behind Icarus.)
+* delay: the logic's clock-to-output, conservative (R9): dfrbp_1 CLK->Q 0.429 ns + buf_1 0.286 ns of the kit's
+* slow Liberty, x 1.05 = 0.751 ns; d_cosim's own delay, not the wrapper's (design-failures C1)
 alogic [lclk lrst lpd lcmp] [ltrk lcmpen lboost ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0
 + lo9 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0 leoc] sar_logic
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar.vvp"] delay=751e-12
 
 * --- Logic to analog: dac_bridges with 40 ps edges ---
-* While the logic is still unknown (the operating point, the first 0.75 ns) every bridge reads 0: hold.
+* while the logic is still unknown (the operating point, the first 0.75 ns) every bridge reads 0: hold (C3)
 adac [ltrk lcmpen lboost ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0]
 + [trk_l cmpen_l boost_l d9_l d8_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=40e-12 t_fall=40e-12
-* The word and EOC leave the logic for the accelerator's logic, not for an analog block: the bridge drives
-* the pins (DVDD levels).
+* the word and EOC go to the accelerator's logic, not to an analog block: the bridge drives the pins (C2)
 adac_out [lo9 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0 leoc]
 + [DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 EOC] bridge_out
 
@@ -62,7 +53,7 @@ xcmp top refh clk_a cmp_en pd_a cmp VDD VSS comp
 xvcm VREF IBIAS pd_a boost vcm VDD VSS vcm_buf
 
 * --- Estimated wire loads before layout (kit cparasitic; follows the corner's cap setting) ---
-* TOP, REFH and the bit trunks inside cdac_core left with its layout: its extracted netlist holds them.
+* TOP, REFH and the bit trunks are in cdac_core's extracted netlist
 xwvcm vcm VSS cparasitic c=50f      $ VCM to both switches and the buffer
 xwclk clk_a VSS cparasitic c=20f    $ clock to the comparator and logic
 xwphi phi_top VSS cparasitic c=20f  $ top-switch gate line

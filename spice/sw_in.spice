@@ -1,42 +1,12 @@
-* sw_in: the input switches VIN -> BP0..BP10 and the phase generator of breve-telemetry.
-*
-* Switches. Eleven transmission gates, one a bottom plate, binary-sized with their capacitors so that
-* R_i*C_i is the same for every bit down to bit 2; bits 1 and 0 sit at the minimum width, so theirs is
-* shorter (harmless: a shorter time constant is a smaller lag). BP10, the one-unit dummy, is sized like BP0.
-* A plain TG cannot meet the R4 budget on sg13_lv: at ss, 1.14 V, -20 C, Vtn + |Vtp| with body effect exceeds
-* VDD, and a TG conducts 85x less at 0.6 V than at the rail (84 kohm.um of total width there: 3.4 mm of gate
-* for the MSB alone to reach a 30 ps spread; doc/design-failures-swin.md). So the NMOS gates are bootstrapped:
-* while tracking, the N gate line g sits at VIN + ~0.85*VDD, every NMOS sees a constant VGS, and its
-* conductance falls only with its body effect (1.5x over 0..VREF); the PMOS, gate at VSS, takes over at the top
-* of the range, where the body effect bites. P/N = 1/2 is the flattest mix (1.3x over 0..VREF, ss, cold).
-* No device sees more than VDD from gate to channel, and no junction is forward biased in steady state (the
-* wells of the two PMOS on the boosted node sit on it).
-*
-* Phase generator, interlocked, so the order holds at every corner by construction, not by matched delays:
-*   trk_en  = TRK & !PD
-*   PHI_TOP = trk_en & !EN_DRV                          (closes only once EN_DRV is low)
-*   tg_on   = PHI_TOP & !PD                             (the TGs follow PHI_TOP: open after it, close after it)
-*   EN_DRV  = !trk_en & (P gates high) & (g low) & !PD  (drivers on only once both TG gates are off)
-* Track end: PHI_TOP falls, the TGs open >= 100 ps later, EN_DRV rises >= 100 ps after that. Track start:
-* EN_DRV falls, then PHI_TOP rises, then the TGs close. PD forces PHI_TOP low, the TGs open and EN_DRV low
-* through pdb in one or two stages, and no path conducts statically (static CMOS throughout; the bootstrap
-* capacitor only holds VDD). The stages on the track-end path are skewed toward that edge (strong P where the
-* output rises, strong N where it falls): it is the one that eats the MSB settling time.
-*
-* Nets: pdb = !PD; s1 = !trk_en; s3 = !PHI_TOP; tgb = !tg_on; t = tg_on; h = !tg_on, the PMOS gate line;
-* hg = !tg_on, the g pull-down's command; hc = !(tg_on & g up), the hold of cbn; g = the bootstrapped
-* NMOS gate line; cbp / cbn = the bootstrap capacitor's top / bottom; z = the gate of its connect switch;
-* gx = the middle of the cascoded g pull-down; s = g seen through a VDD-gated NMOS, so no logic gate sees the
-* boosted level; x, y, w = EN_DRV's logic (w = !EN_DRV, one stage early). Every L is 0.13 um, the minimum:
-* the lowest resistance per gate charge; widths set every time constant.
+* sw_in: bootstrapped input switches VIN -> BP0..BP10 and the interlocked phase generator
+* Ports: VIN BP0..BP10 (BP10: the dummy unit) TRK PD PHI_TOP EN_DRV VDD VSS. At track end PHI_TOP falls, then the
+* TGs open, then EN_DRV rises, each >= 100 ps after the last, by interlock; PD parks all. Every L is 0.13 um.
 
 .subckt sw_in VIN BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BP9 BP10 TRK PD PHI_TOP EN_DRV VDD VSS
 
 * ---------------------------------------------------------------- switches
-* The MSB (512 units, 1.2 pF) gets R*C ~ 55 ps at the worst level, ss/1.14 V/-20 C (R4: <= 100 ps, spread
-* <= 30 ps): a bootstrapped NMOS with its half-width PMOS gives ~0.85 mS per um of NMOS there, so 25.6 um gives
-* ~46 ohm; the lower bits halve both devices, bit by bit. Fingers of 3.2 um keep the gate resistance low.
-xn9 VIN g BP9 VSS sg13_lv_nmos w=25.6u l=0.13u ng=8   $ MSB: 25.6 um, R*C ~ 55 ps at the worst level
+* binary with their capacitors (equal R_i*C_i down to bit 2); NMOS gates on the boosted line g, PMOS gates on h
+xn9 VIN g BP9 VSS sg13_lv_nmos w=25.6u l=0.13u ng=8   $ MSB: R*C ~ 55 ps at the worst level (R4: 100 ps); 3.2 um fingers
 xp9 VIN h BP9 VDD sg13_lv_pmos w=12.8u l=0.13u ng=4   $ P/N = 1/2: the flattest conductance over 0..VREF
 xn8 VIN g BP8 VSS sg13_lv_nmos w=12.8u l=0.13u ng=4   $ 256 units: half of bit 9
 xp8 VIN h BP8 VDD sg13_lv_pmos w=6.4u l=0.13u ng=2    $ P/N = 1/2
@@ -60,15 +30,7 @@ xnd VIN g BP10 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ dummy unit: sized like b
 xpd VIN h BP10 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1  $ dummy unit: sized like bit 0
 
 * ---------------------------------------------------------------- bootstrap of the N gate line g
-* Hold (hg = hc = 1, t = 0): cbn to VSS, cbp to VDD through mpt, g to VSS, z to VDD: Cb holds VDD.
-* Track start (t rises, hg falls; hc falls only once g is up): z drops to cbn, still held at VSS by mnb, mpc
-* turns on and g takes cbp; with g up, s turns hc's NAND and mnb lets cbn go, and mni lifts it to VIN:
-* g = VIN + VDD*Cb/(Cb + C_g), and z follows cbn, so mpc keeps VGS = -VDD. cbn must be held while g takes its
-* charge: released with hg, it fell to -0.43 V as Cb emptied into g, and mzk's gate saw 1.69 V
-* (design review R14; doc/design-failures.md, sw_in 6).
-* Track end (t falls, hg rises): mzp lifts z, mnb drops cbn to VSS so cbp falls back to VDD, and the cascoded
-* pull-down empties g. The g line carries ~0.1 pF (51 um of switch gate, wells, drains); Cb = 1.18 pF keeps
-* 0.85 of VDD across the switches' gates (0.98 V at slow, 1.02 V at fast).
+* hold: Cb charged to VDD, g at VSS; track: cbn lifted to VIN, g = VIN + ~0.85*VDD; no device sees more than VDD
 xcb cbp cbn cap_cmim w=28u l=28u                       $ 1.18 pF, ~10x the g line: VGS = 0.85*VDD; MIM top on cbp
 xmpc cbp z g cbp sg13_lv_pmos w=8u l=0.13u ng=4        $ connects Cb to g: charges the g line in ~0.1 ns; well on cbp
 xmpt VDD g cbp cbp sg13_lv_pmos w=2u l=0.13u ng=1      $ recharges Cb in hold (gate g = 0); off in track (g = cbp)
@@ -82,15 +44,16 @@ xmgd gx hg VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8     $ g pull-down: ~0.3 pC in
 xmsn g VDD s VSS sg13_lv_nmos w=2u l=0.13u ng=1        $ sense of g for EN_DRV and hg; 2 um so s follows g within ~20 ps
 
 * ---------------------------------------------------------------- phase generator
+* PHI_TOP = TRK & !PD & !EN_DRV; TGs on = PHI_TOP & !PD; EN_DRV = !(TRK & !PD) & h & !g & !PD
+* stages skewed toward the track-end edge: strong P where the output rises, strong N where it falls
 xpdn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ PD is static: small
 xpdp pdb PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* s1 = NAND2(TRK, pdb) = !trk_en, for the EN_DRV logic only (its timing follows h there).
+* s1 = NAND2(TRK, pdb), for the EN_DRV logic
 xs1p1 s1 TRK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1    $ small: keeps TRK's load low
 xs1p2 s1 pdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xs1n1 s1 TRK s1m VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xs1n2 s1m pdb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* s3 = NAND3(TRK, pdb, w), PHI_TOP = INV(s3): two stages from TRK to the top switches' gates. PHI_TOP drives the
-* top switch and its twin, 2 x 48/0.13, ~0.2 pF; its fall is the sampling edge.
+* s3 = NAND3(TRK, pdb, w), PHI_TOP = INV(s3): PHI_TOP drives the top switch and its twin, ~0.2 pF
 xs3p1 s3 TRK VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2    $ rise of s3 at track end: into the 44 um PHI_TOP driver
 xs3p2 s3 pdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1    $ PD: not timed
 xs3p3 s3 w VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1      $ EN_DRV high holds PHI_TOP low
@@ -98,10 +61,9 @@ xs3n1 s3 TRK s3m1 VSS sg13_lv_nmos w=4u l=0.13u ng=1   $ series stack of three f
 xs3n2 s3m1 pdb s3m2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xs3n3 s3m2 w VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xphn PHI_TOP s3 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8 $ the sampling edge: 0.2 pF down in ~50 ps at slow
-xphp PHI_TOP s3 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 $ PHI_TOP rise (track start, interlocked ahead of the TGs): half, for PD leakage
-* tgb = NAND2(PHI_TOP, pdb), t = INV(tgb), h = hg = INV(t): three stages from PHI_TOP to the TG gates; the weak
-* pull-up of tgb sets the 100 ps margin at the fast corner.
-xtgp1 tgb PHI_TOP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ sized for the margin: g falls >= 110 ps after PHI_TOP at ff
+xphp PHI_TOP s3 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 $ PHI_TOP rise (track start, not timed): half, for PD leakage
+* tgb = NAND2(PHI_TOP, pdb), t = INV(tgb), h = hg = INV(t)
+xtgp1 tgb PHI_TOP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ weak: sets the >= 100 ps from PHI_TOP to the TGs at ff
 xtgp2 tgb pdb VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1    $ PD opens the TGs
 xtgn1 tgb PHI_TOP tgm VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xtgn2 tgm pdb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -111,13 +73,12 @@ xhp h t VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4         $ rise of h: 26 um of PM
 xhn h t VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1          $ fall of h (track start): not timed
 xhgp hg t VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8       $ rise of hg: 56 um of mgd and mnb gate, ~80 fF
 xhgn hg t VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1        $ fall of hg (track start): not timed
-* hc = NAND2(t, s), the hold of cbn: at track start it falls only once g is up (s high), so mnb holds cbn at VSS
-* while Cb charges g; at track end it rises with hg, a little ahead (lighter load).
-xhcp hc t VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8       $ rise of hc at track end: ahead of hg, so Cb lets go of g before mgd pulls (1.71 V on mgc at 12 um)
+* hc = NAND2(t, s), the hold of cbn: falls only once g is up, so cbn stays at VSS while Cb charges g (R14)
+xhcp hc t VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8       $ rise of hc at track end: ahead of hg, Cb lets go before mgd pulls
 xhcq hc s VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        $ second pull-up: holds hc high at track start until g is up
 xhcn hc t hcm VSS sg13_lv_nmos w=4u l=0.13u ng=1        $ fall of hc (track start): not timed
 xhcs hcm s VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1       $ in series: s is at most VDD - Vtn, so no narrower
-* EN_DRV = !trk_en & h & !g & !PD: x = NAND3(s1, h, pdb), y = NOR2(x, s), w = INV(y), EN_DRV = INV(w).
+* EN_DRV: x = NAND3(s1, h, pdb), y = NOR2(x, s), w = INV(y), EN_DRV = INV(w)
 xxp1 x s1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        $ rise of x (track start): EN_DRV falls first
 xxp2 x h VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xxp3 x pdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ PD forces EN_DRV low
@@ -133,10 +94,6 @@ xwp w y VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 xenp EN_DRV w VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4   $ EN_DRV rise: 0.1 pF of driver enables in ~60 ps at slow
 xenn EN_DRV w VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2    $ EN_DRV fall (track start)
 * ---------------------------------------------------------------- input reservoir
-* 7.5 pF on VIN, three times the array: during the sampling edge the bottom plates see an AC ground through the
-* switches whatever the source's impedance, so the top switch's channel charge splits as its twin's does on REFH
-* (whose hold capacitor returns through a matching 20 ohm in cdac_core). With a 100 ohm source it adds 0.75 ns to
-* the input's time constant, against 20.8 ns of tracking; the RC is linear, so it costs no distortion.
-xcin1 VIN VSS cap_cmim w=50u l=50u   $ 3.75 pF; two instances keep each under the kit's largest MIM
-xcin2 VIN VSS cap_cmim w=50u l=50u
+xcin1 VIN VSS cap_cmim w=50u l=50u   $ 3.75 pF (kit's largest MIM): 7.5 pF, AC ground at the sampling edge (C7)
+xcin2 VIN VSS cap_cmim w=50u l=50u   $ the second half; linear RC with the source: no distortion
 .ends sw_in

@@ -1,18 +1,7 @@
 // tb_logic: self-checking bench of the SAR logic around the model
-//
-// rtl/sar_ctrl.sv converts inside breve_model with ideal parameters (tests/cases/model_ideal.params: binary
-// weights, no offset, no noise, no late decision), so every word must equal the ideal quantiser of the
-// model's own sample vs: clamp(floor(vs / LSB), 0, 1023). Each input is held from one EOC to the next, so
-// it is constant at the next sampling edge (two cycles on). Inputs, in order: the six levels of
-// meas/levels.tcl at their code centres, then seeded uniform levels from -4 LSB to VREF + 4 LSB, with every
-// eighth just above or below a code edge (0.02 LSB off it).
-// Mid-conversion events, each counted from the EOC of a word:
-//   word 300: PD high 5 cycles after EOC (a trial under way) for 3 cycles
-//   word 600: RST_N low 7 cycles after EOC for 2 cycles
-//   word 900: PD high 1 cycle after EOC (tracking) for 20 cycles
-// Checked: each word against the quantiser; no EOC while PD or RST_N is asserted, none before the hold
-// after release ends (the first EOC exactly HOLD_EDGES rising edges after the release), and otherwise EOC
-// exactly every 12 cycles; DOUT = 0 after RST_N.
+// rtl/sar_ctrl.sv in breve_model with ideal parameters (tests/cases/model_ideal.params): every word must equal
+// clamp(floor(vs / LSB), 0, 1023). Inputs: the six levels, then seeded levels over -4 LSB .. VREF + 4 LSB.
+// Also checked: no EOC while PD or RST_N is asserted, the first EOC HOLD_EDGES after a release, then every 12 cycles.
 // Prints conversions = N (the words checked) and failures = N.
 `timescale 1ps / 1fs
 module tb_logic;
@@ -102,7 +91,7 @@ module tb_logic;
         end
     end
 
-    // the release after power-up, then the mid-conversion events; a release falls between two rising edges
+    // the release after power-up; PD mid-trial (word 300), RST_N (600), PD while tracking (900); releases between edges
     initial begin
         events = 1;
         #(T) rst_n = 1'b1;

@@ -1,38 +1,8 @@
-// tb_sar_release: power-down and reset release of the SAR logic at every clock phase (design review R8),
-// with the code check of R5, in Icarus.
-//
-// sar_ctrl runs against an ideal comparator: the input is a code level VIN at the centre of a code
-// (CODE + 0.5 LSB); on each falling edge of CLK while CMP_EN is high (cycles 2..11) CMP = VIN above the DAC
-// trial D, held until the next falling edge. With CMP_EN low CMP takes a pseudo-random bit on each falling
-// edge, so a register that used CMP outside the decision cycles would show. The code changes while TRK is
-// high, cycling over a list of odd and even codes that includes 0, 1, 511, 512, 1022 and 1023.
-//
-// Scenarios:
-//   pd_release   PD asserted somewhere in a conversion, released at offset k*T/16 after a rising edge,
-//                k = 0..15, then CONV_AFTER conversions
-//   rst_release  the same with RST_N
-//   pd_entry     PD asserted in each of the 12 cycles at 5 points of the cycle, then released
-//   pd_in_hold   PD asserted again inside the hold that follows a release (R11), 3..48 edges after it,
-//                then released at offset k*T/16: the hold starts again from the last release
-//   ring_upset   the ring is overwritten with a value that is not one-hot (none or several hot bits), as a
-//                release inside a flip-flop's recovery window would leave it; it must reload cycle 0
-// Checks, at a sample each cycle (0.55 T after the rising edge) and on events:
-//   - u_ctrl.ring is one-hot at every change (outside a deliberate upset) and at every sample;
-//   - it advances by one cycle per edge, holds cycle 0 while PD or RST_N is asserted and for the two
-//     synchroniser edges after release, and reloads cycle 0 after an upset;
-//   - TRK is high in cycles 0-1 only, CMP_EN in cycles 2-11 only, D is the expected trial in cycles 2-11;
-//   - EOC is high exactly in the cycle 0 that follows a cycle 11 reached without a hold or upset, for a
-//     conversion whose sampling edge (into cycle 2) came BOOST_CYCLES or more edges after the synchroniser's
-//     release edge, i.e. with BOOST low (R11): it never rises while PD or RST_N is asserted, nor for the
-//     conversion PD or an upset interrupted, nor for one that sampled while VCM was still rising;
-//   - the first EOC after a release comes at the FIRST_EOC-th rising edge after it (2 synchroniser edges,
-//     HELD conversions that sample while BOOST is high, then a full 12-cycle conversion: 62 edges, or 61 when
-//     the release coincides with an edge, either resolution being legal), so no EOC rises before the hold
-//     ends at any release phase; and 13 edges after an upset (the reload edge and a full conversion);
-//   - DOUT changes only on the rising edge at which EOC rises (or when RST_N clears it), and every word
-//     equals the code converted;
-//   - BOOST is high for exactly BOOST_CYCLES cycles from the synchroniser's release edge, then low.
-// Prints failures = N, checks = M and conversions = K; each failed check prints a line.
+// tb_sar_release: power-down and reset release of the SAR logic at every clock phase (R8), with the code check (R5)
+// sar_ctrl against an ideal comparator (CMP random outside the decision cycles); the code changes while TRK is high.
+// Checks each cycle and on events: the ring one-hot and in step; TRK, CMP_EN and D by cycle; EOC only after an
+// unheld conversion that sampled with BOOST low (R11), the first FIRST_EOC edges after a release; DOUT only with
+// EOC, every word exact; BOOST high for BOOST_CYCLES edges. Prints failures = N, checks = M, conversions = K.
 `timescale 1ps / 1fs
 module tb_sar_release;
     localparam real T            = 1.0e6 / 96.0;  // clock period, ps (96 MHz)
@@ -329,6 +299,7 @@ module tb_sar_release;
         release_at(1, 5);
         wait_conversions(CONV_AFTER);
 
+        // PD asserted somewhere in a conversion, released at k*T/16 after a rising edge
         scenario = "pd_release";
         for (int k = 0; k < PHASES; k++) begin
             goto_cycle((k * 5) % 12);
@@ -339,6 +310,7 @@ module tb_sar_release;
             wait_conversions(CONV_AFTER);
         end
 
+        // the same with RST_N
         scenario = "rst_release";
         for (int k = 0; k < PHASES; k++) begin
             goto_cycle((k * 7) % 12);
@@ -349,6 +321,7 @@ module tb_sar_release;
             wait_conversions(CONV_AFTER);
         end
 
+        // PD asserted in each of the 12 cycles at 5 points of the cycle
         scenario = "pd_entry";
         for (int c = 0; c < 12; c++)
             for (int j = 0; j < 5; j++) begin
@@ -360,6 +333,7 @@ module tb_sar_release;
                 wait_conversions(2);
             end
 
+        // PD again inside the hold after a release (R11): the hold restarts from the last release
         scenario = "pd_in_hold";
         for (int k = 0; k < PHASES; k++) begin
             pd = 1'b1;
@@ -373,6 +347,7 @@ module tb_sar_release;
             wait_conversions(2);
         end
 
+        // the ring overwritten with a value that is not one-hot: it must reload cycle 0
         scenario = "ring_upset";
         for (int u = 0; u < 6; u++)
             for (int c = 0; c < 12; c += 5) begin    // cycles 0, 5, 10

@@ -1,15 +1,7 @@
-// tb_sar_reset: reset test of the SAR logic in Icarus (design review R8; limits row logic_reset).
-//
-// The logic is run through sar_cosim, the wrapper ngspice's d_cosim loads, so the 24 bits checked are the
-// bits ngspice sees: {trk, cmp_en, boost, d[9:0], dout[9:0], eoc}, every output of sar_ctrl.
-// CLK runs at 96 MHz from time 0; RST_N is low from time 0 with PD and CMP driven (PD low, CMP from an
-// ideal comparator on a fixed input code). Every output bit is checked for X or Z just after every clock
-// edge, rising and falling: while RST_N is held low (from the first rising edge on, the first edge at
-// which a flip-flop without an event at time 0 is sure to be reset), through the release and its two-flop
-// synchroniser, and over HELD + CONVERSIONS conversions after it: the first HELD sample while BOOST is
-// high and are not flagged (design review R11), the next CONVERSIONS raise EOC and update DOUT.
-// Prints one line: unknown_outputs = N, N = the number of distinct output bits found X or Z at any of
-// those edges (0 when the reset leaves every output known).
+// tb_sar_reset: reset test of the SAR logic in Icarus (R8; limits row logic_reset)
+// sar_cosim's 24 outputs, the bits ngspice sees, checked for X or Z just after every clock edge from the first
+// rising edge with RST_N low, through the release and HELD + CONVERSIONS conversions after it.
+// Prints unknown_outputs = N, the output bits found X or Z at any of those edges.
 `timescale 1ps / 1fs
 module tb_sar_reset;
     localparam real T           = 1.0e6 / 96.0;  // clock period, ps (96 MHz)
