@@ -9,6 +9,9 @@ RTL     := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 GDS     := build/layout/cdac_core.gds
 CORECFG := signoff/cdac_core.toml
 PYTHON_EXE ?= python3
+MODEL   := build/model/tb_model
+LBENCH  := build/model/tb_logic
+VFLAGS  := --binary --timing -Wall -Irtl
 
 .PHONY: all build typ corners wake test check pending clean help logic-reset logic-release logic-flow plots crossings source-impedance layout drc lvs pex
 .PHONY: model linearity logic logic-bench
@@ -52,9 +55,6 @@ test:
 	tclsh tests/all.tcl
 
 # --- The real-number model (model/breve_model.sv around rtl/sar_ctrl.sv) in Verilator, built from source ---
-MODEL   := build/model/tb_model
-LBENCH  := build/model/tb_logic
-VFLAGS  := --binary --timing -Wall -Irtl
 
 $(MODEL): model/tb_model.sv model/breve_model.sv rtl/sar_ctrl.sv
 	@mkdir -p $(dir $@)

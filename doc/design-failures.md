@@ -284,3 +284,29 @@ Runs at the three corners; the circuit met its budget at once.
 - **Cause:** PHI_TOP's overshoot to ~1.23 V and fall, from ~0.1 ns before the crossing, reach VCM through the 48 um
   switches' overlap: ~0.6 mV in 0.1 ns.
 - **Fix:** the window ends 0.2 ns before the crossing, on VCM's settling alone (the feedthrough is common to TOP, REFH).
+
+## Model and logic (model/, tests/logic/, flow/)
+
+### M1. comp_offset's search stopped silently at its range's edge
+- **Failed:** with one integration capacitor of the comparator at a tenth of its area, comp_offset printed
+  vos_mv = 19.995 (typ): the edge of its +/-20 mV search, not the trip point (54 mV).
+- **Cause:** a fixed bracket with no check that the result lies inside it.
+- **Fix:** the search runs over +/-100 mV (15 halvings, a 6 uV bracket) and fails the run at the edge.
+
+### M2. The first .noise of dac_weights ran no analysis
+- **Failed:** "Noise input source vvcm has no AC value", then no plot noise2 (typ).
+- **Cause:** .noise needs an input source with an AC magnitude.
+- **Fix:** `alter vvcm acmag = 1` before the two noise analyses; each total is read from the current plot.
+
+### M3. The model bench could not start the staircase beside its block runs
+- **Failed:** "can't read output from command: standard output was redirected" (model_agree, typ).
+- **Cause:** a Tcl pipeline opened for reading whose output goes to a file.
+- **Fix:** the staircase's ngspice is opened for writing (`open |... w`); closing the pipe waits for it.
+
+### M4. sar_ctrl's outputs missed the 0.751 ns clock-to-output in the flow
+- **Failed:** boost arrived 1.38 ns after CLK at slow (-0.63 ns); with boost registered, every registered
+  output still missed by 0.08-0.12 ns (make logic-flow, slow 1.08 V 125 C).
+- **Cause:** boost was combinational from its counter; the budget (flip-flop plus buffer) had no room for the
+  two-level clock tree (0.40 ns at slow with buf_4) or the flow's output port buffers (0.10 ns).
+- **Fix:** boost registered from the counter's next value (cycle for cycle the same), a buf_8 clock tree
+  (0.31 ns), no output port buffers: setup slack +0.080 ns.
