@@ -9,7 +9,7 @@ module tb_model;
     localparam real T  = 1.0e12 / 96.0e6;        // ps
     localparam real FS = 96.0e6 / 12.0;          // conversions per second
 
-    logic       clk = 1'b0, rst_n = 1'b0, pd = 1'b0;
+    logic       clk, rst_n = 1'b0, pd = 1'b0;
     logic [9:0] dout;
     logic       eoc;
     real        vin, vin_slope;
@@ -81,15 +81,8 @@ module tb_model;
     end
 
     // clock: first rising edge at T/2; reset released at T
-    initial begin
-        #(T / 2.0);
-        forever begin
-            clk = 1'b1;
-            #(T / 2.0);
-            clk = 1'b0;
-            #(T / 2.0);
-        end
-    end
+    initial clk = 1'b0;
+    always #(T / 2.0) clk = ~clk;
     initial #(T) rst_n = 1'b1;
 
     // VIN for the next rising edge

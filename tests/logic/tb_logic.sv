@@ -12,7 +12,7 @@ module tb_logic;
     localparam int  HOLD_EDGES = 62;                // release to the first flagged word (sar_ctrl.sv)
 
     /* verilator lint_off SYNCASYNCNET */
-    logic       clk = 1'b0, rst_n = 1'b0, pd = 1'b0;   // the bench reads RST_N at its clock edges too
+    logic       clk, rst_n = 1'b0, pd = 1'b0;   // the bench reads RST_N at its clock edges too
     /* verilator lint_on SYNCASYNCNET */
     logic [9:0] dout;
     logic       eoc;
@@ -50,15 +50,8 @@ module tb_logic;
     endtask
 
     // clock: first rising edge at T/2; reset released at T
-    initial begin
-        #(T / 2.0);
-        forever begin
-            clk = 1'b1;
-            #(T / 2.0);
-            clk = 1'b0;
-            #(T / 2.0);
-        end
-    end
+    initial clk = 1'b0;
+    always #(T / 2.0) clk = ~clk;
     initial begin
         words = 0;
         events_seen = 0;
