@@ -50,7 +50,7 @@ def wake(label):
     for corner in CORNERS:
         for run, tag in ((corner, "code 1023"), (corner + "_code_0", "code 0")):
             rows = lines(RUNS / "wake" / run / "post.log",
-                         r"^flagged word (\d+), ([0-9.]+) ns after release: code (\d+), ([-+]\d+) LSB")
+                         r"^flagged word (\d+), ([0-9.]+) ns after release: code +(\d+), ([-+]\d+) LSB")
             ax.plot([float(r[1]) for r in rows], [int(r[3]) for r in rows], "o-", ms=4, lw=0.8,
                     label=f"{corner}, {tag}")
     ax.axvline(1000, color="red", lw=0.8)

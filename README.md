@@ -9,11 +9,12 @@ on VCM are common to both inputs; a two-stage dynamic comparator; a five-transis
 synthesisable SystemVerilog, run inside the transistor simulations through ngspice's d_cosim with Icarus.
 One conversion takes 12 cycles of a 96 MHz clock (120 MHz for 10 MS/s).
 
-Status: the whole converter is built as transistors and converts at every corner; the CDAC core (the unit arrays
-on TOP and REFH and the two top-plate switches) is drawn from the kit's PCells by layout/cdac_core.py, DRC-clean and
-LVS-matched, and every bench that uses it simulates its extracted netlist. The real-number model, the logic bench
-and flow, and two of the four planted faults are not built yet; `signoff/pending` lists them and every other open
-item. Nothing here is signed off (see *Sign-off*).
+Status: every part of the specification is built. The five analog blocks are transistors; the CDAC core (the
+unit arrays on TOP and REFH and the two top-plate switches) is drawn from the kit's PCells by
+layout/cdac_core.py, DRC-clean and LVS-matched, and every bench that uses it simulates its extracted netlist.
+The real-number model (model/) gives the SNDR from block runs at each corner; the SAR logic has a self-checking
+bench around the model and goes through the kit's OpenROAD flow (flow/). All four planted faults are caught.
+`signoff/pending` holds no open row. Nothing here is signed off until `signoff` says SIGNOFF PASS (see *Sign-off*).
 
 ## Block diagram
 
@@ -111,7 +112,13 @@ its fix and the run that shows it), doc/design-failures.md (each failure met on 
 | `make layout` | the drawn CDAC core, build/layout/cdac_core.gds, from the kit's PCells (layout/cdac_core.py) |
 | `make drc`, `make lvs`, `make pex` | the core through signoff: DRC errors, the LVS match, the extracted netlist (build/extracted/) |
 | `make crossings` | each block's short benches at the crossings of the ranges that the three corners leave out; writes doc/crossings.md |
+| `make model` | the real-number model at typical: its block runs, then the SNDR of a 1024-point coherent sine |
+| `make linearity` | DNL and INL from a 262 144-conversion model ramp, three mismatch samples; writes doc/linearity.md (too long for CI) |
+| `make source-impedance` | the source resistance that VIN needs, swept at three corners; writes doc/source_impedance.md (too long for CI) |
+| `make logic` | the logic bench around the model, the reset and release tests, and the OpenROAD flow |
+| `make logic-bench`, `make logic-flow` | each alone: 1100 self-checked conversions; the routed block's slack, violations and area |
 | `make logic-reset`, `make logic-release` | the SAR logic in Icarus: reset test, PD/RST_N release at every clock phase |
+| `make plots` | doc/staircase.png, wake.png and spectrum.png from the last `make check` run's outputs |
 | `make check` | the test command: build from source, run the tests, `signoff run` on each configuration in signoff/, print signoff/pending |
 | `make pending` | print signoff/pending |
 
@@ -122,7 +129,8 @@ signoff/breve.toml took 1458 s, the three staircase runs about 1070 s each).
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`), besides ngspice 45 with d_cosim,
-Icarus Verilog 13, tclsh with tcltest, Python with KLayout's module (`$PYTHON_EXE`) for the layout script, Magic and
+Icarus Verilog 13, Verilator 5 (the model and the logic bench), OpenROAD and Yosys with OpenROAD-flow-scripts
+in `$FLOW_HOME` (the logic's flow), tclsh with tcltest, Python with KLayout's module (`$PYTHON_EXE`) for the layout script, Magic and
 netgen (which signoff's LVS and extraction run), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every bench at
 every corner and holds each figure to the specification's locked rows (signoff/breve.limits.toml and, for the drawn
 core, signoff/cdac_core.limits.toml, equal copies of the shared lock). Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
@@ -135,9 +143,11 @@ that everything that failed stands in `signoff/pending` with its reason; that is
 | spice/ | the five leaf cells (sw_in, cdac_drv, cdac_core, comp, vcm_buf), one file each, and breve_core, the level that connects them |
 | layout/ | cdac_core.py (the drawn core from the kit's PCells) and plot.py (its PNG) |
 | rtl/ | sar_ctrl.sv (the SAR logic) and sar_cosim.sv (its d_cosim wrapper) |
+| model/ | breve_model.sv (the real-number analog part around rtl/sar_ctrl.sv), tb_model.sv, bench.tcl (the model's bench: block runs, SNDR, agreement, linearity), long.toml (records too long for CI) |
+| flow/ | run.sh, config.mk, sar_ctrl.sdc and hooks: the SAR logic through the kit's OpenROAD flow; sar_ctrl_routed.png |
 | bench/ | plain ngspice decks, one a bench |
-| meas/ | Tcl measurement code: code error, decision timing, wake, the staircase levels and their cover |
+| meas/ | Tcl measurement code: code error, decision timing, wake, SNDR, linearity, the staircase levels and their cover |
 | tests/ | tcltest suites (tests/*.test), logic benches (tests/logic/), test inputs (tests/cases/, with their generator), planted faults (tests/faults/) |
 | signoff/ | breve.toml (cells, benches, own rows, faults) and cdac_core.toml (the drawn core), their locked limits, pending |
-| bench/crossings.toml | the crossings' corners for `make crossings` (not a sign-off configuration) |
+| bench/crossings.toml, bench/sweeps.toml | the crossings' corners for `make crossings` and the source sweep of `make source-impedance` (not sign-off configurations) |
 | doc/ | datasheet, review table (design_review.rst), crossings table, design-failure notes, plots and their generators |

@@ -1,31 +1,54 @@
 # breve-telemetry datasheet
 
-10-bit, 8 MS/s SAR ADC hard macro, IHP SG13G2, 1.2 V. Preliminary: the figures below are transistor simulations
-(ngspice 45, the kit's models) from CI's run named in README.md (*Results*: commit 2d87271) unless a line names
-another run or says *estimate*. The CDAC core is drawn; every run that uses it simulates its extracted netlist
-(**extracted**), with the other blocks as schematics; runs without it are **schematic**. The model's SNDR does not
-exist yet.
+breve-telemetry is a 10-bit, 8 MS/s SAR ADC hard macro for IHP SG13G2 at 1.2 V. It digitises the
+accelerator's on-die droop and thermal-sense voltages. It parks between bursts and gives a valid word within
+1 us of power-down release.
+
+Every figure below names its source:
+- **model**: the real-number model (model/breve_model.sv around the product's rtl/sar_ctrl.sv, in Verilator).
+  It takes its parameters from block runs at the same corner and mismatch sample.
+- **extracted**: transistor runs with the drawn CDAC core's extracted netlist (capacitance only) and the
+  other blocks as schematics.
+- **schematic**: transistor runs with no drawn block in them.
+
+The runs are named beside their tables. "CI" is `make check` (`.ci/run`) on a clean clone of commit
+c7101ba, 2026-12-25. Every transistor run is ngspice 45 with the kit's models. An **estimate** says so.
 
 ## Ports
 
 | port | dir | meaning |
 |---|---|---|
-| VIN | in | input, 0 .. VREF; samples onto 2.4 pF of bottom plates behind an internal 7.5 pF reservoir (drive it from <= 100 ohm) |
-| VREF | supply | DAC reference, equal to VDD, a pin of its own |
+| VIN | in | input, 0 .. VREF; drive it from at most 150 ohm (see *Input drive*) |
+| VREF | supply | DAC reference, equal to VDD, on a pin of its own |
 | VDD, VSS | supply | analog supply, 1.14 .. 1.26 V |
-| DVDD | supply | logic supply (the SAR logic and its interface buffers), = VDD |
+| DVDD | supply | logic supply (the SAR logic and its interface buffers), equal to VDD |
 | IBIAS | in | 5 uA bias current sunk into the macro; blocked in power-down |
-| CLK | in | master clock, 96 MHz for 8 MS/s (120 MHz for 10 MS/s), 12 cycles a conversion |
+| CLK | in | master clock: 96 MHz for 8 MS/s (120 MHz for 10 MS/s), 12 cycles a conversion |
 | PD | in | power-down, asynchronous, active high; the clock may stop while PD is high |
 | RST_N | in | logic reset, asynchronous, active low; released through a two-flop synchroniser |
 | DOUT[9:0] | out | the converted word, straight binary, LSB = VREF/1024 |
 | EOC | out | end of conversion: high for the cycle in which DOUT holds a new word |
 
+## Input drive
+
+VIN charges about 11 pF at each track start: sw_in's 7.5 pF reservoir plus the 2.4 pF of bottom plates.
+Over the corners this is 10.2 to 12.1 pF.
+
+Drive VIN from at most **150 ohm**; 100 ohm is recommended. At 150 ohm, a full-scale step at the start of
+tracking settles to within 0.25 LSB at every corner, worst -0.19 LSB at slow. At 100 ohm the worst is
++0.10 LSB, at fast. The largest source that still passes is 209 ohm at typ, 170 ohm at slow and 175 ohm at fast.
+
+At 110 C the input leaks up to 1.3 uA (out of VIN at VIN = 0); that adds 0.1 LSB in a 100 ohm source.
+
+Run: `make source-impedance` (doc/source_impedance.md), commit d0b84f8; schematic sw_in on the extracted core.
+
 ## Transfer
 
-Code k for VIN in [k, k+1) x VREF/1024 (truncating, straight binary). An input at a code centre, (k + 0.5) LSB,
-reads k. The six staircase levels (codes 6, 1019, 513, 423, 682, 194, each approached by a step, one of them
-full scale upward) read exactly at every corner and at 96 and 120 MHz.
+Code k is read for VIN in [k, k+1) x VREF/1024: straight binary, truncating. An input at a code centre,
+(k + 0.5) LSB, reads k.
+
+The six staircase levels are codes 6, 1019, 513, 423, 682 and 194. Each is approached by a step, one of them a
+full-scale upward step. Each reads exactly at every corner at 96 MHz, and at typ at 120 MHz (extracted, CI).
 
 ## Timing
 
@@ -33,81 +56,176 @@ One conversion is 12 clock cycles, counted by a one-hot ring:
 
 | cycle | TRK | what happens |
 |---|---|---|
-| 0 | 1 | EOC high, DOUT holds the word of the previous conversion; bottom plates track VIN, top plate at VCM |
-| 1 | 1 | tracking (about 2 clock periods in all: 20.8 ns at 96 MHz) |
-| 2 | 0 | on its rising edge the top switch opens, then the input switches (>= 100 ps later), then the drivers (>= 100 ps later): VIN is sampled; the MSB is tried |
+| 0 | 1 | EOC high, DOUT holds the previous conversion's word; the bottom plates track VIN, the top plate sits at VCM |
+| 1 | 1 | tracking: about 2 clock periods in all, 20.8 ns at 96 MHz |
+| 2 | 0 | on its rising edge VIN is sampled: the top switch opens, then the input switches (at least 100 ps later), then the drivers (at least 100 ps later). The MSB is tried |
 | 3 .. 11 | 0 | bits 8 .. 0 are tried, one a cycle; the comparator decides while CLK is low |
 | next 0 | 1 | DOUT <= {D[9:1], CMP}, EOC rises |
 
-Latency: the sampling instant is the rising edge into cycle 2; the word appears on the rising edge 10 cycles later
-(plus the logic's clock-to-output). Read DOUT while EOC is high.
+- **Latency:** the sampling instant is the rising edge into cycle 2. The word appears on the rising edge 10
+  cycles later, plus the logic's clock-to-output. Read DOUT while EOC is high.
+- **Inside the macro:** every logic output reaches the analog blocks within 0.751 ns of CLK, at every corner.
+  This is the delay that the transistor runs assume, and the routed logic meets it (see *SAR logic*). The
+  comparator's decision may reach the logic until 3.7 ns after CLK falls; the model drops a later decision.
 
 ## Power-down and wake
 
-PD high parks every analog block at once: comparator and VCM buffer tails off, every switch open, drivers high
-impedance, divider and IBIAS path open, VCM pulled to VSS. The logic holds cycle 0; PD entry never raises EOC. On
-release the logic restarts through its synchroniser, the VCM buffer runs a boosted tail for the first 40 cycles,
-and conversions start two clock edges later. A conversion that samples while the boost runs (the first four) is
-not flagged: EOC stays low and DOUT keeps its last word, since VCM is still rising from VSS. The first EOC comes
-at the 62nd rising edge of CLK after release (61 if the release meets an edge), about 0.64 us at 96 MHz, with
-the fifth conversion's word; from it on every flagged word is valid. A release of RST_N holds the same way, so
-after power-up no word is flagged before VCM has had its boost, whatever the order of PD and RST_N.
+PD high parks every analog block at once:
+- the comparator's and the VCM buffer's tails go off, and every switch opens;
+- the drivers go to high impedance, and the divider and the IBIAS path open;
+- VCM is pulled to VSS.
 
-| wake, from VCM = 0 V | typ | slow | fast |
-|---|---|---|---|
-| PD release to the first flagged word (code 1023; code 0) | 638.9; 638.9 ns | 638.9; 638.9 ns | 638.9; 638.9 ns |
-| flagged words more than 2 LSB off (code 1023; code 0) | 0; 0 | 0; 0 | 0; 0 |
-| VCM at the first flagged sample, against the run's last (code 1023) | +0.8 mV | -1.6 mV | +2.0 mV |
-| VCM at the first sample after release (held; code 1023) | 0.139 V | 0.111 V | 0.186 V |
+The logic holds cycle 0, and PD entry never raises EOC.
 
-Bench wake at each corner, commit d9433a1 (schematic core), four flagged words after release; CI's run on 2d87271
-(extracted core) read the same: 638.9 ns and no word off at every corner, codes 1023 and 0.
+On release, the logic restarts through its synchroniser, and the VCM buffer runs a boosted tail for the first
+40 cycles. Conversions start two clock edges after release. The first four conversions sample while the boost
+runs, and none of them is flagged: EOC stays low and DOUT keeps its last word, since VCM is still rising from VSS.
+
+The first EOC comes at the 62nd rising edge of CLK after release (the 61st if the release meets an edge). That is
+about 0.64 us at 96 MHz, and the word is the fifth conversion's. From then on every flagged word is valid.
+
+A release of RST_N holds the same way, so after power-up no word is flagged before VCM has had its boost,
+whatever the order of PD and RST_N.
+
+| wake, VCM from 0 V | typ | slow | fast | source |
+|---|---|---|---|---|
+| PD release to the first flagged word (input at code 1023; at code 0) | 638.9; 638.9 ns | 638.9; 638.9 ns | 638.9; 638.9 ns | extracted, CI |
+| flagged words more than 2 LSB off | 0 | 0 | 0 | extracted, CI |
 
 ## Performance
 
-| quantity | condition | figure | netlist |
-|---|---|---|---|
-| code error, six levels | typ, slow, fast; 96 MHz | 0 LSB: every code exact | extracted |
-| code error, six levels | typ, 120 MHz | 0 LSB: every code exact | extracted |
-| active analog power (VDD + VREF + IBIAS) | 8 MS/s, typ | 0.227 mW (0.199 slow, 0.262 fast; 0.263 at 120 MHz) | extracted |
-| power-down current (VDD + VREF + IBIAS) | fast, 1.26 V, 110 C, clock stopped | 1.45 uA | extracted |
-| wake: PD release to the first flagged word | VCM from 0 V, codes 1023 and 0 | 638.9 ns at every corner, no flagged word off (limit 1 us) | extracted |
-| comparator decision at 1 mV | worst of VCM, VCM +/- 30 mV | 1.27 ns typ, 1.61 slow, 1.14 fast | schematic |
-| comparator offset sigma, at its input | typ, 30 mismatch samples | 1.42 mV (about 2.1 mV at VIN) | schematic |
-| comparator noise, referred to VIN | .noise estimate, through alpha | 208 uV typ, 172 slow, 261 fast | extracted (alpha) |
-| MSB-cycle DAC settling to 0.5 LSB | slow | 0.87 ns | extracted |
-| DNL at the bit carries, no mismatch | every corner | within 0.054 LSB | extracted |
-| DNL sigma at the MSB carry | typ, 30 mismatch samples | 0.205 LSB | extracted |
-| VCM buffer phase margin | all corners, normal and boosted | 91 deg | schematic |
+Min, typ and max are over the three corners: typ_1v20_27, slow_1v14_m20 (1.14 V, -20 C) and fast_1v26_110
+(1.26 V, 110 C), and over the mismatch samples where a row takes them.
 
-The array's attenuation (alpha = 0.69, from the 0.97 pF capacitor that keeps the top plate above VSS) makes the
-comparator's offset and noise count 1/alpha = 1.45x at the input. *Estimate* (hand sum of the block figures above,
-not the model): quantisation 338 uV, comparator 261 uV at fast, kT/C of top plate and hold 48 uV and capacitor
-mismatch about 163 uV (the design review's figure, R12) give about 460 uV rms, an SNR of about 59.3 dB for a
-full-scale sine at 1.2 V, against the specification's SNDR of at least 56 dB. The SNDR
-itself will come from the model.
+| quantity | condition | min | typ | max | unit | source, run |
+|---|---|---|---|---|---|---|
+| resolution | | | 10 | | bit | |
+| conversion rate | CLK 96 MHz (120 MHz) | | 8 (10) | | MS/s | |
+| SNDR | 3.992 MHz, -0.5 dBFS, 1024 points; 3 mismatch samples a corner | 59.28 | 59.77 | 60.13 | dB | model, CI |
+| SFDR | the same | 76.2 | 77.6 | 79.3 | dB | model, CI |
+| ENOB | the same | 9.55 | 9.64 | 9.70 | bit | model, CI |
+| DNL | typ, slow ramp, 256 hits a code, 3 mismatch samples | -0.24 | | +0.11 | LSB | model, make linearity (commit dc3cc1a) |
+| INL | the same, end-point fit | -0.19 | | +0.15 | LSB | model, make linearity (commit dc3cc1a) |
+| missing codes | the same | | 0 | | | model, make linearity (commit dc3cc1a) |
+| code error, six levels | 96 MHz, every corner; 120 MHz, typ | | 0 | | LSB | extracted, CI |
+| model against the transistors | the six levels, nominal, noise off | | 0 | | LSB | model and extracted, CI |
+| active analog power (VDD + VREF + IBIAS) | 8 MS/s | 0.199 | 0.227 | 0.262 | mW | extracted, CI |
+| power-down current | fast, clock stopped | | | 1.45 | uA | extracted, CI |
+| wake: PD release to the first flagged word | VCM from 0 V | | 638.9 | | ns | extracted, CI |
+| comparator decision at 1 mV | worst of VCM and VCM +/- 30 mV | 1.14 | 1.27 | 1.61 | ns | schematic, CI |
+| comparator offset sigma, at its input | typ, 30 mismatch samples | | 1.42 | | mV | schematic, CI |
+| comparator noise, at VIN | .noise, through alpha: **estimate** | 172 | 208 | 261 | uV rms | extracted (alpha), CI |
+| kT/C of the top plate and the hold, at VIN | .noise of the extracted core, through alpha | 79 | 88 | 103 | uV rms | extracted, CI (model bench) |
+| MSB-cycle DAC settling to 0.5 LSB | slow | | | 0.87 | ns | extracted, CI |
+| DNL sigma at the MSB carry | typ, 30 mismatch samples | | 0.205 | | LSB | extracted, CI |
+| input tracking time constant, mid-rail | the array alone | 60.9 | 65.9 | 83.1 | ps | extracted, CI |
+| VCM buffer phase margin | normal and boosted | 91.0 | | | deg | schematic, CI |
 
-## Drawn core
+- **Columns:** for SNDR, SFDR and ENOB, typ is the mean of the typical corner's three samples; min and max
+  are over all nine runs. The worst SNDR, 59.28 dB, is at fast, where the comparator is noisiest.
+- **Attenuation:** the array's 0.97 pF attenuation capacitor keeps the top plate above VSS, so alpha is about
+  0.69. The comparator's offset and noise therefore count 1/alpha = 1.45 times at the input.
+- **Comparator:** it draws 84 uW at typ (71 at slow, 101 at fast) at 96 MHz, with CMP toggling every cycle. Its
+  input loads TOP, and alike REFH, with 178 fF while evaluating and 79 fF in reset (schematic, typ).
 
-The CDAC core (cdac_core: both unit arrays, the attenuation capacitors, the hold return and the two top-plate
-switches) is drawn by layout/cdac_core.py from the kit's PCells: 47 433 um2 (320.8 x 147.9 um), two mirrored
-32 x 32 arrays of 1.2 um cap_cmim units, each in a ring of dummy units on VSS, the upper bits in whole columns in
-mirrored pairs about the centre, the top switch and its twin as a mirrored pair between the arrays. DRC 0 errors and
-LVS matched (signoff/cdac_core.toml, CI's run above). Each unit sees the same extracted wiring to TOP, so the bit
-weights stay within 0.05 LSB of binary.
+## The model and its SNDR
 
-![Drawn CDAC core](cdac_core_layout.png)
+model/breve_model.sv models the sampling, the DAC and the comparator in volts at the VIN pin. Each conversion
+runs through the product's own rtl/sar_ctrl.sv:
+
+- **sample** (TRK falls, the top switch first): vs = VIN + e_samp - tau(VIN) x dVIN/dt + n_ktc
+- **DAC level**: vdac(d) = VREF/1024 x sum of d_k w_k, with the bit weights w_k of the extracted array and
+  their mismatch
+- **trial** (CLK falls): x = vs - vdac(d) - (the last step) x exp(-t_dac/tau_dac) + vos/alpha + n_comp, and
+  CMP = (x > 0)
+- **late decision**: a decision later than 3.7 ns after CLK falls keeps the last CMP. The decision time is
+  t_dec = t_dec(1 mV) + tau_regen x ln(1 mV / (alpha |x|)).
+
+The bench `model` of signoff/breve.toml makes the block runs itself, at the row's corner and sample, through
+signoff's header and netlist. They are the project's own decks:
+- comp_offset (vos), comp_regen (t_dec, tau_regen), comp_noise (alpha and n_comp, a .noise estimate);
+- dac_weights (w_k, and the kT/C noise on TOP and REFH by .noise);
+- dac_settling (tau_dac), sw_in_track (tau at eleven levels, e_samp).
+
+The bench then converts a coherent 1024-point sine of 511 cycles and scores it with meas/sndr.tcl.
+`make model` runs it at typical; a run takes about two minutes, nearly all of it block runs.
+
+| parameter, nominal | typ | slow | fast | source |
+|---|---|---|---|---|
+| alpha (the comparator evaluating) | 0.688 | 0.689 | 0.687 | extracted, CI (model_agree) |
+| comparator noise at VIN, n_comp (**estimate**) | 208 | 172 | 261 | uV rms, extracted (alpha), CI |
+| kT/C at VIN, n_ktc | 88 | 79 | 103 | uV rms, extracted, CI |
+| decision time at 1 mV, t_dec | 1.227 | 1.531 | 1.121 | ns, schematic, CI |
+| regeneration, tau_regen | 107 | 138 | 129 | ps, schematic, CI |
+| DAC settling, tau_dac | 84 | 126 | 130 | ps, extracted, CI |
+
+The model with nominal parameters and noise off reads the transistor staircase's codes on the six levels
+exactly at every corner (bench model_agree; row model_agreement).
+
+DNL and INL come from a 262 144-conversion ramp through the model: doc/linearity.md.
+
+What the model leaves out:
+- VCM's own noise and drift: they are common to TOP and REFH;
+- the latch's own noise, divided by the preamplifier's gain;
+- any memory of the DAC's settling beyond the last step.
+
+## Areas
+
+| part | area | source, run |
+|---|---|---|
+| CDAC core, drawn (both unit arrays, attenuation capacitors, hold return, top switch and twin) | 47 433 um2 (320.8 x 147.9 um) | layout/cdac_core.py; DRC 0, LVS matched, CI |
+| SAR logic, routed (rtl/sar_ctrl.sv, the kit's OpenROAD flow) | die 12 982 um2 (113.9 x 113.9 um), core 5 915 um2; 175 cells, 47 flip-flops | make logic-flow, CI |
+
+The rest of the macro (sw_in, cdac_drv, comp, vcm_buf) is not drawn; its wire loads are estimates in the
+schematic.
+
+## SAR logic
+
+rtl/sar_ctrl.sv goes through the kit's stock OpenROAD flow (flow/run.sh, platform ihp-sg13g2) with these
+constraints:
+- a 96 MHz clock;
+- every output within 0.751 ns of CLK;
+- CMP accepted until 3.7 ns after CLK falls;
+- RST_N and PD asynchronous;
+- the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, each with a 5% derate.
+
+| figure | value | run |
+|---|---|---|
+| worst setup slack after routing | +0.080 ns (slow) | make logic-flow, CI |
+| worst hold slack after routing | +0.112 ns (fast) | make logic-flow, CI |
+| route DRC and antenna violations | 0 | make logic-flow, CI |
+
+The logic bench (tests/logic/tb_logic.sv) checks the logic around the model with ideal parameters. It runs
+1100 conversions: the six levels first, then seeded levels across and past the full scale, many of them 0.02
+LSB from a code edge. It also makes a PD pulse and an RST_N pulse in the middle of a conversion, and a PD
+pulse during tracking. Each word is compared with the ideal quantiser of the model's own sample, and each EOC
+with the 12-cycle and 62-edge timing. It read 0 failures in 1100 conversions (CI).
 
 ## Plots
 
-![Staircase at typical](staircase_typ.png)
+- the staircase at every corner: doc/staircase.png
+- the wake at every corner: doc/wake.png
+- the model's spectrum: doc/spectrum.png
+- DNL and INL: doc/linearity.png
+- the drawn core: doc/cdac_core_layout.png
+- the routed logic: flow/sar_ctrl_routed.png
+
+doc/plots.py draws the first three from CI's run, from what the posts and the model printed or wrote, never
+from the waveforms.
+
+![Staircase](staircase.png)
 
 ![Wake from power-down](wake.png)
 
-Both drawn by `make plots` from the records of a `make check` run; each plot names its run.
+![Model spectrum](spectrum.png)
 
-## Not yet characterised
+![DNL and INL](linearity.png)
 
-SNDR near Nyquist (the model); linearity beyond the six levels; the logic's timing through the flow; the rest of
-the macro's layout (only the CDAC core is drawn). signoff/pending lists each. The crossings of the ranges that the
-three corners leave out are in doc/crossings.md.
+![Drawn CDAC core](cdac_core_layout.png)
+
+## Estimates and limits of this characterisation
+
+- The comparator's noise is a .noise estimate. ngspice has no periodic noise analysis, and its devices are
+  silent in transient.
+- Every SNDR figure comes from the model.
+- The crossings of the ranges that the three corners leave out are in doc/crossings.md (commit 49c34d8).
