@@ -14,7 +14,7 @@ unit arrays on TOP and REFH and the two top-plate switches) is drawn from the ki
 layout/cdac_core.py, DRC-clean and LVS-matched, and every bench that uses it simulates its extracted netlist.
 The real-number model (model/) gives the SNDR from block runs at each corner; the SAR logic has a self-checking
 bench around the model and goes through the kit's OpenROAD flow (flow/). All four planted faults are caught.
-`signoff/pending` holds no open row. Nothing here is signed off until `signoff` says SIGNOFF PASS (see *Sign-off*).
+`signoff/pending` holds no open row. In CI's run on commit c7101ba both configurations read SIGNOFF PASS (see *Sign-off*).
 
 ## Block diagram
 
@@ -42,8 +42,9 @@ Every logic signal enters and leaves the analog blocks through a kit sg13g2 buff
 ## Results
 
 All figures are from one run, CI's `.ci/run` (`make check`: `signoff run` on signoff/breve.toml and
-signoff/cdac_core.toml) on a clean clone of commit 2d87271, 2026-12-25, wall time 1563 s on 8 cores. Transistor
-simulations in ngspice 45 with the kit's models; nothing comes from a model yet. **Extracted** means the run
+signoff/cdac_core.toml) on a clean clone of commit c7101ba, 2026-12-25, wall time 2464 s on 8 cores. Transistor
+simulations in ngspice 45 with the kit's models; **model** means the real-number model (model/) with the block
+parameters of that corner and sample, made by the same run. **Extracted** means the run
 simulates the drawn CDAC core's extracted netlist (capacitance only; `signoff extract`) with the other blocks as
 schematics; **schematic** means no drawn block is in the run. Corners: typ_1v20_27, slow_1v14_m20 (1.14 V,
 -20 C), fast_1v26_110 (1.26 V, 110 C); the worst corner's figure is given where a row runs at all three.
@@ -60,8 +61,12 @@ schematics; **schematic** means no drawn block is in the run. Corners: typ_1v20_
 | wake: PD release to the first flagged word within 2 LSB | <= 1000 ns | 638.9 ns at all three (input at code 1023) | all three | extracted |
 | pd_current, clock stopped | <= 5 uA | 1.45 uA | fast | extracted |
 | vcm_stability: VCM buffer phase margin | >= 60 deg | 91.0 deg (all three) | all three | schematic |
-| sndr, sndr_stretch, model_agreement | >= 56 dB, >= 59 dB, <= 1 LSB | not built yet (model) | | |
-| logic_bench, logic_bench_conversions, logic_*_slack, logic_route_violations | | not built yet | | |
+| sndr: SNDR, 3.992 MHz at -0.5 dBFS, 1024 points, 3 mismatch samples a corner | >= 56 dB | 59.28 dB fast (59.60 typ, 59.92 slow; up to 60.13) | all three | model (extracted core) |
+| sndr_stretch (stretch) | >= 59 dB | 59.28 dB: met | all three | model |
+| model_agreement: model against the transistor staircase, six levels | <= 1 LSB | 0 LSB at all three | all three | model and extracted |
+| logic_bench, logic_bench_conversions: self-checked words | 0 failures, >= 1024 | 0 failures in 1100 conversions (PD and RST_N mid-conversion among them) | - | RTL and model |
+| logic_setup_slack, logic_hold_slack: routed, slow and fast, 5% derate | >= 0 ns | +0.080 ns (slow), +0.112 ns (fast) | - | routed logic |
+| logic_route_violations: route DRC and antenna | 0 | 0 | - | routed logic |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | - | RTL |
 
 The drawn core (signoff/cdac_core.toml, SIGNOFF PASS): DRC 0 errors, LVS matched, area 47 433 um2 (320.8 x
@@ -89,14 +94,18 @@ The project's own rows (the plan's block budgets and the design review's runs; t
 | logic_release_failures: PD/RST_N released at 16 clock phases | 0 | 0 (88 698 checks, 362 conversions) | RTL |
 | levels_cover: stuck DAC bits and swapped bit pairs the six levels would miss | 0 | 0 | - |
 
-The planted circuit fault (tests/faults/tg_before_top_switch.patch) is caught by swin_phase_gaps. The crossings
+The four planted faults are caught: tg_before_top_switch (the input switches' command from TRK) by
+swin_phase_gaps; comp_cd1_tenth (one integration capacitor of the comparator at a tenth of its area) by the
+model's sndr; word_before_bit0 (DOUT registered before bit 0 is decided) by the logic bench; and
+twin_switch_22_fingers (a layout slip in the drawn core) by LVS. The crossings
 of the ranges that the three corners leave out (design review R13) are run by `make crossings`, outside CI; their
 table, doc/crossings.md, names its own run (commit 49c34d8): every row met at every crossing, the nearest to its
 budget swin_tau_mid at 92.8 ps (ss, 1.14 V, 110 C).
 
-Plots: doc/staircase_typ.png (the staircase at typical: the input and each code read) and doc/wake.png (VCM and
-the codes after power-down release at each corner), drawn by `make plots` (doc/plots.py) from the records of the
-`make check` run whose commit each names; doc/cdac_core_layout.png, drawn from the GDS by layout/plot.py.
+Plots: doc/staircase.png (each code read on the six levels, every corner), doc/wake.png (each flagged word's
+error after PD release) and doc/spectrum.png (the model's spectrum at typical), drawn by `make plots`
+(doc/plots.py) from the posts' and the model's outputs of the run above; doc/linearity.png (`make linearity`);
+doc/cdac_core_layout.png (layout/plot.py) and flow/sar_ctrl_routed.png (the routed logic).
 
 Design notes: doc/datasheet.md (the macro as a user sees it), doc/design_review.rst (every design-review finding,
 its fix and the run that shows it), doc/design-failures.md (each failure met on the way, its cause and fix).
@@ -123,8 +132,16 @@ its fix and the run that shows it), doc/design-failures.md (each failure met on 
 | `make pending` | print signoff/pending |
 
 `make check` is what CI runs (`.ci/run`, which also installs make, Tcl and rsync where missing, checks for Python
-with KLayout's module, Magic and netgen, and prints the wall time). A whole `make check` takes about 26 minutes on 8 cores (1563 s in the run above, of which the spec group of
-signoff/breve.toml took 1458 s, the three staircase runs about 1070 s each).
+with KLayout's module, Magic and netgen, Verilator, OpenROAD, Yosys and the flow scripts, and prints the wall
+time). A whole `make check` takes about 41 minutes on 8 cores, over the 30 minutes aimed at: 2464 s in the run
+above, of which signoff/breve.toml's spec group took 1881 s and its faults 537 s. What it costs:
+- the four transistor staircases: about 800-1000 s each;
+- the model: each run of the bench `model` takes 120-170 s, nearly all of it its six block runs (sw_in_track
+  alone 60-115 s), and the model itself well under a second. The bench model_agree adds a transistor staircase
+  of its own at each corner (about 1070-1120 s with the machine full); it is queued after the nine SNDR runs,
+  so it ends the spec group;
+- the planted model fault reruns the nine SNDR runs (most of the faults' 537 s);
+- the logic's OpenROAD flow: 60-90 s on two threads.
 
 ## Sign-off
 
@@ -134,7 +151,9 @@ in `$FLOW_HOME` (the logic's flow), tclsh with tcltest, Python with KLayout's mo
 netgen (which signoff's LVS and extraction run), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every bench at
 every corner and holds each figure to the specification's locked rows (signoff/breve.limits.toml and, for the drawn
 core, signoff/cdac_core.limits.toml, equal copies of the shared lock). Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
-that everything that failed stands in `signoff/pending` with its reason; that is the state of this macro today.
+that everything that failed stands in `signoff/pending` with its reason. In the run above, both configurations
+read SIGNOFF PASS: signoff/breve.toml (36 of 36 rows met, 3 of 3 faults caught) and signoff/cdac_core.toml (DRC,
+LVS, extraction, its row and its layout fault).
 
 ## Layout of the repository
 

@@ -126,7 +126,8 @@ Min, typ and max are over the three corners: typ_1v20_27, slow_1v14_m20 (1.14 V,
 - **Attenuation:** the array's 0.97 pF attenuation capacitor keeps the top plate above VSS, so alpha is about
   0.69. The comparator's offset and noise therefore count 1/alpha = 1.45 times at the input.
 - **Comparator:** it draws 84 uW at typ (71 at slow, 101 at fast) at 96 MHz, with CMP toggling every cycle. Its
-  input loads TOP, and alike REFH, with 178 fF while evaluating and 79 fF in reset (schematic, typ).
+  input loads TOP, and alike REFH, with 178 fF while evaluating and 79 fF in reset, at typ. These figures are
+  schematic, from CI's comp_decision and comp_noise runs.
 
 ## The model and its SNDR
 
