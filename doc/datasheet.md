@@ -170,6 +170,19 @@ What the model leaves out:
 - the latch's own noise, divided by the preamplifier's gain;
 - any memory of the DAC's settling beyond the last step.
 
+## Inside the macro
+
+How each block works. Figures here are the design's hand values, not runs, except where a run is named.
+
+| block | how it works |
+|---|---|
+| sw_in | Eleven transmission gates, NMOS bootstrapped, PMOS at half the NMOS width. In hold, Cb (1.18 pF) charges to VDD. At track start the boosted line g takes Cb's top; once g is up, Cb's bottom is lifted to VIN, so g = VIN + VDD x Cb/(Cb + C_g), about 0.85 VDD above VIN. At track end PHI_TOP falls first, then the gates (at least 100 ps later), then EN_DRV (at least 100 ps later). A 7.5 pF reservoir on VIN feeds the array's kick. PD opens every gate and holds EN_DRV low. |
+| cdac_core | 1024 cap_cmim units of 1.2 x 1.2 um on TOP (512 .. 1 and a dummy), the same on REFH as the hold capacitor, 0.97 pF attenuation capacitors on both plates (alpha about 0.69), and the top switch and its twin (72 um NMOS) to VCM. The hold array returns to VSS through 20 ohm, the same impedance that TOP sees through the switches and drivers, so the kicks on both comparator inputs match. |
+| cdac_drv | Ten split NAND/NOR drivers: BP_i = VREF exactly when D_i = 1 (no inversion of the code), PMOS at 3.2 times the NMOS width, so TOP sees about 19 ohm at every code against REFH's 20 ohm. EN_DRV low leaves the plates to the input switches. |
+| comp | Double-tail dynamic comparator: a PMOS input pair (56 um x 0.5 um) integrates onto 55 fF on each side while CLK is low; an NMOS-tailed latch fires, and a NOR SR latch holds CMP until the next decision. The internal clock is NOT CLK AND CMP_EN AND NOT PD: in power-down both tails are off. |
+| vcm_buf | A five-unit rhigh divider gives 0.4 VREF; a five-transistor OTA (PMOS pair) in unity feedback drives VCM onto about 95 pF of cap_cmim decoupling. The dominant pole is at VCM. After PD release a boosted tail and a fast divider string bring VCM up in the first 40 cycles, then hand over. |
+| sar_ctrl | One-hot 12-cycle ring, code register, two-flop synchronisers on PD and RST_N; every output leaves a flip-flop. |
+
 ## Areas
 
 | part | area | source, run |
