@@ -26,6 +26,7 @@ foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
 }
 set dir $::env(SIGNOFF_DIR)
 set vdd $::env(SIGNOFF_VDD)
+set lsb [expr {$vdd / 1024.0}]
 set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : 1}]
 if {![file executable $model]} { fail "no model $model (make model)" }
 
@@ -56,7 +57,19 @@ proc deck {name {params {}}} {
     return $path
 }
 
-# Run a deck in its own folder; returns its `name = number` figures. Any ngspice error voids the run.
+# An ngspice log's `name = number` figures; any ngspice error in it voids the run.
+proc figures {name log} {
+    set figs [dict create]
+    foreach line [split [slurp $log] \n] {
+        if {[regexp -nocase {^\s*error|simulation\(s\) aborted|quit 1} $line]} { fail "$name: $line (see $log)" }
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> k v] && [string is double -strict $v]} {
+            dict set figs $k $v
+        }
+    }
+    return $figs
+}
+
+# Run a deck in its own folder; returns its figures.
 proc simulate {name {params {}}} {
     global dir
     set path [deck $name $params]
@@ -65,18 +78,8 @@ proc simulate {name {params {}}} {
     cd [file join $dir blocks]
     set rc [catch {exec ngspice -b $path > $log 2>@1}]
     cd $wd
-    set text [slurp $log]
     if {$rc} { fail "$name: ngspice failed (see $log)" }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|simulation\(s\) aborted|quit 1} $line]} { fail "$name: $line (see $log)" }
-    }
-    set figs [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> k v] && [string is double -strict $v]} {
-            dict set figs $k $v
-        }
-    }
-    return $figs
+    return [figures $name $log]
 }
 
 proc need {figs name what} {
@@ -86,8 +89,7 @@ proc need {figs name what} {
 
 # --- block runs ---
 proc blocks {} {
-    global vdd tclk t_window t_co
-    set lsb [expr {$vdd / 1024.0}]
+    global vdd lsb tclk t_window t_co
     set off [simulate comp_offset]
     set vos_mv [need $off comp_offset vos_mv]
     set reg [simulate comp_regen [list vofs [expr {$vos_mv * 1e-3}]]]
@@ -134,8 +136,7 @@ proc write_params {p noise} {
 
 # the parameters as figures, in the units of the datasheet
 proc print_params {p} {
-    global vdd
-    set lsb [expr {$vdd / 1024.0}]
+    global lsb
     puts [format "alpha = %.4f" [dict get $p alpha]]
     puts [format "vos_in_mv = %.4f" [expr {[dict get $p vos_in] * 1e3}]]
     puts [format "e_samp_lsb = %.4f" [expr {[dict get $p e_samp] / $lsb}]]
@@ -163,9 +164,8 @@ switch -- [lindex $argv 0] {
         set p [blocks]
         print_params $p
         set codes [run_model [write_params $p 1] +stim=sine +cycles=$cycles +points=$points +words=$points]
-        if {[catch {::breve::sndr::from_file $codes $cycles} r]} { fail "SNDR: $r" }
+        if {[catch {::breve::sndr::measure [set c [::breve::codes::read $codes]] $cycles} r]} { fail "SNDR: $r" }
         # the spectrum, for the datasheet's plot: bin and power over the signal's, dBc
-        set c [::breve::codes::read $codes]
         set mean [expr {[tcl::mathop::+ {*}$c] / double([llength $c])}]
         set pw [::breve::sndr::power [lmap x $c { expr {$x - $mean} }]]
         set sig [lindex $pw $cycles]
@@ -190,15 +190,12 @@ switch -- [lindex $argv 0] {
         cd $wd
         set p [blocks]
         if {[catch {close $pipe} err]} { fail "staircase: ngspice failed: $err (see $slog)" }
-        foreach line [split [slurp $slog] \n] {
-            if {[regexp -nocase {^\s*error|simulation\(s\) aborted} $line]} { fail "staircase: $line (see $slog)" }
-        }
+        figures staircase $slog
         if {[catch {::breve::staircase::score [file join $dir blocks staircase.dat] $vdd} rows]} {
             fail "staircase: $rows"
         }
         set spice_codes [lmap row $rows { lindex $row 1 }]
         # the model on the deck's levels and times (bench/staircase.sp: ts_k, 1 ns steps, codes at their centres)
-        set lsb [expr {$vdd / 1024.0}]
         set levels $::breve::levels
         set steps [file join $dir steps.txt]
         set f [open $steps w]

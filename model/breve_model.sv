@@ -76,9 +76,10 @@ module breve_model (
 
     // trial: the comparator evaluates while CLK is low
     always @(negedge clk) if (cmp_en) begin
-        real v_from, x, t_dec;
+        real v_to, v_from, x, t_dec;
+        v_to   = vdac(d);
         v_from = (d == 10'h200) ? vs : vdac(d_prev);   // the MSB trial starts from the plates at vs
-        x      = vs - vdac(d) - (v_from - vdac(d)) * $exp(-t_dac / tau_dac) + vos_in + noisy(sigma_comp);
+        x      = vs - v_to - (v_from - v_to) * $exp(-t_dac / tau_dac) + vos_in + noisy(sigma_comp);
         t_dec  = t_dec_1m + tau_regen * $ln(1e-3 / (alpha * ((x < 0.0 ? -x : x) + 1e-30)));
         if (t_dec <= t_window) cmp <= (x > 0.0);
         d_prev <= d;
