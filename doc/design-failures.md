@@ -310,3 +310,18 @@ Runs at the three corners; the circuit met its budget at once.
   two-level clock tree (0.40 ns at slow with buf_4) or the flow's output port buffers (0.10 ns).
 - **Fix:** boost registered from the counter's next value (cycle for cycle the same), a buf_8 clock tree
   (0.31 ns), no output port buffers: setup slack +0.080 ns.
+
+### M5. `make build` built neither the model nor the logic bench
+- **Failed:** `all build: ... $(MODEL) $(LBENCH)` listed nothing new; found in the house-style pass.
+- **Cause:** make expands a rule's prerequisites when it reads the rule, and MODEL and LBENCH were defined below it.
+- **Fix:** both names are defined at the top of the Makefile, with the others.
+
+### M6. The plots found no wake word at code 0
+- **Failed:** doc/plots.py stopped on wake/typ_1v20_27_code_0/post.log (CI run on c7101ba).
+- **Cause:** the wake post pads the code to four places ("code    0"); the pattern took one space.
+- **Fix:** the pattern takes any run of spaces before the code.
+
+### M7. The first linearity run measured its own histogram
+- **Failed:** DNL -0.34/+0.32 LSB at typical with 32 conversions a code (make linearity, commit 0177bd9).
+- **Cause:** a histogram of 32 hits a code spreads by 1/sqrt(32) = 0.18 LSB a code by itself.
+- **Fix:** 256 conversions a code (0.06 LSB): DNL -0.24/+0.11 LSB (commit dc3cc1a).
