@@ -27,7 +27,8 @@ xctop inp 0 cap_cmim w=40u l=40u         $ 2.4 pF: the top plate
 xchld inn 0 cap_cmim w=40u l=40u         $ 2.4 pF: the hold capacitor
 
 * ---- device under test and its load ----
-xdut inp inn clkc vdd 0 cmp vddc 0 comp
+xcpre inp inn actn dp dn vddc 0 comp_pre
+xclat clkc vdd 0 dp dn actn cmp vddc 0 comp_latch
 xload cmp_buf cmp vdd 0 sg13g2_buf_1     $ the logic's input cell
 
 .csparam vddv = 'vdd'

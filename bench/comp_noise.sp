@@ -23,7 +23,8 @@ xrp  srcp inp 0 rppd w=1u l=1u
 xrn  srcn inn 0 rppd w=1u l=1u
 xctop inp 0 cap_cmim w=40u l=40u
 xchld inn 0 cap_cmim w=40u l=40u
-xdut inp inn clkc vdd 0 cmp vddc 0 comp
+xcpre inp inn actn dp dn vddc 0 comp_pre
+xclat clkc vdd 0 dp dn actn cmp vddc 0 comp_latch
 xload cmp_buf cmp vdd 0 sg13g2_buf_1
 
 * ---- part 2: the cell's preamplifier at its evaluation bias ----
@@ -81,8 +82,8 @@ let alpha_rst = (tr1 - tr0)/0.1
 let vh = vddv/2
 let vfire = 0.6*vddv
 let td = 3*1/96e6
-let dpm = (v(xdut.dp) + v(xdut.dn))/2
-meas tran t_int_s trig v(xdut.actn) val=$&vh fall=1 td=$&td targ dpm val=$&vfire rise=1 td=$&td
+let dpm = (v(dp) + v(dn))/2
+meas tran t_int_s trig v(actn) val=$&vh fall=1 td=$&td targ dpm val=$&vfire rise=1 td=$&td
 let t_int_ns = t_int_s*1e9
 let tint = t_int_s
 noise v(outp,outn) vnin dec 20 1meg 100g

@@ -23,7 +23,8 @@ xrn  srcn inn 0 rppd w=1u l=1u
 xctop inp 0 cap_cmim w=40u l=40u
 xchld inn 0 cap_cmim w=40u l=40u
 
-xdut inp inn clkc vdd 0 cmp vddc 0 comp
+xcpre inp inn actn dp dn vddc 0 comp_pre
+xclat clkc vdd 0 dp dn actn cmp vddc 0 comp_latch
 xload cmp_buf cmp vdd 0 sg13g2_buf_1
 
 .control

@@ -4,7 +4,7 @@
 * The blocks other than cdac_core from these files where it alone is a cell (signoff/cdac_core.toml).
 .include ../spice/sw_in.spice
 .include ../spice/cdac_drv.spice
-.include ../spice/comp.spice
+.include ../spice/comp_pre.spice
 .include ../spice/vcm_buf.spice
 .param fclk=96e6
 .param tclk={1/fclk}
@@ -37,8 +37,8 @@ xbdl dl dlo dvdd 0 sg13g2_buf_2
 xsw vin bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 trk 0 phi_top en_drv vdd 0 sw_in
 xdrv dl dl dl dl dl dl dl dl dl d9 en_drv bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 vref vdd 0 cdac_drv
 xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 top refh vcm phi_top 0 cdac_core
-* The comparator as the array's load, in reset (CLK high).
-xcmp top refh vdd vdd 0 cmp vdd 0 comp
+* The comparator's first stage as the array's load, in reset (ACTN high: tail off, DP and DN at VSS).
+xcpre top refh vdd dp dn vdd 0 comp_pre
 xvcm vref ibias 0 0 vcm vdd 0 vcm_buf
 
 * Estimated wire loads, as in spice/breve_core.spice (TOP, REFH and the bit trunks are in cdac_core's extraction).

@@ -74,7 +74,8 @@ vptclk ptclk 0 {tclk}
 * point starts them at VCM. VCM itself starts from its operating point (preset).
 .ic v(xdut.top)={0.4*vdd} v(xdut.refh)={0.4*vdd}
 .options xtrtol=7
-.tran 20p {tstop}
+.param tmax=20p
+.tran 20p {tstop} 0 {tmax}
 .control
 save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(eoc) v(vin)
 + v(xdut.vcm) v(xdut.top) v(xdut.refh) v(clk) v(ptclk) i(vvdd) i(vvref) i(vibias)

@@ -50,8 +50,8 @@ xbd0 d0 dhs dvdd 0 sg13g2_buf_2
 xsw vin bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 trk 0 phi_top en_drv vdd 0 sw_in
 xdrv d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 en_drv bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 vref vdd 0 cdac_drv
 xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 top refh vcm phi_top 0 cdac_core
-* The comparator as the array's load, in reset (CLK high).
-xcmp top refh vdd vdd 0 cmp vdd 0 comp
+* The comparator's first stage as the array's load, in reset (ACTN high: tail off, DP and DN at VSS).
+xcpre top refh vdd dp dn vdd 0 comp_pre
 xvcm vref ibias 0 0 vcm vdd 0 vcm_buf
 
 * Estimated wire loads, as in spice/breve_core.spice (TOP, REFH and the bit trunks are in cdac_core's extraction).

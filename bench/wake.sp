@@ -54,7 +54,8 @@ xwqe eoc 0 cparasitic c=10f
 * point starts them at VCM.
 .ic v(xdut.top)={0.4*vdd} v(xdut.refh)={0.4*vdd}
 .options xtrtol=7
-.tran 20p {tstop}
+.param tmax=20p
+.tran 20p {tstop} 0 {tmax}
 .control
 save v(vdd) v(pd) v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 + v(xdut.vcm) v(xdut.trk) v(xdut.top) v(ptclk)

@@ -49,7 +49,8 @@ xbd0 d0 d0_l DVDD VSS sg13g2_buf_2
 xsw VIN bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 trk pd_a phi_top en_drv VDD VSS sw_in
 xdrv d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 en_drv bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 VREF VDD VSS cdac_drv
 xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 top refh vcm phi_top VSS cdac_core
-xcmp top refh clk_a cmp_en pd_a cmp VDD VSS comp
+xcpre top refh actn dp dn VDD VSS comp_pre                 $ comparator, stage 1
+xclat clk_a cmp_en pd_a dp dn actn cmp VDD VSS comp_latch  $ comparator, stage 2 and output latch
 xvcm VREF IBIAS pd_a boost vcm VDD VSS vcm_buf
 
 * --- Estimated wire loads before layout (kit cparasitic; follows the corner's cap setting) ---

@@ -1,21 +1,8 @@
-* comp: double-tail dynamic latched comparator, PMOS input pair, NOR SR latch output
-* After Schinkel et al. (ISSCC 2007), flipped for the low input common mode (0.4*VDD +/- 30 mV).
-* Ports: INP (TOP) INN (REFH) CLK CMP_EN PD CMP VDD VSS. CMP = 1 when INN > INP, held until the next decision.
+* comp_latch: the comparator's clock gating, latch and SR output latch, second stage of the double-tail comparator
+* Ports: CLK CMP_EN PD DP DN ACTN CMP VDD VSS. ACTN drives comp_pre's tail and resets; DP and DN from comp_pre.
 * Evaluates while ACT = NOT CLK AND CMP_EN AND NOT PD; otherwise reset, both tails off.
-
-* ---- stage 1: integrating preamplifier (own subcircuit, so bench/comp_noise.sp can bias it) ----
-.subckt comp_pre INP INN ACTN DP DN VDD VSS
-xmt1 TS ACTN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2   $ tail, not wider: its drop keeps the pair near moderate inversion
-xm1 DP INP TS VDD sg13_lv_pmos w=56u l=0.5u ng=28     $ input pair: wide for gm/Id (noise); not wider: its gate lowers alpha
-xm2 DN INN TS VDD sg13_lv_pmos w=56u l=0.5u ng=28     $ L = 0.5u against the kit's length mismatch; bulk on the common n-well
-xmr1 DP ACTN VSS VSS sg13_lv_nmos w=1u l=0.13u        $ reset of DP: 1u for the ~0.1 pF on DP (~0.3 ns)
-xmr2 DN ACTN VSS VSS sg13_lv_nmos w=1u l=0.13u        $ reset of DN
-* CD1/CD2: vn^2 = 4kT*gamma/((gm/Id)*C*Vx), so C sets the noise against the integration time
-xcd1 DP VSS cap_cmim w=6u l=6u                        $ 55 fF: the noise budget at fast hot, the worst corner; MIM: linear
-xcd2 DN VSS cap_cmim w=6u l=6u                        $ equal to CD1
-.ends comp_pre
-
-.subckt comp INP INN CLK CMP_EN PD CMP VDD VSS
+* CMP = 1 when comp_pre's INN > INP, held until the next decision.
+.subckt comp_latch CLK CMP_EN PD DP DN ACTN CMP VDD VSS
 
 * ---- clock gating: ACT = NOR(CLK, ENB), ENB = NAND(CMP_EN, NOT PD) ----
 xpdi_p PDB PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u      $ PD -> PDB, static: minimum size
@@ -30,9 +17,6 @@ xnor_na ACT CLK VSS VSS sg13_lv_nmos w=1u l=0.13u          $ CLK rising ends the
 xnor_nb ACT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u        $ disable path, static
 xai_p ACTN ACT VDD VDD sg13_lv_pmos w=2u l=0.13u           $ turns MT1 off at reset
 xai_n ACTN ACT VSS VSS sg13_lv_nmos w=2u l=0.13u           $ turns MT1 on, the timed edge: ~30 ps into MT1's ~10 fF gate
-
-* ---- stage 1: integrating preamplifier (subcircuit comp_pre above) ----
-xpre INP INN ACTN DP DN VDD VSS comp_pre
 
 * ---- stage 2: latch (NMOS tail), reset and released by MP5/MP6 from DP/DN ----
 xmp5 OA DP VDD VDD sg13_lv_pmos w=8u l=0.2u ng=4   $ strong: holds the latch off until DP/DN near VDD - |Vtp|
@@ -58,4 +42,4 @@ xqb_pb CMPB CMP qb_x VDD sg13_lv_pmos w=2u l=0.13u
 xqb_na CMPB SA VSS VSS sg13_lv_nmos w=0.7u l=0.13u       $ SA rising -> CMPB falling
 xqb_nb CMPB CMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u      $ hold
 
-.ends comp
+.ends comp_latch
