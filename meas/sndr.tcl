@@ -74,7 +74,8 @@ proc ::breve::sndr::power {x} {
 }
 
 # SNDR of a coherent sine record: a dict of sndr_db, sfdr_db, enob, signal_bin (= cycles), spur_bin (the
-# largest other bin), signal_dbfs (the sine's power over a full-scale sine's) and n (points). Errors on a
+# largest other bin), signal_dbfs (the sine's power over a full-scale sine's), n (points), mean (the mean code)
+# and amplitude (the sine's, in codes; offset and gain error follow from these two). Errors on a
 # code that is no integer in 0..2^nbits-1, a record too short or not a power of two long, cycles not odd or
 # not in 0 < cycles < N/2, a record with no signal, and a record that is not coherent (the bins next to the
 # signal within 40 dB of it, or another bin as large): such a record fails, it does not give a low SNDR.
@@ -125,7 +126,7 @@ proc ::breve::sndr::measure {codes cycles {nbits 10}} {
     set full [expr {(2.0 ** $nbits / 2.0) ** 2 / 2.0}]
     return [dict create sndr_db $sndr sfdr_db [expr {10.0 * log10($sig / $spur)}] \
         enob [expr {($sndr - 1.76) / 6.02}] signal_bin $cycles spur_bin $spur_bin \
-        signal_dbfs [expr {10.0 * log10($sig / $full)}] n $n]
+        signal_dbfs [expr {10.0 * log10($sig / $full)}] n $n mean $mean amplitude [expr {sqrt(2.0 * $sig)}]]
 }
 
 # measure on the codes of record path (meas/codes.tcl's read).

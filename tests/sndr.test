@@ -136,6 +136,21 @@ test sndr-3.11 {a garbled record fails} -body {
     ::breve::sndr::from_file [model_case garbled] 511
 } -returnCodes error -match glob -result {*model_garbled.dat line 2: code '51x' is not an integer}
 
+test sndr-5.1 {an ideally quantised sine reads the mean code 511.5 and its own amplitude} -body {
+    set d [::breve::sndr::measure [::breve::cases::sine 1024 511 480.0 0.3] 511]
+    list [near [dict get $d mean] 511.5 0.05] [near [dict get $d amplitude] 480.0 0.2]
+} -result {ok ok}
+
+test sndr-5.2 {an offset of three codes moves the mean by three and leaves the amplitude} -body {
+    set d [::breve::sndr::measure [lmap c [::breve::cases::sine 1024 511 480.0 0.3] { expr {$c + 3} }] 511]
+    list [near [dict get $d mean] 514.5 0.05] [near [dict get $d amplitude] 480.0 0.2]
+} -result {ok ok}
+
+test sndr-5.3 {a gain of 0.98 reads in the amplitude} -body {
+    set d [::breve::sndr::measure [::breve::cases::sine 1024 511 [expr {0.98 * 480.0}] 0.3] 511]
+    near [dict get $d amplitude] 470.4 0.2
+} -result ok
+
 test sndr-4.1 {measure on 1024 points takes well under a second} -body {
     set c [::breve::cases::sine 1024 511 511.9 0.1]
     set us [lindex [time {::breve::sndr::measure $c 511} 5] 0]
