@@ -8,6 +8,9 @@ comp_noise: noise of the comparator at its input and referred to the ADC input, 
 .param vcm0 = '0.4*vdd'
 .param vod = 1m
 .csparam vddv = 'vdd'
+* largest time step 50 ps: the same t_int within 0.3 ps, half the CPU (design-failures M9)
+.param tmax = 50p
+.csparam tmaxc = {tmax}
 
 vdd  vdd  0 'vdd'
 vddc vddc 0 'vdd'
@@ -47,12 +50,8 @@ xdaca ba ba ba ba ba ba ba ba ba ba ba atop arefh acm aphi 0 cdac_core
 xprea atop arefh nactn adp adn vdd 0 comp_pre
 vhpa adp 0 '0.3*vdd'
 vhna adn 0 '0.3*vdd'
-xwta atop 0 cparasitic c=30f     $ breve_core.spice's top-plate trunk estimate, until the core is drawn
-xwra arefh 0 cparasitic c=30f    $ and REFH's, the same
 xdacr ba ba ba ba ba ba ba ba ba ba ba rtop rrefh acm aphi 0 cdac_core
 xprer rtop rrefh vdd rdp rdn vdd 0 comp_pre
-xwtr rtop 0 cparasitic c=30f
-xwrr rrefh 0 cparasitic c=30f
 
 * ---- part 4: input capacitance in reset (evaluating: vnin of part 2) ----
 vcin cinp 0 dc 'vcm0' ac 1
@@ -72,7 +71,7 @@ let vn_in_uv = 0
 ac lin 1 10meg 10meg
 let cin_eval_ff = -imag(i(vnin))/(2*pi*1e7)*1e15
 let cin_rst_ff = -imag(i(vcin))/(2*pi*1e7)*1e15
-tran 10p 42n
+tran 10p 42n 0 $&tmaxc
 meas tran ta0 find v(atop) at=9.9n
 meas tran ta1 find v(atop) at=20n
 let alpha = (ta1 - ta0)/0.1

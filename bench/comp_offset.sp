@@ -6,6 +6,9 @@ comp_offset: comparator input offset by a binary search inside one run
 .param tclk = '1/96e6'
 .param vcm0 = '0.4*vdd'
 .csparam vddv = 'vdd'
+* largest time step 300 ps: the same trip points as 20 ps within 10 uV, half the CPU (design-failures M9)
+.param tmax = 300p
+.csparam tmaxc = {tmax}
 
 vdd  vdd  0 'vdd'
 vddc vddc 0 'vdd'
@@ -40,7 +43,7 @@ while n < 15
   let hn = -mid/2
   alter vdp dc = $&hp
   alter vdn dc = $&hn
-  tran 20p $&tstop
+  tran 20p $&tstop 0 $&tmaxc
   meas tran c_read find v(cmp) at=$&tread
   if c_read > vh
     let lo = mid

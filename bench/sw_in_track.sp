@@ -30,6 +30,9 @@ xdaca ba ba ba ba ba ba ba ba ba ba ba topa refha vcm 0 0 cdac_core
 
 .csparam vddc = {vdd}
 .csparam tup = {t_up}
+* largest time step 300 ps: the same figures as 20 ps within 0.3 ps and 0.002 LSB, a third of the CPU (design-failures M9)
+.param tmax = 300p
+.csparam tmaxc = {tmax}
 
 * The top plate and REFH float between capacitors at the start (hold): the operating point starts them at VCM.
 .ic v(top)={0.4*vdd} v(refh)={0.4*vdd} v(topa)={0.4*vdd} v(refha)={0.4*vdd}
@@ -41,7 +44,7 @@ set swnodes = ( cbn cbp g gx h hc hcm hg pdb s s1 s1m s3 s3m1 s3m2 t tgb tgm w x
 foreach n $swnodes
   save v(xsw.$n)
 end
-tran 20p 255n
+tran 20p 255n 0 $&tmaxc
 
 * --- every node of sw_in, for the device voltages (meas/dev_volts.tcl)
 set dvnames = ( )

@@ -9,6 +9,8 @@
 .param tcq=0.751n
 .param tedge=40p
 .param tstop={(12*9+3)*tclk}
+* largest time step 1 ns: the same VCM errors and slopes as 100 ps within 0.01 mV, half the CPU (design-failures M9)
+.param tmax=1n
 
 vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}
@@ -60,8 +62,7 @@ xwphi phi_top 0 cparasitic c=20f
 xwen en_drv 0 cparasitic c=15f
 
 .options xtrtol=7
-* 100 ps maximum step: against 20 ps the figures move by < 0.02 mV and < 0.002 mV/ns at typical, at a third of the time.
-.tran 100p {tstop}
+.tran 100p {tstop} 0 {tmax}
 * The clock period as a node, for the measures of the control section (which can't read .param values).
 vptclk ptclk 0 {tclk}
 
