@@ -8,6 +8,8 @@ VVP     := build/logic/sar.vvp
 RTL     := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 GDS     := build/layout/cdac_core.gds
 CORECFG := signoff/cdac_core.toml
+COMPGDS := build/layout/comp_pre.gds build/layout/comp_latch.gds
+COMPCFG := signoff/comp.toml
 PYTHON_EXE ?= python3
 MODEL   := build/model/tb_model
 LBENCH  := build/model/tb_logic
@@ -21,8 +23,8 @@ help:
 	@echo "make corners CORNER=NAME      the same at a corner (typ_1v20_27, slow_1v14_m20, fast_1v26_110)"
 	@echo "make wake [CORNER=NAME]       power-down release and the first conversions"
 	@echo "make test                     the tcltest suite of the measurements"
-	@echo "make layout                   the drawn CDAC core: $(GDS) from the kit's PCells"
-	@echo "make drc | lvs | pex          the core through signoff: DRC errors, LVS match, extracted netlist"
+	@echo "make layout                   the drawn blocks from the kit's PCells: $(GDS) $(COMPGDS)"
+	@echo "make drc | lvs | pex          the drawn blocks through signoff: DRC errors, LVS match, extracted netlists"
 	@echo "make model                    the real-number model at typical: block runs, then SNDR of a 1024-point sine"
 	@echo "make linearity                DNL and INL from a 256-hit-a-code model ramp, three mismatch samples: doc/linearity.md"
 	@echo "make logic                    the logic bench around the model, the reset and release tests, the OpenROAD flow"
@@ -35,7 +37,7 @@ help:
 	@echo "make crossings                each block's shortest benches at the crossings of the ranges: doc/crossings.md"
 	@echo "make source-impedance         the source resistance that VIN needs, swept at three corners: doc/source_impedance.md"
 
-all build: $(VVP) $(GDS) $(MODEL) $(LBENCH)
+all build: $(VVP) $(GDS) $(COMPGDS) $(MODEL) $(LBENCH)
 
 # The SAR logic for ngspice's d_cosim (Icarus, simulation="ivlng"), built from source.
 $(VVP): $(RTL)
@@ -73,21 +75,29 @@ linearity: $(MODEL) $(GDS) $(VVP)
 	signoff sim model/long.toml model_linearity --corner $(TYP) --samples 3 -j 3 --out build/linearity
 	$(PYTHON) doc/linearity.py "make linearity, commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
-# --- The drawn CDAC core (signoff/cdac_core.toml): layout, DRC, LVS and extraction, all judged by signoff ---
-layout: $(GDS)
+# --- The drawn blocks (signoff/cdac_core.toml, signoff/comp.toml): layout, DRC, LVS and extraction, judged by signoff ---
+layout: $(GDS) $(COMPGDS)
 
 $(GDS): layout/cdac_core.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/cdac_core.py $@
 
-drc lvs: $(GDS)
-	signoff run $(CORECFG) --only $@ -v
+$(COMPGDS) &: layout/comp.py
+	$(PYTHON_EXE) layout/comp.py $(dir $(firstword $(COMPGDS)))
 
-pex: $(GDS)
+drc lvs: $(GDS) $(COMPGDS)
+	signoff run $(CORECFG) --only $@ -v
+	signoff run $(COMPCFG) --only $@ -v
+
+pex: $(GDS) $(COMPGDS)
 	signoff extract $(CORECFG) cdac_core
 	@grep -c cap_cmim build/extracted/cdac_core.spice | sed 's/^/cap_cmim devices: /'
 	@grep -E '^C' build/extracted/cdac_core.spice | \
 	  awk '{ for (i = 2; i <= 3; i++) if ($$i == "TOP" || $$i == "REFH") c[$$i] += $$4 } END { for (n in c) printf "%s wiring = %.1f fF\n", n, c[n] * 1e15 }'
+	signoff extract $(COMPCFG) comp_pre comp_latch
+	@for c in comp_pre:DP:DN comp_latch:DP:DN comp_latch:oa:ob comp_latch:sa:sb; do IFS=: read cell a b <<< "$$c"; \
+	  grep -E '^C' build/extracted/$$cell.spice | awk -v c=$$cell -v a=$$a -v b=$$b \
+	  '{ for (i = 2; i <= 3; i++) w[$$i] += $$4 } END { printf "%s: %s %.3f fF, %s %.3f fF, %+.2f %%\n", c, a, w[a] * 1e15, b, w[b] * 1e15, (w[a] / w[b] - 1) * 100 }'; done
 
 # --- Logic tests in Icarus (design review R8; the row logic_reset and the release test) ---
 LOGIC := $(dir $(VVP))

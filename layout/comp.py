@@ -1,0 +1,510 @@
+# comp: layout of the comparator's two leaf cells, comp_pre and comp_latch, from the kit's PCells
+# Each cell is mirror-symmetric about y = 0 with its nets swapped (DP/DN, INP/INN, OA/OB, SA/SB, CMP/CMPB):
+# one half is drawn by a function and placed again mirrored. The cells abut: comp_pre's right edge meets
+# comp_latch's left edge where DP, DN (Metal2) and ACTN (Metal2, on the axis) cross it.
+# Wiring: Metal2 stubs up and down from each terminal, Metal3 tracks across, Metal4 between channels.
+# Usage: $PYTHON_EXE layout/comp.py [OUTDIR]   (writes OUTDIR/comp_pre.gds and OUTDIR/comp_latch.gds)
+import os
+import sys
+
+K = os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.tech/klayout/python'
+sys.path[:0] = [K, K + '/pycell4klayout-api/source/python']
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else 'build/layout'
+
+L = dict(act=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0), m3=(30, 0),
+         v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0), tm1=(126, 0), nwell=(31, 0))
+TEXT = {'m1': (8, 25), 'm2': (10, 25), 'm3': (30, 25), 'm4': (50, 25), 'm5': (67, 25)}
+METALS = ['m1', 'm2', 'm3', 'm4', 'm5']
+CUT = {'m1': 'v1', 'm2': 'v2', 'm3': 'v3', 'm4': 'v4'}
+PAD = 0.38        # via landing pads 0.38 x 0.40: 0.05 round the 0.19 cut, and the 0.144 um2 of Metal2-5 (Mn.d)
+
+
+class Cell:
+    """A top cell; every shape is drawn through `s`, the half's sign, so a half drawn at s = -1 is its mirror."""
+
+    def __init__(self, ly, name):
+        self.ly, self.c, self.s = ly, ly.create_cell(name), 1
+
+    def box(self, layer, x1, y1, x2, y2):
+        y1, y2 = self.s * y1, self.s * y2
+        self.c.shapes(self.ly.layer(*L[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via(self, lower, x, y, upper=None):
+        """A stack of single cuts from metal `lower` up to `upper` at (x, y), with landing pads on each metal."""
+        upper = upper or METALS[METALS.index(lower) + 1]
+        for m in METALS[METALS.index(lower):METALS.index(upper) + 1]:
+            self.box(m, x - PAD / 2, y - 0.2, x + PAD / 2, y + 0.2)
+            if m != upper:
+                self.box(CUT[m], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def cont(self, x, y):
+        """Poly contact: 0.30 poly pad, 0.16 cut, Metal1 0.26 x 0.30 (0.05 end enclosure)."""
+        self.box('poly', x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.box('cont', x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.box('m1', x - 0.165, y - 0.145, x + 0.165, y + 0.145)   # 0.096 um2 (M1.d)
+
+    def inst(self, pc, x, y):
+        self.c.insert(db.DCellInstArray(pc.cell_index(), db.DTrans(db.DTrans.M0 if self.s < 0 else db.DTrans.R0,
+                                                                   db.DVector(x, self.s * y))))
+
+    def label(self, layer, text, x, y):
+        self.c.shapes(self.ly.layer(*TEXT[layer])).insert(db.DText(text, x, self.s * y))
+
+
+ly = db.Layout()
+ly.dbu = 0.001
+VARIANTS = {}
+
+
+def pcell(name, **params):
+    """One PCell variant, made once; instances of it are placed."""
+    key = (name, tuple(sorted(params.items())))
+    if key not in VARIANTS:
+        VARIANTS[key] = ly.create_cell(name, 'SG13_dev', params)
+    return VARIANTS[key]
+
+
+class Mos:
+    """A MOS PCell placed with its active's lower left at (x, y) (in the half's own y): strips and gates by index."""
+
+    def __init__(self, cell, kind, w, l, ng, x, y):
+        self.x, self.y, self.w, self.l, self.ng = x, y, w / ng, l, ng
+        self.p = l + 0.38                                  # finger pitch
+        cell.inst(pcell(kind, w='%gu' % w, l='%gu' % l, ng='%d' % ng), x, y)
+        self.cell = cell
+
+    def sd(self, i):
+        return round(self.x + 0.15 + i * self.p, 3)
+
+    def g(self, i):
+        return round(self.x + 0.34 + self.l / 2 + i * self.p, 3)
+
+    def top(self):
+        return self.y + self.w
+
+    def sd_via(self, i, y, out=0.0):
+        """Via1 on source/drain strip i at height y, its Metal1 landing 0.21 wide, `out` longer away from the row."""
+        c, x = self.cell, self.sd(i)
+        up = y > self.y + self.w / 2
+        c.box('m1', x - 0.105, y - 0.145 - out * (not up), x + 0.105, y + 0.145 + out * up)
+        c.box('v1', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        c.box('m2', x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+
+    def gate(self, i, side, reach=0.33):
+        """Gate i's poly run out of the active on side +1 (up) or -1 (down) to a contact `reach` past the edge."""
+        c, x = self.cell, self.g(i)
+        edge = self.top() if side > 0 else self.y
+        yc = edge + side * reach
+        c.box('poly', x - self.l / 2, edge, x + self.l / 2, yc)
+        c.cont(x, yc)
+        return x, yc
+
+
+def write(cell, path):
+    os.makedirs(os.path.dirname(path) or '.', exist_ok=True)
+    lay = db.Layout()
+    lay.dbu = ly.dbu
+    top = lay.create_cell(cell.c.name)
+    top.copy_tree(cell.c)
+    lay.write(path)
+    b = cell.c.dbbox()
+    print('%s: %s, %.2f x %.2f um' % (path, cell.c.name, b.width(), b.height()))
+
+
+# ================================ comp_pre ================================
+# The input pair: two rows of 30 fingers (2 um x 0.5 um), one a half, the outer finger of each row a dummy tied
+# to TS. The 14 drains of a row alternate between the pair's devices by PAT (A: the half's own side, xm1 in the
+# top half); the bottom row is the top row mirrored with the devices exchanged, so the two devices share one
+# centroid in both directions. Over each row three Metal2 rails: the A drains (outer), TS, the B drains (inner).
+# A gates meet in an outer poly bar, B gates in an inner one. DP = top outer rail + bottom inner rail, joined at
+# the left end; DN the mirror, joined at the right end. CD1 above the top row on DP, CD2 below on DN.
+PAT = 'ABBAABBAABBAAB'
+X0 = 3.5                  # the rows' left end
+YA = 0.96                 # the rows' inner edge, from the axis
+LP = 0.5
+PP = LP + 0.38            # finger pitch, 0.88
+XE = X0 + 30 * PP + 0.3   # the rows' right end
+R_IN, R_TS, R_OUT = YA + 0.35, YA + 1.0, YA + 1.65        # rail centres (0.4 um wide)
+B_IN, B_OUT = YA - 0.58, YA + 2.78                        # poly bar centres (0.4 um)
+XT = XE + 3.3             # tail
+XA = XT + 1.8             # ACTN riser
+XR = XA + 0.8             # right edge
+Y_NT = YA + 3.2           # ntap lower edge (1 um)
+Y_PT = Y_NT + 1.0 + 0.24 + 0.45   # ptap lower edge (0.78 um)
+X_DPS, X_INP, X_VSS = X0 - 0.7, X0 - 1.4, X0 - 2.79     # left-end risers: DP strap, INP strap, VSS; the
+# mirror images through the rows' centre of the DN strap, the INN strap and the tail's left VDD strap
+X_DNS, X_INN = XE + 0.7, XE + 1.4       # right-end risers: DN strap, INN strap
+
+pre = Cell(ly, 'comp_pre')
+
+
+def pre_half(c, s):
+    c.s = s
+    row = Mos(c, 'pmos', 60, LP, 30, X0, YA)
+    # Rails over the row: A drains outer (to the right edge), B drains inner, TS between.
+    c.box('m2', X_INP - 0.5, R_OUT - 0.2, XR, R_OUT + 0.2)        # past the INP strap, as the bottom's the INN's
+    c.box('m2', X_DPS - 0.3, R_IN - 0.2, X_DNS + 0.3, R_IN + 0.2)
+    c.box('m2', X_INP - 0.5, R_TS - 0.2, XT + 0.2, R_TS + 0.2)
+    for k in range(31):
+        if k % 2 or k in (0, 30):
+            row.sd_via(k, R_TS)
+        else:
+            row.sd_via(k, R_OUT if PAT[(k - 2) // 2] == 'A' else R_IN)
+    # Gates: A to the outer bar, B to the inner bar; both bars run from the INP strap (left) to the INN strap.
+    for f in range(1, 29):
+        x, a = row.g(f), PAT[(f - 1) // 2] == 'A'
+        if a:
+            c.box('poly', x - LP / 2, YA + 2, x + LP / 2, B_OUT)
+        else:
+            c.box('poly', x - LP / 2, B_IN, x + LP / 2, YA)
+    for yb in (B_OUT, B_IN):
+        c.box('poly', X_INP - 0.2, yb - 0.2, X_INN + 0.2, yb + 0.2)
+        c.box('m1', X_INP - 0.2, yb - 0.15, X_INN + 0.2, yb + 0.15)
+        for f in range(1, 29, 2):
+            c.box('cont', row.g(f) - 0.08, yb - 0.08, row.g(f) + 0.08, yb + 0.08)
+    # Dummies: gate, source and drain on TS (dropped by LVS as shorted), contacted between the row and the bar.
+    for f, k in ((0, 0), (29, 30)):
+        x, y = row.gate(f, 1, 0.23)
+        c.box('m1', min(x, row.sd(k)) - 0.08, y - 0.145, max(x, row.sd(k)) + 0.08, y + 0.145)
+        c.box('m1', row.sd(k) - 0.08, YA + 2, row.sd(k) + 0.08, y)
+    # n-well tie along the outer edge, substrate tie beyond it.
+    nt = pcell('ntap1', w='%gu' % (XA + 0.3 - (X_VSS + 0.9)), l='1u')
+    c.inst(nt, X_VSS + 0.9, Y_NT)
+    pt = pcell('ptap1', w='%gu' % (XR - 0.1), l='0.78u')
+    c.inst(pt, 0.1, Y_PT)
+    # The reset of the A side (xmr1 in the top half): above the substrate tie at the right, its drain up from R_OUT.
+    yr = Y_PT + 0.78 + 0.45
+    xr = XT + 0.44                                    # its drain riser between the tail's VDD strap and ACTN's
+    mr = Mos(c, 'nmos', 1, 0.13, 1, xr, yr)
+    mr.sd_via(1, yr + 0.5)
+    c.box('m1', mr.sd(0) - 0.08, Y_PT + 0.4, mr.sd(0) + 0.08, yr)          # source down onto the tie
+    x, y = mr.gate(0, 1, 0.45)
+    c.via('m1', x, y, 'm2')
+    c.box('m2', x - 0.19, y - 0.2, XA + 0.19, y + 0.2)
+    c.via('m2', XA, y, 'm3')
+    c.box('m3', mr.sd(1) - 0.1, R_OUT, mr.sd(1) + 0.1, yr + 0.5)             # DP riser, Metal3
+    c.via('m2', mr.sd(1), R_OUT, 'm3')
+    c.via('m2', mr.sd(1), yr + 0.5, 'm3')
+    # The integration capacitor of the A side: its top plate (TopMetal1) to DP through a TopVia1 beside it.
+    yc = yr + 2.0
+    xc = X0 + 1.0
+    c.inst(pcell('cmim', w='6u', l='6u'), xc, yc)
+    c.box('tm1', xc + 0.48, yc + 2.18, xc + 10.0, yc + 3.82)
+    xi, yi = xc + 9.0, yc + 3.0
+    c.box('m5', xi - 0.4, yi - 0.4, xi + 0.4, yi + 0.4)
+    c.box('tv1', xi - 0.21, yi - 0.21, xi + 0.21, yi + 0.21)
+    c.via('m3', xi, yi, 'm5')
+    c.box('m3', xi - 0.19, R_OUT, xi + 0.19, yi)
+    c.via('m2', xi, R_OUT, 'm3')
+    # Its bottom plate (Metal5) down to the substrate tie.
+    c.box('m5', xc - 0.6, Y_PT + 0.1, xc + 6.6, yc)
+    for xv in (xc + 0.5, xc + 3.0, xc + 5.5):
+        c.via('m1', xv, Y_PT + 0.39, 'm5')
+    # VDD: the tail's straps reach the n-well tie; VSS: the left riser reaches the substrate tie.
+    for xv in (XT - 0.51, XT + 0.51):
+        c.box('m3', xv - 0.1, 0, xv + 0.1, Y_NT + 0.5)
+        c.via('m1', xv, Y_NT + 0.5, 'm3')
+    c.box('m3', X_VSS - 0.19, 0, X_VSS + 0.19, Y_PT + 0.39)
+    c.via('m1', X_VSS, Y_PT + 0.39, 'm3')
+    # ACTN riser to the reset gate.
+    c.box('m3', XA - 0.1, 0, XA + 0.1, y)
+    # The well: both rows, the tail and the tie; drawn per half, one region across the axis.
+    c.box('nwell', X0 - 0.6, 0, XA + 0.6, Y_NT + 1.24)
+    c.s = 1
+
+
+for s in (1, -1):
+    pre_half(pre, s)
+# Straps across the axis: DP at the left end (top outer rail to bottom inner rail), DN at the right (the mirror).
+pre.box('m3', X_DPS - 0.1, R_OUT, X_DPS + 0.1, -R_IN)
+pre.via('m2', X_DPS, R_OUT, 'm3')
+pre.via('m2', X_DPS, -R_IN, 'm3')
+pre.box('m3', X_DNS - 0.1, R_IN, X_DNS + 0.1, -R_OUT)
+pre.via('m2', X_DNS, R_IN, 'm3')
+pre.via('m2', X_DNS, -R_OUT, 'm3')
+# INP: top outer bar to bottom inner bar at the left end; INN: the mirror at the right end.
+pre.box('m3', X_INP - 0.1, B_OUT, X_INP + 0.1, -B_IN)
+pre.via('m1', X_INP, B_OUT, 'm3')
+pre.via('m1', X_INP, -B_IN, 'm3')
+pre.box('m3', X_INN - 0.1, B_IN, X_INN + 0.1, -B_OUT)
+pre.via('m1', X_INN, B_IN, 'm3')
+pre.via('m1', X_INN, -B_OUT, 'm3')
+# Tail xmt1, 2 x 2 um x 0.13 um, centred on the axis: VDD | ACTN | TS | ACTN | VDD.
+tail = Mos(pre, 'pmos', 4, 0.13, 2, XT - 0.66, -1.0)
+for yb in (1.0, -1.0):
+    for i in (0, 1):
+        pre.box('poly', tail.g(i) - 0.065, yb, tail.g(i) + 0.065, 1.55 * yb)
+    pre.box('poly', tail.g(0) - 0.065, 1.25 * yb, XT + 1.15, 1.55 * yb)
+    pre.cont(XT + 1.0, 1.4 * yb)
+pre.box('m1', XT + 0.855, -1.4, XT + 1.145, 1.4)
+pre.via('m1', XT + 1.0, 0, 'm2')
+pre.box('m2', XT + 1.0, -0.2, XR, 0.2)
+pre.via('m2', XA, 0, 'm3')
+for i, (xv, yv) in enumerate(((XT - 0.51, 0.6), (XT, 0), (XT + 0.51, 0.6))):
+    tail.sd_via(i, yv)
+    pre.via('m2', xv, yv, 'm3')
+pre.box('m3', XT - 0.1, -R_TS, XT + 0.1, R_TS)
+for yy in (R_TS, -R_TS):
+    pre.via('m2', XT, yy, 'm3')
+# Ports, in the schematic's order: INP INN ACTN DP DN VDD VSS.
+pre.label('m3', 'INP', X_INP, 0.0)
+pre.label('m3', 'INN', X_INN, 0.0)
+pre.label('m2', 'ACTN', XR - 0.2, 0.0)
+pre.label('m2', 'DP', XR - 0.2, R_OUT)
+pre.label('m2', 'DN', XR - 0.2, -R_OUT)
+pre.label('m1', 'VDD', X0, Y_NT + 0.5)
+pre.label('m1', 'VSS', 0.5, Y_PT + 0.39)
+
+write(pre, os.path.join(OUT, 'comp_pre.gds'))
+
+
+# ================================ comp_latch ================================
+# Each half (top: OA, SA, CMPB; bottom: OB, SB, CMP) from the axis out: the substrate tie (shared, on the axis),
+# the inner channel (NMOS sources and drains), the NMOS row, the middle channel (gates), the PMOS row, the outer
+# channel (PMOS sources and drains), the n-well tie. Every terminal reaches its net's Metal3 track in the
+# adjacent channel by a Metal2 stub; a P and an N gate of one net share a stub. The latch pairs xmn3/xmn4,
+# xmp3/xmp4, xmp5/xmp6 and the inverters and NOR gates on OA/OB are mirror images. The cross-coupling runs on
+# Metal4 across the axis. The clock gating and the latch tail sit to the right of the symmetric core.
+IN = [0.9, 1.4, 1.9, 2.4]                 # inner channel tracks
+YN = 2.95                                 # NMOS row (lower edge)
+MID = [5.3, 5.8, 6.3, 6.8, 7.3, 7.8]      # middle channel tracks
+YP = 8.6                                  # PMOS row
+OUTT = [11.1, 11.6, 12.1, 12.6, 13.1]     # outer channel tracks
+YT = 13.6                                 # n-well tie (1 um)
+XCE = 13.8                                # the core's tracks end here
+XM = 14.3                                 # the latch tail xmt2, on the axis
+XV = 13.95                                # VDD between the halves' n-well ties, Metal4
+XG = 15.6                                 # the clock gating
+PDP = 0.33                                # gate contact beyond the active
+
+lat = Cell(ly, 'comp_latch')
+
+
+def cut(c, layer, x, y):
+    """A 0.19 via of `layer` at (x, y) on 0.2 um lines (Metal2 stubs, Metal3 tracks, Metal4 risers)."""
+    c.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def m2(c, x, y1, y2):
+    c.box('m2', x - 0.1, min(y1, y2) - 0.145, x + 0.1, max(y1, y2) + 0.145)
+
+
+def m4(c, x, y1, y2):
+    c.box('m4', x - 0.1, min(y1, y2) - 0.145, x + 0.1, max(y1, y2) + 0.145)
+
+
+def track(c, y, x1, x2):
+    c.box('m3', x1, y - 0.1, x2, y + 0.1)
+
+
+def strip(c, dev, i, y):
+    """Strip i of dev: Via1 at its end nearest y, and a Metal2 stub to y; Via2 onto the track there."""
+    yv = dev.top() - 0.1 if y > dev.top() else dev.y + 0.1
+    dev.sd_via(i, yv, 0.16)
+    m2(c, dev.sd(i), yv, y)
+    cut(c, 'v2', dev.sd(i), y)
+
+
+def tie(c, dev, i, y):
+    """Strip i of dev to a tie's Metal1 at y (VDD above the PMOS row, VSS on the axis)."""
+    yv = dev.top() - 0.1 if y > dev.top() else dev.y + 0.1
+    dev.sd_via(i, yv, 0.16)
+    m2(c, dev.sd(i), yv, y)
+    c.box('m1', dev.sd(i) - 0.145, y - 0.145, dev.sd(i) + 0.145, y + 0.145)
+    cut(c, 'v1', dev.sd(i), y)
+
+
+def gate(c, dev, i, side, y):
+    """Gate i of dev contacted on `side`, Via1 on its pad, a Metal2 stub to the track at y."""
+    x, yc = dev.gate(i, side, PDP)
+    cut(c, 'v1', x, yc)
+    m2(c, x, yc, y)
+    cut(c, 'v2', x, y)
+    return x, yc
+
+
+def pn(c, p, i, n, j, y):
+    """A P gate and an N gate of one net, one above the other: one stub from pad to pad, Via2 on the track."""
+    x, yp = p.gate(i, -1, PDP)
+    _, yn = n.gate(j, 1, PDP)
+    for yy in (yp, yn):
+        cut(c, 'v1', x, yy)
+    m2(c, x, yn, yp)
+    cut(c, 'v2', x, y)
+
+
+def riser(c, x, ys, y1=None, y2=None):
+    """A Metal4 riser at x with Via3s onto the tracks at ys."""
+    m4(c, x, min(ys + [y1 if y1 is not None else ys[0]]), max(ys + [y2 if y2 is not None else ys[0]]))
+    for y in ys:
+        cut(c, 'v3', x, y)
+
+
+def latch_half(c, s):
+    c.s = s
+    # Tracks of the core, all the core's width: inner LS OA SA Q, middle OBx OA SA CMPx - DP, outer OA SA Q.
+    for y in IN[1:] + MID[:4] + MID[5:] + OUTT[:3]:
+        track(c, y, 0.1, XCE)
+    track(c, IN[0], 0.1, XM + 0.45)        # LS on to the tail
+    # xmp5 (DP), 4 x 2 um x 0.2 um: VDD | OA | VDD | OA | VDD; gates joined under the row.
+    mp5 = Mos(c, 'pmos', 8, 0.2, 4, 1.0, YP)
+    for k in range(5):
+        (tie(c, mp5, k, YT + 0.5) if k % 2 == 0 else strip(c, mp5, k, OUTT[0]))
+    for k in range(4):
+        mp5.gate(k, -1, PDP)
+    c.box('m1', mp5.g(0), YP - PDP - 0.145, mp5.g(3), YP - PDP + 0.145)
+    c.box('poly', mp5.g(0), YP - PDP - 0.15, mp5.g(3), YP - PDP + 0.15)
+    cut(c, 'v1', mp5.g(1), YP - PDP)
+    m2(c, mp5.g(1), YP - PDP, MID[5])
+    cut(c, 'v2', mp5.g(1), MID[5])
+    # DP (DN) in from the left edge at comp_pre's outer rail, up to its track.
+    c.box('m2', 0.0, R_OUT - 0.2, 0.45, R_OUT + 0.2)
+    m2(c, 0.35, R_OUT, MID[5])
+    cut(c, 'v2', 0.35, MID[5])
+    # xmp3 over xmn3, gates on OBx: OA | VDD and OA | LS.
+    mp3 = Mos(c, 'pmos', 1, 0.3, 1, 4.3, YP)
+    mn3 = Mos(c, 'nmos', 1.5, 0.75, 1, 4.79 - 0.715, YN)
+    strip(c, mp3, 0, OUTT[0])
+    tie(c, mp3, 1, YT + 0.5)
+    strip(c, mn3, 0, IN[1])
+    strip(c, mn3, 1, IN[0])
+    pn(c, mp3, 0, mn3, 0, MID[0])
+    # The inverter on OA: SA | VDD over SA | VSS.
+    ip = Mos(c, 'pmos', 0.5, 0.13, 1, 6.3, YP)
+    inn = Mos(c, 'nmos', 1.5, 0.13, 1, 6.3, YN)
+    strip(c, ip, 0, OUTT[1])
+    tie(c, ip, 1, YT + 0.5)
+    strip(c, inn, 0, IN[2])
+    tie(c, inn, 1, 0.0)
+    pn(c, ip, 0, inn, 0, MID[1])
+    # The NOR gate on SA and CMPx: VDD | qb_x | Q over VSS | Q (SA) and Q | VSS (CMPx).
+    qp = Mos(c, 'pmos', 4, 0.13, 2, 7.8, YP)
+    qna = Mos(c, 'nmos', 0.7, 0.13, 1, 7.8, YN)
+    qnb = Mos(c, 'nmos', 0.5, 0.13, 1, 9.4, YN)
+    tie(c, qp, 0, YT + 0.5)
+    strip(c, qp, 2, OUTT[2])
+    tie(c, qna, 0, 0.0)
+    strip(c, qna, 1, IN[3])
+    strip(c, qnb, 0, IN[3])
+    tie(c, qnb, 1, 0.0)
+    pn(c, qp, 0, qna, 0, MID[2])
+    gate(c, qp, 1, -1, MID[3])
+    gate(c, qnb, 0, 1, MID[3])
+    # Risers: SA within the half; OA and Q across the axis to the other half's OBx and CMPx tracks.
+    # In x: CMP's, SA's, OA's, OB's, SB's, CMPB's: the top half's risers are the bottom's turned end for end.
+    xq, xs, xo = (12.8, 10.4, 11.0) if s > 0 else (9.8, 12.2, 11.6)
+    riser(c, xo, [OUTT[0], MID[1], IN[1]])
+    riser(c, xs, [OUTT[1], MID[2], IN[2]])
+    riser(c, xq, [OUTT[2], IN[3]])
+    c.s = 1
+    m4(c, xo, -s * MID[0], s * IN[1])
+    cut(c, 'v3', xo, -s * MID[0])
+    m4(c, xq, -s * MID[3], s * IN[3])
+    cut(c, 'v3', xq, -s * MID[3])
+    c.s = s
+    # Ties and the well.
+    c.inst(pcell('ntap1', w='%gu' % ((26.3 if s > 0 else XV + 0.35) - 0.1), l='1u'), 0.1, YT)
+    c.box('nwell', 0.1, YP - 0.6, 26.3 if s > 0 else XV + 0.35, YT + 1.24)
+    c.via('m1', XV, YT + 0.5, 'm4')
+    c.s = 1
+
+
+for s in (1, -1):
+    latch_half(lat, s)
+m4(lat, XV, -YT - 0.5, YT + 0.5)
+# Substrate tie on the axis, either side of the latch tail.
+lat.inst(pcell('ptap1', w='%gu' % (XM - 0.5 - 0.1), l='0.78u'), 0.1, -0.39)
+lat.inst(pcell('ptap1', w='%gu' % (26.3 - XG), l='0.78u'), XG, -0.39)
+# Latch tail xmt2 across the axis: LS | ACT | VSS; LS to both halves' LS tracks.
+mt2 = Mos(lat, 'nmos', 1, 0.13, 1, XM, -0.5)
+mt2.sd_via(0, 0)
+m2(lat, mt2.sd(0), -IN[0], IN[0])
+for y in (IN[0], -IN[0]):
+    cut(lat, 'v2', mt2.sd(0), y)
+lat.box('m1', mt2.sd(1) - 0.08, -0.2, XG + 0.2, 0.2)
+for xv in (13.4, 15.45):                  # the two substrate ties joined in metal, over the tail
+    lat.via('m1', xv, 0, 'm3')
+lat.box("m3", 13.4, -0.2, 15.45, 0.2)
+xg, yg = mt2.gate(0, 1, PDP)
+lat.box('m1', xg, yg - 0.145, 15.2, yg + 0.145)
+cut(lat, 'v1', 15.05, yg)
+m2(lat, 15.05, yg, IN[3])
+cut(lat, 'v2', 15.05, IN[3])
+# Clock gating (top half): ACT = NOR(CLK, ENB), ENB = NAND(CMP_EN, PDB), PDB = NOT PD, ACTN = NOT ACT.
+pdp = Mos(lat, 'pmos', 0.5, 0.13, 1, 15.6, YP)
+pdn = Mos(lat, 'nmos', 0.3, 0.13, 1, 15.6, YN)
+strip(lat, pdp, 0, OUTT[0])
+tie(lat, pdp, 1, YT + 0.5)
+strip(lat, pdn, 0, IN[1])
+tie(lat, pdn, 1, 0.0)
+pn(lat, pdp, 0, pdn, 0, MID[0])
+enp = Mos(lat, 'pmos', 1, 0.13, 2, 17.2, YP)
+enn = Mos(lat, 'nmos', 1, 0.13, 2, 17.2, YN)
+strip(lat, enp, 0, OUTT[1])
+tie(lat, enp, 1, YT + 0.5)
+strip(lat, enp, 2, OUTT[1])
+strip(lat, enn, 0, IN[2])
+tie(lat, enn, 2, 0.0)
+lat.box('m1', enn.sd(1) - 0.08, YN - 0.2, enn.sd(1) + 0.08, YN + 0.5)    # en_x: Metal1 area
+pn(lat, enp, 0, enn, 0, MID[1])
+pn(lat, enp, 1, enn, 1, MID[2])
+norp = Mos(lat, 'pmos', 6, 0.13, 4, 19.2, YP)
+norna = Mos(lat, 'nmos', 1, 0.13, 1, 19.71, YN)
+nornb = Mos(lat, 'nmos', 0.5, 0.13, 1, 20.73, YN)
+for k, y in ((1, OUTT[2]), (2, OUTT[3]), (3, OUTT[2])):
+    strip(lat, norp, k, y)
+for k in (0, 4):
+    tie(lat, norp, k, YT + 0.5)
+strip(lat, norna, 0, IN[3])
+tie(lat, norna, 1, 0.0)
+strip(lat, nornb, 0, IN[3])
+tie(lat, nornb, 1, 0.0)
+gate(lat, norp, 0, -1, MID[3])
+pn(lat, norp, 1, norna, 0, MID[4])
+gate(lat, norp, 2, -1, MID[4])
+pn(lat, norp, 3, nornb, 0, MID[3])
+aip = Mos(lat, 'pmos', 2, 0.13, 1, 22.3, YP)
+ain = Mos(lat, 'nmos', 2, 0.13, 1, 22.3, YN)
+strip(lat, aip, 0, OUTT[4])
+tie(lat, aip, 1, YT + 0.5)
+strip(lat, ain, 0, IN[0])
+tie(lat, ain, 1, 0.0)
+pn(lat, aip, 0, ain, 0, MID[5])
+# Gating tracks and risers: PDB, ENB, ACT, ACTN.
+for y, x1, x2 in ((MID[0], 15.7, 16.3), (MID[1], 17.3, 17.9), (MID[4], 19.8, 21.0), (OUTT[2], 19.6, 21.1)):
+    track(lat, y, x1 - 0.3, x2 + 0.3)
+for xr_, ys in ((23.8, (OUTT[0], MID[2], IN[1])), (24.4, (OUTT[1], MID[3], IN[2])),
+                (25.0, (OUTT[3], MID[5], IN[3])), (25.6, (OUTT[4], IN[0]))):
+    riser(lat, xr_, list(ys))
+track(lat, OUTT[0], 15.45, 24.1)
+track(lat, MID[2], 17.8, 24.1)
+track(lat, IN[1], 15.45, 24.1)
+track(lat, OUTT[1], 17.05, 24.7)
+track(lat, MID[3], 19.3, 24.7)
+track(lat, IN[2], 17.05, 24.7)
+track(lat, OUTT[3], 20.1, 25.3)
+track(lat, MID[5], 22.4, 25.3)
+track(lat, IN[3], 14.75, 25.3)
+track(lat, OUTT[4], 22.15, 25.9)
+track(lat, IN[0], 22.15, 25.9)
+# ACTN to the left edge on Metal5 along the axis.
+m4(lat, 25.6, 0, IN[0])
+lat.via('m4', 25.6, 0, 'm5')
+lat.box('m5', 0.2, -0.2, 25.8, 0.2)
+lat.box('m2', 0.0, -0.2, 0.6, 0.2)
+lat.via('m2', 0.4, 0, 'm5')
+# Ports, in the schematic's order: CLK CMP_EN PD DP DN ACTN CMP VDD VSS.
+lat.label('m3', 'CLK', 20.5, MID[4])
+lat.label('m3', 'CMP_EN', 17.6, MID[1])
+lat.label('m3', 'PD', 16.0, MID[0])
+lat.label('m2', 'DP', 0.1, R_OUT)
+lat.label('m2', 'DN', 0.1, -R_OUT)
+lat.label('m2', 'ACTN', 0.1, 0.0)
+lat.label('m3', 'CMP', 5.0, -IN[3])
+lat.label('m1', 'VDD', 5.0, YT + 0.5)
+lat.label('m1', 'VSS', 5.0, 0.0)
+
+write(lat, os.path.join(OUT, 'comp_latch.gds'))
