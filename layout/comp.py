@@ -265,19 +265,25 @@ write(pre, os.path.join(OUT, 'comp_pre.gds'))
 # Each half (top: OA, SA, CMPB; bottom: OB, SB, CMP) from the axis out: the substrate tie (shared, on the axis),
 # the inner channel (NMOS sources and drains), the NMOS row, the middle channel (gates), the PMOS row, the outer
 # channel (PMOS sources and drains), the n-well tie. Every terminal reaches its net's Metal3 track in the
-# adjacent channel by a Metal2 stub; a P and an N gate of one net share a stub. The latch pairs xmn3/xmn4,
-# xmp3/xmp4, xmp5/xmp6 and the inverters and NOR gates on OA/OB are mirror images. The cross-coupling runs on
-# Metal4 across the axis. The clock gating and the latch tail sit to the right of the symmetric core.
+# adjacent channel by a Metal2 stub; a P and an N gate of one net share a stub. Tracks run only as far as their
+# net's terminals, and OA's never beside SA's or OB's over the same stretch (their coupling slows the latch).
+# The latch pairs xmn3/xmn4, xmp3/xmp4, xmp5/xmp6 and the inverters and NOR gates on OA/OB are mirror images;
+# the cross-coupling crosses the axis on Metal4, the latch tail xmt2 sits on the axis under xmn3/xmn4's sources.
+# The clock gating is to the right of the symmetric core, in the top half.
 IN = [0.9, 1.4, 1.9, 2.4]                 # inner channel tracks
 YN = 2.95                                 # NMOS row (lower edge)
 MID = [5.3, 5.8, 6.3, 6.8, 7.3, 7.8]      # middle channel tracks
 YP = 8.6                                  # PMOS row
 OUTT = [11.1, 11.6, 12.1, 12.6, 13.1]     # outer channel tracks
 YT = 13.6                                 # n-well tie (1 um)
-XCE = 13.8                                # the core's tracks end here
-XM = 14.3                                 # the latch tail xmt2, on the axis
-XV = 13.95                                # VDD between the halves' n-well ties, Metal4
-XG = 15.6                                 # the clock gating
+XM = 5.8                                  # the latch tail xmt2, on the axis
+XO = [3.95, 4.75]                         # OA's riser (top half's), OB's (bottom's)
+XS = 8.0                                  # SA's and SB's risers
+XQ = [11.3, 11.9]                         # CMPB's riser (top), CMP's (bottom)
+XCE = 12.05                               # the core's last track end
+XV = 12.6                                 # VDD between the halves' n-well ties, Metal4
+XG = 13.4                                 # the clock gating
+XEND = XG + 10.7                          # the cell's right edge
 PDP = 0.33                                # gate contact beyond the active
 
 lat = Cell(ly, 'comp_latch')
@@ -297,15 +303,17 @@ def m4(c, x, y1, y2):
 
 
 def track(c, y, x1, x2):
-    c.box('m3', x1, y - 0.1, x2, y + 0.1)
+    """A Metal3 track from the first to the last of its net's via positions, 0.15 um past each."""
+    c.box('m3', x1 - 0.15, y - 0.1, x2 + 0.15, y + 0.1)
 
 
 def strip(c, dev, i, y):
-    """Strip i of dev: Via1 at its end nearest y, and a Metal2 stub to y; Via2 onto the track there."""
+    """Strip i of dev: Via1 near its end nearest y, and a Metal2 stub to y; Via2 onto the track there."""
     yv = dev.top() - 0.1 if y > dev.top() else dev.y + 0.1
     dev.sd_via(i, yv, 0.16)
     m2(c, dev.sd(i), yv, y)
     cut(c, 'v2', dev.sd(i), y)
+    return dev.sd(i)
 
 
 def tie(c, dev, i, y):
@@ -323,7 +331,7 @@ def gate(c, dev, i, side, y):
     cut(c, 'v1', x, yc)
     m2(c, x, yc, y)
     cut(c, 'v2', x, y)
-    return x, yc
+    return x
 
 
 def pn(c, p, i, n, j, y):
@@ -334,25 +342,22 @@ def pn(c, p, i, n, j, y):
         cut(c, 'v1', x, yy)
     m2(c, x, yn, yp)
     cut(c, 'v2', x, y)
+    return x
 
 
-def riser(c, x, ys, y1=None, y2=None):
+def riser(c, x, ys):
     """A Metal4 riser at x with Via3s onto the tracks at ys."""
-    m4(c, x, min(ys + [y1 if y1 is not None else ys[0]]), max(ys + [y2 if y2 is not None else ys[0]]))
+    m4(c, x, min(ys), max(ys))
     for y in ys:
         cut(c, 'v3', x, y)
 
 
 def latch_half(c, s):
     c.s = s
-    # Tracks of the core, all the core's width: inner LS OA SA Q, middle OBx OA SA CMPx - DP, outer OA SA Q.
-    for y in IN[1:] + MID[:4] + MID[5:] + OUTT[:3]:
-        track(c, y, 0.1, XCE)
-    track(c, IN[0], 0.1, XM + 0.45)        # LS on to the tail
+    xo, xq = XO[s < 0], XQ[s < 0]
     # xmp5 (DP), 4 x 2 um x 0.2 um: VDD | OA | VDD | OA | VDD; gates joined under the row.
     mp5 = Mos(c, 'pmos', 8, 0.2, 4, 1.0, YP)
-    for k in range(5):
-        (tie(c, mp5, k, YT + 0.5) if k % 2 == 0 else strip(c, mp5, k, OUTT[0]))
+    oa_out = [strip(c, mp5, k, OUTT[0]) if k % 2 else tie(c, mp5, k, YT + 0.5) for k in range(5)][1::2]
     for k in range(4):
         mp5.gate(k, -1, PDP)
     c.box('m1', mp5.g(0), YP - PDP - 0.145, mp5.g(3), YP - PDP + 0.145)
@@ -364,50 +369,57 @@ def latch_half(c, s):
     c.box('m2', 0.0, R_OUT - 0.2, 0.45, R_OUT + 0.2)
     m2(c, 0.35, R_OUT, MID[5])
     cut(c, 'v2', 0.35, MID[5])
-    # xmp3 over xmn3, gates on OBx: OA | VDD and OA | LS.
-    mp3 = Mos(c, 'pmos', 1, 0.3, 1, 4.3, YP)
-    mn3 = Mos(c, 'nmos', 1.5, 0.75, 1, 4.79 - 0.715, YN)
-    strip(c, mp3, 0, OUTT[0])
+    track(c, MID[5], 0.35, mp5.g(1))
+    # xmp3 over xmn3, gates on OBx: OA | VDD and OA | LS; LS straight down to xmt2's drain on the axis.
+    mn3 = Mos(c, 'nmos', 1.5, 0.75, 1, XM + 0.15 - 1.28, YN)
+    mp3 = Mos(c, 'pmos', 1, 0.3, 1, mn3.g(0) - 0.49, YP)
+    oa_out.append(strip(c, mp3, 0, OUTT[0]))
     tie(c, mp3, 1, YT + 0.5)
-    strip(c, mn3, 0, IN[1])
-    strip(c, mn3, 1, IN[0])
-    pn(c, mp3, 0, mn3, 0, MID[0])
+    oa_in = strip(c, mn3, 0, IN[3])
+    mn3.sd_via(1, YN + 0.1, 0.16)
+    m2(c, mn3.sd(1), YN + 0.1, 0)
+    obx = pn(c, mp3, 0, mn3, 0, MID[0])
     # The inverter on OA: SA | VDD over SA | VSS.
-    ip = Mos(c, 'pmos', 0.5, 0.13, 1, 6.3, YP)
-    inn = Mos(c, 'nmos', 1.5, 0.13, 1, 6.3, YN)
-    strip(c, ip, 0, OUTT[1])
+    ip = Mos(c, 'pmos', 0.5, 0.13, 1, 6.8, YP)
+    inn = Mos(c, 'nmos', 1.5, 0.13, 1, 6.8, YN)
+    sa_out = strip(c, ip, 0, OUTT[0])
     tie(c, ip, 1, YT + 0.5)
-    strip(c, inn, 0, IN[2])
+    sa_in = strip(c, inn, 0, IN[3])
     tie(c, inn, 1, 0.0)
-    pn(c, ip, 0, inn, 0, MID[1])
+    oa_mid = pn(c, ip, 0, inn, 0, MID[2])
     # The NOR gate on SA and CMPx: VDD | qb_x | Q over VSS | Q (SA) and Q | VSS (CMPx).
-    qp = Mos(c, 'pmos', 4, 0.13, 2, 7.8, YP)
-    qna = Mos(c, 'nmos', 0.7, 0.13, 1, 7.8, YN)
-    qnb = Mos(c, 'nmos', 0.5, 0.13, 1, 9.4, YN)
+    qp = Mos(c, 'pmos', 4, 0.13, 2, 8.6, YP)
+    qna = Mos(c, 'nmos', 0.7, 0.13, 1, 8.6, YN)
+    qnb = Mos(c, 'nmos', 0.5, 0.13, 1, 10.2, YN)
     tie(c, qp, 0, YT + 0.5)
-    strip(c, qp, 2, OUTT[2])
+    q_out = strip(c, qp, 2, OUTT[0])
     tie(c, qna, 0, 0.0)
-    strip(c, qna, 1, IN[3])
-    strip(c, qnb, 0, IN[3])
+    q_in = [strip(c, qna, 1, IN[3]), strip(c, qnb, 0, IN[3])]
     tie(c, qnb, 1, 0.0)
-    pn(c, qp, 0, qna, 0, MID[2])
-    gate(c, qp, 1, -1, MID[3])
-    gate(c, qnb, 0, 1, MID[3])
+    sa_mid = pn(c, qp, 0, qna, 0, MID[1])
+    cmpx = [gate(c, qp, 1, -1, MID[3]), gate(c, qnb, 0, 1, MID[3])]
+    # Tracks, each from its net's first to its last via, the risers' on both halves included (the same length).
+    track(c, OUTT[0], min(oa_out), max(oa_out + list(XO)))
+    track(c, IN[3], min(XO), max(XO + [oa_in]))
+    track(c, MID[2], min(XO), oa_mid)
+    track(c, MID[0], min(XO), obx)
+    track(c, OUTT[0], sa_out, XS)
+    track(c, IN[3], sa_in, XS)
+    track(c, MID[1], XS, sa_mid)
+    track(c, OUTT[0], q_out, max(XQ))
+    track(c, IN[3], min(q_in), max(XQ))
+    track(c, MID[3], min(cmpx), max(XQ))
     # Risers: SA within the half; OA and Q across the axis to the other half's OBx and CMPx tracks.
-    # In x: CMP's, SA's, OA's, OB's, SB's, CMPB's: the top half's risers are the bottom's turned end for end.
-    xq, xs, xo = (12.8, 10.4, 11.0) if s > 0 else (9.8, 12.2, 11.6)
-    riser(c, xo, [OUTT[0], MID[1], IN[1]])
-    riser(c, xs, [OUTT[1], MID[2], IN[2]])
-    riser(c, xq, [OUTT[2], IN[3]])
+    riser(c, XS, [OUTT[0], MID[1], IN[3]])
+    riser(c, xo, [OUTT[0], MID[2], IN[3]])
+    riser(c, xq, [OUTT[0], IN[3]])
     c.s = 1
-    m4(c, xo, -s * MID[0], s * IN[1])
-    cut(c, 'v3', xo, -s * MID[0])
-    m4(c, xq, -s * MID[3], s * IN[3])
-    cut(c, 'v3', xq, -s * MID[3])
+    riser(c, xo, [s * IN[3], -s * MID[0]])
+    riser(c, xq, [s * IN[3], -s * MID[3]])
     c.s = s
-    # Ties and the well.
-    c.inst(pcell('ntap1', w='%gu' % ((26.3 if s > 0 else XV + 0.35) - 0.1), l='1u'), 0.1, YT)
-    c.box('nwell', 0.1, YP - 0.6, 26.3 if s > 0 else XV + 0.35, YT + 1.24)
+    # The n-well tie and the well.
+    c.inst(pcell('ntap1', w='%gu' % ((XEND if s > 0 else XV + 0.35) - 0.1), l='1u'), 0.1, YT)
+    c.box('nwell', 0.1, YP - 0.6, XEND if s > 0 else XV + 0.35, YT + 1.24)
     c.via('m1', XV, YT + 0.5, 'm4')
     c.s = 1
 
@@ -417,94 +429,101 @@ for s in (1, -1):
 m4(lat, XV, -YT - 0.5, YT + 0.5)
 # Substrate tie on the axis, either side of the latch tail.
 lat.inst(pcell('ptap1', w='%gu' % (XM - 0.5 - 0.1), l='0.78u'), 0.1, -0.39)
-lat.inst(pcell('ptap1', w='%gu' % (26.3 - XG), l='0.78u'), XG, -0.39)
-# Latch tail xmt2 across the axis: LS | ACT | VSS; LS to both halves' LS tracks.
+lat.inst(pcell('ptap1', w='%gu' % (XEND - XM - 1.3), l='0.78u'), XM + 1.3, -0.39)
+# Latch tail xmt2 across the axis: LS | ACT | VSS; its LS strip joins xmn3's and xmn4's sources.
 mt2 = Mos(lat, 'nmos', 1, 0.13, 1, XM, -0.5)
 mt2.sd_via(0, 0)
-m2(lat, mt2.sd(0), -IN[0], IN[0])
-for y in (IN[0], -IN[0]):
-    cut(lat, 'v2', mt2.sd(0), y)
-lat.box('m1', mt2.sd(1) - 0.08, -0.2, XG + 0.2, 0.2)
-for xv in (13.4, 15.45):                  # the two substrate ties joined in metal, over the tail
+lat.box('m1', mt2.sd(1) - 0.08, -0.2, XM + 1.5, 0.2)
+for xv in (XM - 0.9, XM + 1.15):          # the two substrate ties joined in metal, over the tail
     lat.via('m1', xv, 0, 'm3')
-lat.box("m3", 13.4, -0.2, 15.45, 0.2)
+lat.box('m3', XM - 0.9, -0.2, XM + 1.15, 0.2)
 xg, yg = mt2.gate(0, 1, PDP)
-lat.box('m1', xg, yg - 0.145, 15.2, yg + 0.145)
-cut(lat, 'v1', 15.05, yg)
-m2(lat, 15.05, yg, IN[3])
-cut(lat, 'v2', 15.05, IN[3])
-# Clock gating (top half): ACT = NOR(CLK, ENB), ENB = NAND(CMP_EN, PDB), PDB = NOT PD, ACTN = NOT ACT.
-pdp = Mos(lat, 'pmos', 0.5, 0.13, 1, 15.6, YP)
-pdn = Mos(lat, 'nmos', 0.3, 0.13, 1, 15.6, YN)
-strip(lat, pdp, 0, OUTT[0])
-tie(lat, pdp, 1, YT + 0.5)
-strip(lat, pdn, 0, IN[1])
-tie(lat, pdn, 1, 0.0)
-pn(lat, pdp, 0, pdn, 0, MID[0])
-enp = Mos(lat, 'pmos', 1, 0.13, 2, 17.2, YP)
-enn = Mos(lat, 'nmos', 1, 0.13, 2, 17.2, YN)
-strip(lat, enp, 0, OUTT[1])
-tie(lat, enp, 1, YT + 0.5)
-strip(lat, enp, 2, OUTT[1])
-strip(lat, enn, 0, IN[2])
-tie(lat, enn, 2, 0.0)
-lat.box('m1', enn.sd(1) - 0.08, YN - 0.2, enn.sd(1) + 0.08, YN + 0.5)    # en_x: Metal1 area
-pn(lat, enp, 0, enn, 0, MID[1])
-pn(lat, enp, 1, enn, 1, MID[2])
-norp = Mos(lat, 'pmos', 6, 0.13, 4, 19.2, YP)
-norna = Mos(lat, 'nmos', 1, 0.13, 1, 19.71, YN)
-nornb = Mos(lat, 'nmos', 0.5, 0.13, 1, 20.73, YN)
-for k, y in ((1, OUTT[2]), (2, OUTT[3]), (3, OUTT[2])):
-    strip(lat, norp, k, y)
-for k in (0, 4):
-    tie(lat, norp, k, YT + 0.5)
-strip(lat, norna, 0, IN[3])
-tie(lat, norna, 1, 0.0)
-strip(lat, nornb, 0, IN[3])
-tie(lat, nornb, 1, 0.0)
-gate(lat, norp, 0, -1, MID[3])
-pn(lat, norp, 1, norna, 0, MID[4])
-gate(lat, norp, 2, -1, MID[4])
-pn(lat, norp, 3, nornb, 0, MID[3])
-aip = Mos(lat, 'pmos', 2, 0.13, 1, 22.3, YP)
-ain = Mos(lat, 'nmos', 2, 0.13, 1, 22.3, YN)
-strip(lat, aip, 0, OUTT[4])
-tie(lat, aip, 1, YT + 0.5)
-strip(lat, ain, 0, IN[0])
-tie(lat, ain, 1, 0.0)
-pn(lat, aip, 0, ain, 0, MID[5])
-# Gating tracks and risers: PDB, ENB, ACT, ACTN.
-for y, x1, x2 in ((MID[0], 15.7, 16.3), (MID[1], 17.3, 17.9), (MID[4], 19.8, 21.0), (OUTT[2], 19.6, 21.1)):
-    track(lat, y, x1 - 0.3, x2 + 0.3)
-for xr_, ys in ((23.8, (OUTT[0], MID[2], IN[1])), (24.4, (OUTT[1], MID[3], IN[2])),
-                (25.0, (OUTT[3], MID[5], IN[3])), (25.6, (OUTT[4], IN[0]))):
-    riser(lat, xr_, list(ys))
-track(lat, OUTT[0], 15.45, 24.1)
-track(lat, MID[2], 17.8, 24.1)
-track(lat, IN[1], 15.45, 24.1)
-track(lat, OUTT[1], 17.05, 24.7)
-track(lat, MID[3], 19.3, 24.7)
-track(lat, IN[2], 17.05, 24.7)
-track(lat, OUTT[3], 20.1, 25.3)
-track(lat, MID[5], 22.4, 25.3)
-track(lat, IN[3], 14.75, 25.3)
-track(lat, OUTT[4], 22.15, 25.9)
-track(lat, IN[0], 22.15, 25.9)
-# ACTN to the left edge on Metal5 along the axis.
-m4(lat, 25.6, 0, IN[0])
-lat.via('m4', 25.6, 0, 'm5')
-lat.box('m5', 0.2, -0.2, 25.8, 0.2)
-lat.box('m2', 0.0, -0.2, 0.6, 0.2)
-lat.via('m2', 0.4, 0, 'm5')
-# Ports, in the schematic's order: CLK CMP_EN PD DP DN ACTN CMP VDD VSS.
-lat.label('m3', 'CLK', 20.5, MID[4])
-lat.label('m3', 'CMP_EN', 17.6, MID[1])
-lat.label('m3', 'PD', 16.0, MID[0])
+lat.box('m1', xg, yg - 0.145, XM + 0.95, yg + 0.145)
+cut(lat, 'v1', XM + 0.8, yg)
+m2(lat, XM + 0.8, yg, IN[0] + 0.5)      # 0.17 um2 (M2.d)
+cut(lat, 'v2', XM + 0.8, IN[0])
+
+
+def gating(c, x0):
+    """Clock gating (top half): ACT = NOR(CLK, ENB), ENB = NAND(CMP_EN, PDB), PDB = NOT PD, ACTN = NOT ACT."""
+    pdp = Mos(c, 'pmos', 0.5, 0.13, 1, x0, YP)
+    pdn = Mos(c, 'nmos', 0.3, 0.13, 1, x0, YN)
+    strip(c, pdp, 0, OUTT[0])
+    tie(c, pdp, 1, YT + 0.5)
+    strip(c, pdn, 0, IN[1])
+    tie(c, pdn, 1, 0.0)
+    pn(c, pdp, 0, pdn, 0, MID[0])
+    enp = Mos(c, 'pmos', 1, 0.13, 2, x0 + 1.6, YP)
+    enn = Mos(c, 'nmos', 1, 0.13, 2, x0 + 1.6, YN)
+    strip(c, enp, 0, OUTT[1])
+    tie(c, enp, 1, YT + 0.5)
+    strip(c, enp, 2, OUTT[1])
+    strip(c, enn, 0, IN[2])
+    tie(c, enn, 2, 0.0)
+    c.box('m1', enn.sd(1) - 0.08, YN - 0.2, enn.sd(1) + 0.08, YN + 0.5)    # en_x: Metal1 area
+    pn(c, enp, 0, enn, 0, MID[1])
+    pn(c, enp, 1, enn, 1, MID[2])
+    norp = Mos(c, 'pmos', 6, 0.13, 4, x0 + 3.6, YP)
+    norna = Mos(c, 'nmos', 1, 0.13, 1, x0 + 4.11, YN)
+    nornb = Mos(c, 'nmos', 0.5, 0.13, 1, x0 + 5.13, YN)
+    for k, y in ((1, OUTT[2]), (2, OUTT[3]), (3, OUTT[2])):
+        strip(c, norp, k, y)
+    for k in (0, 4):
+        tie(c, norp, k, YT + 0.5)
+    strip(c, norna, 0, IN[0])
+    tie(c, norna, 1, 0.0)
+    strip(c, nornb, 0, IN[0])
+    tie(c, nornb, 1, 0.0)
+    gate(c, norp, 0, -1, MID[3])
+    pn(c, norp, 1, norna, 0, MID[4])
+    gate(c, norp, 2, -1, MID[4])
+    pn(c, norp, 3, nornb, 0, MID[3])
+    aip = Mos(c, 'pmos', 2, 0.13, 1, x0 + 6.7, YP)
+    ain = Mos(c, 'nmos', 2, 0.13, 1, x0 + 6.7, YN)
+    strip(c, aip, 0, OUTT[4])
+    tie(c, aip, 1, YT + 0.5)
+    strip(c, ain, 0, IN[3])
+    tie(c, ain, 1, 0.0)
+    pn(c, aip, 0, ain, 0, MID[5])
+    # Tracks and risers: PD, CMP_EN, CLK and act_x alone; PDB, ENB, ACT and ACTN across the channels.
+    track(c, MID[0], pdp.g(0) - 0.3, pdp.g(0) + 0.3)      # 0.18 um2 (M3.d)
+    track(c, MID[1], enp.g(0) - 0.3, enp.g(0) + 0.3)
+    track(c, MID[4], norp.g(1), norp.g(2))
+    track(c, OUTT[2], norp.sd(1), norp.sd(3))
+    xr = [x0 + 8.2, x0 + 8.8, x0 + 9.4, x0 + 10.0]
+    for x, ys in zip(xr, ((OUTT[0], MID[2], IN[1]), (OUTT[1], MID[3], IN[2]), (OUTT[3], MID[5], IN[0]),
+                          (OUTT[4], IN[3]))):
+        riser(c, x, list(ys))
+    track(c, OUTT[0], pdp.sd(0), xr[0])
+    track(c, MID[2], enp.g(1), xr[0])
+    track(c, IN[1], pdn.sd(0), xr[0])
+    track(c, OUTT[1], enp.sd(0), xr[1])
+    track(c, MID[3], norp.g(0), xr[1])
+    track(c, IN[2], enn.sd(0), xr[1])
+    track(c, OUTT[3], norp.sd(2), xr[2])
+    track(c, MID[5], aip.g(0), xr[2])
+    track(c, IN[0], XM + 0.8, xr[2])        # ACT on to the latch tail's gate
+    track(c, OUTT[4], aip.sd(0), xr[3])
+    track(c, IN[3], ain.sd(0), xr[3])
+    # ACTN to the left edge on Metal5 along the axis.
+    m4(c, xr[3], 0, IN[3])
+    c.via('m4', xr[3], 0, 'm5')
+    c.box('m5', 0.2, -0.2, xr[3] + 0.2, 0.2)
+    c.box('m2', 0.0, -0.2, 0.6, 0.2)
+    c.via('m2', 0.4, 0, 'm5')
+    # Ports on the gating tracks.
+    c.label('m3', 'CLK', norp.g(1), MID[4])
+    c.label('m3', 'CMP_EN', enp.g(0), MID[1])
+    c.label('m3', 'PD', pdp.g(0), MID[0])
+
+
+gating(lat, XG)
+# Ports, in the schematic's order: CLK CMP_EN PD (above) DP DN ACTN CMP VDD VSS.
 lat.label('m2', 'DP', 0.1, R_OUT)
 lat.label('m2', 'DN', 0.1, -R_OUT)
 lat.label('m2', 'ACTN', 0.1, 0.0)
-lat.label('m3', 'CMP', 5.0, -IN[3])
+lat.label('m3', 'CMP', XQ[1], -IN[3])
 lat.label('m1', 'VDD', 5.0, YT + 0.5)
-lat.label('m1', 'VSS', 5.0, 0.0)
+lat.label('m1', 'VSS', 2.0, 0.0)
 
 write(lat, os.path.join(OUT, 'comp_latch.gds'))

@@ -325,3 +325,64 @@ Runs at the three corners; the circuit met its budget at once.
 - **Failed:** DNL -0.34/+0.32 LSB at typical with 32 conversions a code (make linearity, commit 0177bd9).
 - **Cause:** a histogram of 32 hits a code spreads by 1/sqrt(32) = 0.18 LSB a code by itself.
 - **Fix:** 256 conversions a code (0.06 LSB): DNL -0.24/+0.11 LSB (commit dc3cc1a).
+
+## Layout: comp (layout/comp.py)
+`signoff run` of a configuration listing one leaf at a time (`--only drc,lvs`), then `signoff extract`; figures
+are extracted wiring capacitance (capacitance only), from the run named in each note.
+
+### L1. Small Metal1 landings (M1.d)
+- **Failed:** comp_latch's first cut: 33 of 'Min. Metal1 area 0.09 um2' on the strips of the 0.3-0.5 um devices and on
+  every gate contact that no other Metal1 joins.
+- **Cause:** a 0.21 x 0.29 um Via1 landing on a 0.3 um strip is 0.06 um2; a 0.29 um square contact pad 0.084 um2;
+  en_x (xen_na/xen_nb's shared strip, no via) 0.08 um2.
+- **Fix:** landings 0.16 um longer away from the row; contact pads 0.33 x 0.29 um (lengthened to 0.32 um in y they came
+  0.17 um from the PMOS strips: 108 of M1.b); a Metal1 patch on en_x.
+
+### L2. Two substrate-tie vias 0.2 um apart (V1.b)
+- **Failed:** 3 of V1.b on the axis under the NMOS sources.
+- **Cause:** each half put its VSS Via1 0.1 um off the axis, so a device and its mirror image made two cuts 0.01 um apart.
+- **Fix:** both halves' VSS vias on the axis: one cut.
+
+### L3. Gate stub beside a strip landing (M2.b)
+- **Failed:** 4 of M2.b (0.203 um against 0.21) at xpdi_n, the 0.3 um inverter of PD.
+- **Cause:** on a 0.3 um device the strip's Via1 (0.145 um into the active) and the gate's Via1 (0.33 um past it) were
+  close on a diagonal.
+- **Fix:** strip vias 0.1 um from the edge away from the gate, their landings out of the row.
+
+### L4. The latch tail's source fed through the substrate (LVS)
+- **Failed:** "the device at (14.705, 0) reaches the rest of its net only through the well or substrate".
+- **Cause:** xmt2 sits on the axis and splits the substrate tie in two; the right piece (clock gating, xmt2's source)
+  met VSS only through the substrate. Then 2 of M1.b: the jumper's Via1 pad 0.04 um from the tie's Metal1.
+- **Fix:** a Metal3 jumper over the tail joins the two ties; its Metal1 0.4 um high, flush with the pad.
+
+### L5. Cross-coupling risers 0.29 um long (LVS, M4.d)
+- **Failed:** comp_latch: 24 nets against 22; OA, OB and CMPB unmatched; 2 of M4.d.
+- **Cause:** the part of the OA (OB) and CMPB (CMP) risers that crosses the axis was drawn by a helper that took the
+  far end as a via list's end and drew a 0.29 um stub.
+- **Fix:** those risers drawn from track to track: 31 devices and 9 ports match.
+
+### L6. DP and DN 0.8 % apart
+- **Failed:** comp_pre's first clean cut: DP 24.626 fF, DN 24.828 fF of wiring (`signoff extract`); DN-INN 2.843 fF
+  against DP-INP 2.625.
+- **Cause:** the halves are mirror images, but the straps that join each net's two rails sit at opposite ends: DN's
+  end had the TS rails, the INN strap crossing the outer rail and xmr2's drain riser 0.6 um beside the INN strap; DP's
+  end had none of them. The same flip of the whole cell read the same figures, so Magic is not the cause.
+- **Fix:** the left end drawn as the right end turned about the rows' centre (straps, the outer and TS rails past
+  them, VSS where VDD is), the reset risers moved beside ACTN's: DP 25.443, DN 25.450 fF (0.03 %).
+
+### L7. OA and OB 5.7 % apart
+- **Failed:** comp_latch: OA 20.069 fF, OB 21.247 fF of wiring; SA 17.263, SB 17.320.
+- **Cause:** the Metal4 risers that cross the axis cannot share x; OB's (11.6 um) had SA's beside it over 12.6 um of
+  run, OA's (11.0 um) no neighbour.
+- **Fix:** the risers in the order CMP, SA, OA, OB, SB, CMPB, so each is the other half's turned end for end:
+  OA 21.092, OB 21.085 fF (0.03 %), SA 17.252, SB 17.290 fF (0.2 %); then L8.
+
+### L8. Decision time 2.71 ns at slow on the extracted comparator
+- **Failed:** the first whole `signoff run signoff/comp.toml` (DRC 0, LVS matched): comp_decision 2.7105 ns at
+  slow_1v14_m20 (limit 2.5), 2.1366 at typ, 1.9781 at fast; the schematic's 1.61, 1.27, 1.14.
+- **Cause:** every Metal3 track ran the core's full 13.7 um and OA's lay beside SA's and OB's in each channel: OA 21 fF,
+  SA 17 fF of wiring, OA-SA 7.5 fF and OA-OB 5.8 fF, both switching against OA (Miller). Slow, one run each with a
+  net's wiring moved onto VSS: OA, OB, SA, SB 1.77 ns; DP, DN, TS 2.62 ns: the latch's wiring, not the preamplifier's.
+- **Fix:** tracks only as long as their terminals, OA's never beside SA's or OB's over one stretch, LS straight down to
+  xmt2 on the axis (no track): OA 6.28, OB 6.25, SA 2.97, SB 2.97 fF; comp_decision 1.4701 / 1.8969 / 1.3049 ns
+  (typ / slow / fast, extracted), SIGNOFF PASS.
