@@ -11,6 +11,8 @@
 .param lsb={vdd/1024}
 .param ttrk={25n}
 .param tstop={ttrk+12n}
+* largest time step 10 ps: t_settle within 0.3 ps of 5 ps at all three corners (20 ps read 4 ps early at fast), 60% of the CPU (design-failures M9)
+.param tmax=10p
 
 vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}
@@ -47,7 +49,7 @@ xwphi phi_top 0 cparasitic c=20f
 xwen en_drv 0 cparasitic c=15f
 
 .options xtrtol=7
-.tran 5p {tstop}
+.tran 5p {tstop} 0 {tmax}
 * The times of the run, for the measures of the control section (which can't read .param values).
 vpt pttrk 0 {ttrk}
 vps ptstop 0 {tstop}
