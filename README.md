@@ -155,6 +155,11 @@ that everything that failed stands in `signoff/pending` with its reason. In the 
 read SIGNOFF PASS: signoff/breve.toml (36 of 36 rows met, 3 of 3 faults caught) and signoff/cdac_core.toml (DRC,
 LVS, extraction, its row and its layout fault).
 
+The project writes no copy of a check that signoff makes. The specification's own scripts for the latch-up tie
+distance (LU.b) and the wide-metal spacing rules are therefore not built; signoff's DRC runs the kit's KLayout deck,
+whose front-end pass runs LU.b and whose back-end pass runs M1.e, M1.f to M5.e, M5.f, TM1.b, TM2.b and TM2.bR, and
+each drawn block must read 0 errors there. The item stays in `signoff/pending` (own_rule_scripts) with that reason.
+
 ## Layout of the repository
 
 | path | contents |
