@@ -74,7 +74,9 @@ vptclk ptclk 0 {tclk}
 * point starts them at VCM. VCM itself starts from its operating point (preset).
 .ic v(xdut.top)={0.4*vdd} v(xdut.refh)={0.4*vdd}
 .options xtrtol=7
-.param tmax=20p
+* Largest time step 300 ps: with none, ngspice never stepped over .tran's first argument (20 ps); the same codes
+* at every corner with 300 ps, at 45% of the CPU (design-failures M8).
+.param tmax=300p
 .tran 20p {tstop} 0 {tmax}
 .control
 save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(eoc) v(vin)

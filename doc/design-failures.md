@@ -386,3 +386,27 @@ are extracted wiring capacitance (capacitance only), from the run named in each 
 - **Fix:** tracks only as long as their terminals, OA's never beside SA's or OB's over one stretch, LS straight down to
   xmt2 on the axis (no track): OA 6.28, OB 6.25, SA 2.97, SB 2.97 fF; comp_decision 1.4701 / 1.8969 / 1.3049 ns
   (typ / slow / fast, extracted), SIGNOFF PASS.
+
+## Sign-off time (issue 11)
+
+### M8. The sign-off took 1.7 times its aim
+- **Failed:** a fresh clone's `.ci/run` of 2951d4c took 3088 s on 8 cores and 18 280 CPU-s, against the aim of
+  30 minutes (about 14 400 CPU-s). The whole-converter decks (four staircases, model_agree's three, six wake runs)
+  took about 12 300 of it.
+- **Cause:** with no fourth argument, ngspice's largest time step is `.tran`'s first (20 ps), so every clock
+  period cost at least 520 points however quiet the circuit was between edges.
+- **Fix:** `.tran 20p {tstop} 0 {tmax}` with tmax = 300 ps in bench/staircase.sp and bench/wake.sp. Measured on
+  this machine (signoff sim, one ngspice a run, the machine loaded with eight or more):
+
+| deck, corner | largest step | points | CPU-s (96 and 120 MHz runs) | codes | p_active_mw (96 MHz) |
+|---|---|---|---|---|---|
+| staircase, typ | 20 ps | 126 316 | 2000 | every code exact | 0.2273 |
+| staircase, typ | 100 ps | 54 635 | 1245 | every code exact | 0.2270 |
+| staircase, typ | 300 ps | 45 374 | 1134 | every code exact | 0.2268 |
+| staircase, slow | 300 ps | | 1122 | every code exact | 0.1984 |
+| staircase, fast | 300 ps | | 1090 | every code exact | 0.2610 |
+
+  VCM over the whole typ record differs from the 20 ps run's by at most 55 uV. The truncation-error control still
+  takes small steps through every edge and decision; 100 ps gains little over 300 ps because there it already sets
+  the step. The wake deck at 300 ps, with the drawn comparator extracted: 630-639 CPU-s for its two runs (codes 1023
+  and 0) a corner, about 600 each before; t_wake_ns 638.9 and bad_words 0 at every corner, as before.
