@@ -15,7 +15,7 @@ comp_noise: noise of the comparator at its input and referred to the ADC input, 
 vdd  vdd  0 'vdd'
 vddc vddc 0 'vdd'
 
-* ---- part 1: the whole cell, loaded as in comp_decision, for the integration time ----
+* ---- part 1: the whole cell, for the integration time, on comp_decision's old load (sources through 330 ohm) ----
 * t_int: ACTN falling to the mean of DP and DN crossing 0.6*vdd (the latch takes over), fourth evaluation
 vclk clk_src 0 pulse('vdd' 0 'tclk/2' 100p 100p 'tclk/2-100p' 'tclk')
 xbclk clkc clk_src vdd 0 sg13g2_buf_4

@@ -386,3 +386,27 @@ are extracted wiring capacitance (capacitance only), from the run named in each 
 - **Fix:** tracks only as long as their terminals, OA's never beside SA's or OB's over one stretch, LS straight down to
   xmt2 on the axis (no track): OA 6.28, OB 6.25, SA 2.97, SB 2.97 fF; comp_decision 1.4701 / 1.8969 / 1.3049 ns
   (typ / slow / fast, extracted), SIGNOFF PASS.
+
+## Bench: comp_decision (the third review's minor finding after R21)
+`signoff sim signoff/comp.toml comp_decision --samples 0` at the three corners (comparator drawn and extracted), and
+at typ in signoff/breve.toml; commit 07a997c and the one after it.
+
+### B1. The "DAC load" was an ideal source
+- **Failed:** the third design review: the row says "with the DAC load", but INP and INN hung on ideal sources
+  through 330 ohm into 2.4 pF to VSS, not on TOP (3.55 pF, floating) and REFH; the kickback went back into the sources.
+- **Cause:** the overdrive and the common mode were written as ideal differential sources at the comparator, not
+  as conversion makes them: charge held on the array after its switches open, moved from the bottom plates.
+- **Fix:** TOP and REFH as cdac_core has them, in kit parts: 1024 cap_cmim units (m = 1024) and the 0.97 pF
+  attenuation pair a side, the top switch and twin to VCM from PHI_TOP (a kit buffer), the bottom plates through a
+  20 ohm rppd, the hold through its own, the extracted wiring as cparasitic; each eight-cycle segment samples VCM for
+  2.25 ns, then the plates step by 1 mV/alpha. t_dec_ns 1.4517 / 1.8639 / 1.2959 (typ / slow / fast, was 1.4701 /
+  1.8969 / 1.3049), 1.4519 at typ in breve.toml (was 1.4704); overdrive 0.996-1.009 mV. The whole extracted core in
+  its place (a scratch deck, typ): 1.4503 ns at twice the CPU. The load drawn in costs 1.21-1.30x the old deck's
+  ngspice CPU in comp.toml (41-47 against 34-37 s, the two decks run side by side), 0.98-1.02x in breve.toml.
+
+### B2. The lumped load's first cut sampled a 33 uV pedestal
+- **Failed:** overdrive 0.95-0.97 mV in even cycles and 1.02-1.04 mV in odd ones at typ (0.91-0.93 and 1.06-1.09 at
+  fast); the whole extracted core in its place read 0.993 mV both ways.
+- **Cause:** the bit lines' 496 fF of wiring to VSS was left out while the hold's bottom plate kept its mirror
+  (495 fF): the switch pair's charge split unlike on TOP and REFH.
+- **Fix:** 495.6 fF on the bottom-plate node: 0.9994-1.0005 mV at typ, every polarity and common mode.
