@@ -48,7 +48,7 @@ xwbss bt 0 cparasitic c=495.6f           $ extracted: the bit lines to VSS, all 
 
 * ---- TOP: cdac_core's array and attenuation, with the extracted wiring ----
 * wiring from `signoff extract signoff/cdac_core.toml cdac_core` (commit 230392a, extracted layout)
-xctop top bt cap_cmim w=1.2u l=1.2u m=1024   $ the 1024 units of 2.35 fF, 2.41 pF
+xctop top bt cap_cmim w=1.2u l=1.2u m=1024   $ the 1024 units of 2.35 fF, 2.41 pF; m: one mismatch draw (the row is nominal)
 xwtbp top bt cparasitic c=505.9f             $ extracted: TOP to the bit lines, all eleven
 xat1 top 0 cap_cmim w=16u l=20u              $ attenuation, ~483 fF
 xat2 top 0 cap_cmim w=16u l=20u
