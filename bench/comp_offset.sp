@@ -1,5 +1,5 @@
 comp_offset: comparator input offset by a binary search inside one run
-* Loaded as in comp_decision, common mode 0.4*vdd. 15 halvings of vd = V(INP) - V(INN) from +/-100 mV, set by
+* Inputs from sources through 330 ohm (rppd) onto 2.4 pF a side, common mode 0.4*vdd. 15 halvings of vd = V(INP) - V(INN) from +/-100 mV, set by
 * `alter` (the run's mismatch sample stays), each a three-cycle transient; a trip point at the edge fails the run.
 * Prints vos_mv, the trip point in mV, signed (CMP = 1 for vd < vos).
 

@@ -1,5 +1,5 @@
 comp_regen: the comparator's decision time against its overdrive, about its own trip point
-* Loaded as in comp_decision; vd alternates vofs +/- vod (vofs: comp_offset's trip point, 0 alone), eight cycles
+* Inputs from sources through 330 ohm (rppd) onto 2.4 pF a side; vd alternates vofs +/- vod (vofs: comp_offset's trip point, 0 alone), eight cycles
 * at vod = 1 mV, then at 100 uV; cycles 6 and 7 timed from CLK falling to CMP crossing vdd/2.
 * Prints t_dec_1m_ns, t_dec_100u_ns (the later of rise and fall) and tau_regen_ps = (t_100u - t_1m)/ln(10).
 .param tclk = '1/96e6'
