@@ -1,11 +1,11 @@
 * dac_settling: MSB-cycle settling of the DAC, from EN_DRV rising to the top plate within 0.5 LSB of its final value
-* sw_in, cdac_drv, cdac_core (loaded by the comparator in reset) and vcm_buf as in the converter; the input at code
+* sw_in, cdac_drv, cdac_core (loaded by the comparator in reset) and vcm_buf_core (FB on VCM) as in the converter; the input at code
 * 0's centre, so the MSB trial moves TOP the most (~0.54 V). Prints step_mv, alpha and t_settle_ns.
 * The blocks other than cdac_core from these files where it alone is a cell (signoff/cdac_core.toml).
 .include ../spice/sw_in.spice
 .include ../spice/cdac_drv.spice
 .include ../spice/comp_pre.spice
-.include ../spice/vcm_buf.spice
+.include ../spice/vcm_buf_core.spice
 .param fclk=96e6
 .param tclk={1/fclk}
 .param lsb={vdd/1024}
@@ -41,7 +41,7 @@ xdrv dl dl dl dl dl dl dl dl dl d9 en_drv bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp
 xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 top refh vcm phi_top 0 cdac_core
 * The comparator's first stage as the array's load, in reset (ACTN high: tail off, DP and DN at VSS).
 xcpre top refh vdd dp dn vdd 0 comp_pre
-xvcm vref ibias 0 0 vcm vdd 0 vcm_buf
+xvcm vref ibias 0 0 vcm vcm vdd 0 vcm_buf_core
 
 * Estimated wire loads, as in spice/breve_core.spice (TOP, REFH and the bit trunks are in cdac_core's extraction).
 xwvcm vcm 0 cparasitic c=50f

@@ -54,7 +54,7 @@ xdrv d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 en_drv bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp
 xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 top refh vcm phi_top 0 cdac_core
 * The comparator's first stage as the array's load, in reset (ACTN high: tail off, DP and DN at VSS).
 xcpre top refh vdd dp dn vdd 0 comp_pre
-xvcm vref ibias 0 0 vcm vdd 0 vcm_buf
+xvcm vref ibias 0 0 vcm vcm vdd 0 vcm_buf_core
 
 * Estimated wire loads, as in spice/breve_core.spice (TOP, REFH and the bit trunks are in cdac_core's extraction).
 xwvcm vcm 0 cparasitic c=50f

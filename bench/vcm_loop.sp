@@ -1,7 +1,7 @@
 vcm_loop: loop gain of the VCM buffer in unity feedback, with its decap and the array as load
 * vcm_buf_core closed through VINJ from VCM to FB (Middlebrook voltage injection): T = -V(VCM)/V(FB), phase margin
 * 180 + phase(T) at |T| = 1. Load: TOP and REFH (2.41 pF each) through ~100 ohm; boost = 0 or 1 (R15). In the
-* transient VINJ steps by 2 mV, and the unbroken cell vcm_buf takes a 0.37 pC kick (~4 mV), both at 1 us.
+* transient VINJ steps by 2 mV, and the unbroken buffer (FB on VCM) takes a 0.37 pC kick (~4 mV), both at 1 us.
 * Prints pm_deg, ugf_mhz, a0_db, vcm_mv, step_overshoot_pct, step_settle_ns, kick_tau_ns, kick_undershoot_pct.
 
 .param boost=0
@@ -30,7 +30,7 @@ xch refh 0 cap_cmim w=40.05u l=40.05u
 xpb3 pg2 pg2 vbsup vbsup sg13_lv_pmos w=4u l=1u
 xpb4 ibias2 pg2 vbsup vbsup sg13_lv_pmos w=4u l=1u
 ibs2 pg2 0 5u
-xcell vref ibias2 0 bst vcm2 vdd 0 vcm_buf
+xcell vref ibias2 0 bst vcm2 vcm2 vdd 0 vcm_buf_core
 xrt2 vcm2 top2 0 rppd w=5u l=1.6u
 xrh2 vcm2 refh2 0 rppd w=5u l=1.6u
 xct2 top2 0 cap_cmim w=40.05u l=40.05u

@@ -26,7 +26,7 @@ vbsi bsi 0 pwl(0 0 {tpd} 0 {tpd+0.1n} {vdd} {tbo} {vdd} {tbo+0.1n} 0)
 xbpd pd pdi dvdd 0 sg13g2_buf_2
 xbbs boost bsi dvdd 0 sg13g2_buf_2
 
-xdut vref ibias pd boost vcm vdd 0 vcm_buf
+xdut vref ibias pd boost vcm vcm vdd 0 vcm_buf_core
 
 * the array's load on VCM: top plate and hold capacitor through about 100 ohm each
 xrt vcm top 0 rppd w=5u l=1.6u

@@ -51,7 +51,7 @@ xdrv d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 en_drv bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp
 xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 top refh vcm phi_top VSS cdac_core
 xcpre top refh actn dp dn VDD VSS comp_pre                 $ comparator, stage 1
 xclat clk_a cmp_en pd_a dp dn actn cmp VDD VSS comp_latch  $ comparator, stage 2 and output latch
-xvcm VREF IBIAS pd_a boost vcm VDD VSS vcm_buf
+xvcm VREF IBIAS pd_a boost vcm vcm VDD VSS vcm_buf_core   $ unity feedback: FB tied to VCM
 
 * --- Estimated wire loads before layout (kit cparasitic; follows the corner's cap setting) ---
 * TOP, REFH and the bit trunks are in cdac_core's extracted netlist

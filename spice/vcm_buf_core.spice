@@ -1,7 +1,8 @@
-* vcm_buf: the VCM reference buffer, a five-transistor OTA in unity feedback with a boosted wake
-* Ports: VREF IBIAS (5 uA sunk) PD BOOST VCM VDD VSS. VCM = 0.4*VREF from an rhigh divider, on 90 pF of decap.
+* vcm_buf_core: the VCM reference buffer, a five-transistor OTA with a boosted wake, its inverting input on FB
+* Ports: VREF IBIAS (5 uA sunk) PD BOOST VCM FB VDD VSS. VCM = 0.4*VREF from an rhigh divider, on 90 pF of decap.
+* In unity feedback with FB tied to VCM, as spice/breve_core.spice ties it; bench/vcm_loop.sp breaks the loop at FB.
 * BOOST = 1 (with PD = 0): a second tail, a fast divider string and a wider mirror for the wake (R7).
-* PD = 1: IBIAS, divider and tails off, VCM at VSS. vcm_buf_core has the inverting input on FB (bench/vcm_loop.sp).
+* PD = 1: IBIAS, divider and tails off, VCM at VSS.
 
 .subckt vcm_buf_core VREF IBIAS PD BOOST VCM FB VDD VSS
 
@@ -72,7 +73,3 @@ xcd11 VCM VSS cap_cmim w=70.8u l=70.8u    $ decap 11 of 12, 7.53 pF
 xcd12 VCM VSS cap_cmim w=70.8u l=70.8u    $ decap 12 of 12, 7.53 pF
 .ends vcm_buf_core
 
-* The cell: the core with its inverting input tied to VCM (unity feedback).
-.subckt vcm_buf VREF IBIAS PD BOOST VCM VDD VSS
-xcore VREF IBIAS PD BOOST VCM VCM VDD VSS vcm_buf_core
-.ends vcm_buf
