@@ -113,6 +113,12 @@ limit rests on; **low**, a case that no limit sees yet.
      - low
      - none needed: the boosted loop has the same single dominant pole
      - vcm_stability_boost (vcm_loop with BOOST = 1, at every corner); vcm_wake prints handoff_step_mv
+   * - R20
+     - long model records near Nyquist leak: the model bench's clock drifts from its stimulus (T/2 rounded to 1 fs)
+     - medium
+     - tb_model counts the clock's rising edges and sets VIN for edge k at (k + 1/2) T
+     - tests/model.test (make test): ideal parameters, 16384 points at bin 8191, within 0.1 dB of the ideal
+       quantiser's SNDR on the same instants, and every word the quantiser's; a missing model binary fails it
 
 Mismatch runs where matching matters (fixed seeds, the typical corner): comp_offset_sigma (30 samples),
 dac_dnl_sigma (the CDAC's DNL at the MSB carry with every unit's mismatch, 30 samples), and

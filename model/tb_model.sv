@@ -3,7 +3,9 @@
 //   +stim=ramp  +points=N                       VIN from -2 LSB to vref + 2 LSB over N conversions
 //   +stim=steps +steps=FILE                     VIN piecewise constant: `time_s vin_v` lines, each from its time
 //   +words=W +out=FILE                          write the first W words that EOC flags, as `n code` lines
-// +params=FILE and +seed=N go to the model; VIN is set at each falling CLK edge. Fails when the W words don't come.
+// +params=FILE and +seed=N go to the model; VIN is set at each falling CLK edge for the next rising edge, at that
+// edge's time on the clock's own grid: (k + 1/2) T for rising edge k, whatever the time precision makes of the
+// clock's delay (R20). Fails when the W words don't come.
 `timescale 1ps / 1fs
 module tb_model;
     localparam real T  = 1.0e12 / 96.0e6;        // ps
@@ -22,6 +24,7 @@ module tb_model;
 
     string stim, out, steps_path;
     int    cycles, points, words, fd, n;
+    int    edges;       // rising CLK edges so far
     real   dbfs, vref;
     real   st_t [$];
     real   st_v [$];
@@ -80,15 +83,20 @@ module tb_model;
         n = 0;
     end
 
-    // clock: first rising edge at T/2; reset released at T
-    initial clk = 1'b0;
+    // clock: first rising edge at T/2; reset released at T. The delay T/2 is rounded to the 1 fs precision, so the
+    // simulated edges drift from (k + 1/2) T by about 6e-8 of the elapsed time: the stimulus counts edges instead.
+    initial begin
+        clk = 1'b0;
+        edges = 0;
+    end
     always #(T / 2.0) clk = ~clk;
     initial #(T) rst_n = 1'b1;
+    always @(posedge clk) edges <= edges + 1;
 
-    // VIN for the next rising edge
+    // VIN for the next rising edge, rising edge number `edges`
     always @(negedge clk) begin
         real v, s;
-        stimulus(($realtime + T / 2.0) * 1e-12, v, s);
+        stimulus((real'(edges) + 0.5) * T * 1e-12, v, s);
         vin <= v;
         vin_slope <= s;
     end

@@ -325,3 +325,13 @@ Runs at the three corners; the circuit met its budget at once.
 - **Failed:** DNL -0.34/+0.32 LSB at typical with 32 conversions a code (make linearity, commit 0177bd9).
 - **Cause:** a histogram of 32 hits a code spreads by 1/sqrt(32) = 0.18 LSB a code by itself.
 - **Fix:** 256 conversions a code (0.06 LSB): DNL -0.24/+0.11 LSB (commit dc3cc1a).
+
+### M8. Long model records near Nyquist leaked (R20)
+- **Failed:** ideal parameters, noise off, 16384 points at bin 8191, -0.5 dBFS: 58.42 dB against 61.47 dB for the
+  ideal quantiser on the same instants, the largest spur beside the tone (model, tb_model at af01169; the review
+  read 57.2 dB on its own record).
+- **Cause:** the clock's delay T/2 is rounded to the 1 fs precision, so its edges drift from (k + 1/2) T by about
+  6e-8 of the elapsed time, while the stimulus took its time from the simulated clock and its frequency from the
+  nominal rate: the tone moved by about 8191 x 6e-8 bins over the record.
+- **Fix:** the bench counts the clock's rising edges and sets VIN for edge k at (k + 1/2) T. The same record reads
+  61.47 dB, every word the ideal quantiser's (tests/model.test, model-1.1 and model-1.2).
