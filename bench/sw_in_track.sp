@@ -1,8 +1,9 @@
 * sw_in_track: input switches and phase generator on the real DAC array
 * sw_in drives cdac_core; VIN through a 100 ohm rppd, VCM 0.4*vdd through 50 ohm, EN_DRV on 97 fF. Full-scale steps
 * up (track 23-43.84 ns) and down (53.84-74.68 ns), a 20 mV/ns ramp 0 -> vdd -> 0 from 88 ns, PD high at 222 ns.
-* Prints, in ps: tau_LEVEL_ps, tau_mid_ps, tau_spread_ps, tau_{msb,lsb,src}_mid_ps and the phase gaps t_*_ps; in LSB:
-* track_err_lsb, top_res_lsb, samp_err_lsb; pd_*_mv, pd_h_v, i_pd_swin_ua; and dev_volts.dat for meas/dev_volts.tcl.
+* Prints, in ps: tau_fNN_ps (at NN % of VDD), tau_mid_ps, tau_spread_ps, tau_{msb,lsb,src}_mid_ps and the phase gaps
+* t_*_ps; in LSB: track_err_lsb, top_res_lsb, samp_err_lsb (the larger), samp_err_up_lsb and samp_err_dn_lsb (after
+* the up and the down step); pd_*_mv, pd_h_v, i_pd_swin_ua; and dev_volts.dat for meas/dev_volts.tcl.
 
 .param s_ramp = 20e6
 .param t_up = {vdd/s_ramp}
@@ -80,6 +81,8 @@ let v05 = 0.05*vddc
 let err_max = 0
 let res_max = 0
 let smp_max = 0
+let smp_dir = vector(2)
+let kd = 0
 foreach tdv 43.84e-9 74.68e-9
   let tb = $tdv
   meas tran bwb find bpw at=$&tb
@@ -103,11 +106,16 @@ foreach tdv 43.84e-9 74.68e-9
   if abs(e3) > abs(smp_max)
     let smp_max = e3
   end
+  let smp_dir[kd] = e3
+  let kd = kd + 1
 end
 let track_err_lsb = err_max
 let top_res_lsb = res_max
 let samp_err_lsb = smp_max
-print track_err_lsb top_res_lsb samp_err_lsb alpha
+* each step alone, for the model's sampling error by step direction (R19): 0 -> VDD, then VDD -> 0
+let samp_err_up_lsb = smp_dir[0]
+let samp_err_dn_lsb = smp_dir[1]
+print track_err_lsb top_res_lsb samp_err_lsb samp_err_up_lsb samp_err_dn_lsb alpha
 
 * --- track end: PHI_TOP to g (the TG opens with its NMOS), TG gates to EN_DRV, TRK to EN_DRV; worst of the two
 let g1 = 1
@@ -178,30 +186,26 @@ end
 print t_drv_to_top_ps t_top_to_tgon_ps
 
 * --- tracking time constant against level, from the ramps (up from 88 ns, down from 90 ns + t_up): in a steady
-*     ramp the bottom plates lag the pin by R_i*C_i*S, so the charge-weighted lag over the slope is the array's
-*     sum(C_i*R_i*C_i)/Ctot; mean of the up and down ramps, so a static offset cancels
+*     ramp the bottom plates lag the pin by R_i*C_i*S, so the charge-weighted lag over the pin's slope at that instant
+*     is the array's sum(C_i*R_i*C_i)/Ctot; mean of the up and down ramps, so a static offset cancels. Levels are
+*     fractions of VDD, VSS to VREF at every corner (R19): 2 % and 98 % are the nearest to the rails that the pin
+*     crosses on a steady ramp while the source stays within 0..VREF (it lags the source by about 1 ns).
 let tdn = 89e-9 + tup
 let tmax = 0
 let tmin = 1e9
 let kk = 0
-foreach nm tau_0p1_ps tau_0p2_ps tau_0p3_ps tau_0p4_ps tau_0p5_ps tau_0p6_ps tau_0p7_ps tau_0p8_ps tau_0p9_ps tau_1p0_ps tau_1p1_ps tau_half_ps
+let dvin = deriv(v(vin))
+compose fr values 0.02 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.98 0.5
+foreach nm tau_f02_ps tau_f10_ps tau_f20_ps tau_f30_ps tau_f40_ps tau_f50_ps tau_f60_ps tau_f70_ps tau_f80_ps tau_f90_ps tau_f98_ps tau_half_ps
+  let lv = fr[kk]*vddc
   let kk = kk + 1
-  let lv = 0.1*kk
-  if kk > 11
-    let lv = half
-  end
-  let lv1 = lv - 0.01
-  let lv2 = lv + 0.01
   meas tran tu when v(vin)=$&lv rise=1 td=88e-9
-  meas tran tu1 when v(vin)=$&lv1 rise=1 td=88e-9
-  meas tran tu2 when v(vin)=$&lv2 rise=1 td=88e-9
   meas tran bu find bpw at=$&tu
+  meas tran su find dvin at=$&tu
   meas tran td when v(vin)=$&lv fall=1 td=$&tdn
-  meas tran td1 when v(vin)=$&lv1 fall=1 td=$&tdn
-  meas tran td2 when v(vin)=$&lv2 fall=1 td=$&tdn
   meas tran bd find bpw at=$&td
-  let su = 0.02/(tu2 - tu1)
-  let sd = 0.02/(td1 - td2)
+  meas tran sdn find dvin at=$&td
+  let sd = -sdn
   let tau = 0.5*((lv - bu)/su + (bd - lv)/sd)*1e12
   if tau > tmax
     let tmax = tau

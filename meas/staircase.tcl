@@ -16,22 +16,38 @@ proc ::breve::staircase::expected {n} {
     return [lindex $levels [expr {($n - 1) / 2}]]
 }
 
-# Score a record: returns a list of {n code expected error} for the 13 conversions.
-proc ::breve::staircase::score {path vdd} {
+# A record's columns and its words: a dict of cols ({time eoc dout0..dout9 vin vcm}) and words (one {t_eoc code} a
+# conversion). Errors unless it holds the 13 conversions of the staircase and `extra` more after them (the
+# near-Nyquist conversions that model_agree adds, bench/staircase.sp's nyq).
+proc ::breve::staircase::record {path vdd {extra 0}} {
     variable nvec
     variable read_delay
     set cols [::breve::wave::read_wrdata $path $nvec]
     set t [lindex $cols 0]
     set eoc [::breve::wave::crossings $t [lindex $cols 1] [expr {$vdd / 2.0}] rise]
-    set want [expr {2 * [llength $::breve::levels] + 1}]
+    set want [expr {2 * [llength $::breve::levels] + 1 + $extra}]
     if {[llength $eoc] != $want} { error "$path: [llength $eoc] conversions ended where $want were expected" }
+    set words {}
+    foreach x $eoc {
+        lappend words [list $x [::breve::wave::word_at $t [lrange $cols 2 11] [expr {$x + $read_delay}] $vdd]]
+    }
+    return [dict create cols $cols words $words]
+}
+
+# The staircase's rows from its words (the first 13 of a record): a list of {n code expected error}.
+proc ::breve::staircase::rows {words} {
     set rows {}
     set n 0
-    foreach x $eoc {
-        set code [::breve::wave::word_at $t [lrange $cols 2 11] [expr {$x + $read_delay}] $vdd]
+    foreach w [lrange $words 0 [expr {2 * [llength $::breve::levels]}]] {
+        set code [lindex $w 1]
         set exp [expected $n]
         lappend rows [list $n $code $exp [expr {abs($code - $exp)}]]
         incr n
     }
     return $rows
+}
+
+# Score a record: returns a list of {n code expected error} for the 13 conversions.
+proc ::breve::staircase::score {path vdd} {
+    rows [dict get [record $path $vdd] words]
 }

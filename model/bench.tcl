@@ -1,6 +1,7 @@
 # bench.tcl: the model bench, breve_model with the block parameters of this corner and sample
 #   tclsh model/bench.tcl sndr       block runs, then SNDR of a coherent sine near Nyquist (noise on)
-#   tclsh model/bench.tcl agree      nominal block runs, the transistor staircase, and the model on its levels
+#   tclsh model/bench.tcl agree      nominal block runs, the transistor staircase with its near-Nyquist tail, and the
+#                                    model on the same levels and sampling edges
 #   tclsh model/bench.tcl linearity  block runs, then DNL and INL from a slow ramp, 256 conversions a code
 # A command bench of signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD); exits non-zero when a
 # simulation fails or a figure is missing.
@@ -18,6 +19,7 @@ set t_window 3.7e-9      ;# CMP may arrive until 3.7 ns after CLK falls (flow/sa
 set t_co 0.751e-9        ;# the logic's clock-to-output (spice/breve_core.spice)
 set cycles 511           ;# sine: 511 periods in 1024 conversions, 3.992 MHz at 8 MS/s
 set points 1024
+set nyq 8                ;# agree: near-Nyquist conversions after the staircase (bench/staircase.sp nyq, R19)
 
 proc fail {msg} { puts stderr "model bench: $msg"; exit 1 }
 
@@ -97,11 +99,14 @@ proc blocks {} {
     set dw  [simulate dac_weights]
     set set [simulate dac_settling]
     set trk [simulate sw_in_track]
+    set ap  [simulate sw_in_aperture]
 
     set alpha [need $noi comp_noise alpha]
     set p [dict create vref $vdd alpha $alpha]
     dict set p vos_in [expr {$vos_mv * 1e-3 / $alpha}]
-    dict set p e_samp [expr {[need $trk sw_in_track samp_err_lsb] * $lsb}]
+    dict set p e_up [expr {[need $trk sw_in_track samp_err_up_lsb] * $lsb}]
+    dict set p e_dn [expr {[need $trk sw_in_track samp_err_dn_lsb] * $lsb}]
+    dict set p t_samp [expr {[need $ap sw_in_aperture t_samp_ps] * 1e-12}]
     set vt [need $dw dac_weights vn_top_uv]
     set vr [need $dw dac_weights vn_refh_uv]
     dict set p sigma_ktc [expr {hypot($vt, $vr) * 1e-6 / $alpha}]
@@ -118,7 +123,7 @@ proc blocks {} {
     for {set k 0} {$k < 10} {incr k} {
         dict set p w$k [expr {2 ** $k + [need $dw dac_weights werr${k}_lsb]}]
     }
-    foreach lv {0p1 0p2 0p3 0p4 0p5 0p6 0p7 0p8 0p9 1p0 1p1} {
+    foreach lv {f02 f10 f20 f30 f40 f50 f60 f70 f80 f90 f98} {
         dict set p tau_$lv [expr {[need $trk sw_in_track tau_${lv}_ps] * 1e-12}]
     }
     return $p
@@ -139,7 +144,9 @@ proc print_params {p} {
     global lsb
     puts [format "alpha = %.4f" [dict get $p alpha]]
     puts [format "vos_in_mv = %.4f" [expr {[dict get $p vos_in] * 1e3}]]
-    puts [format "e_samp_lsb = %.4f" [expr {[dict get $p e_samp] / $lsb}]]
+    puts [format "e_up_lsb = %.4f" [expr {[dict get $p e_up] / $lsb}]]
+    puts [format "e_dn_lsb = %.4f" [expr {[dict get $p e_dn] / $lsb}]]
+    puts [format "t_samp_ps = %.2f" [expr {[dict get $p t_samp] * 1e12}]]
     puts [format "sigma_ktc_uv = %.2f" [expr {[dict get $p sigma_ktc] * 1e6}]]
     puts [format "sigma_comp_uv = %.2f" [expr {[dict get $p sigma_comp] * 1e6}]]
     puts [format "t_dec_1m_ns = %.4f" [expr {[dict get $p t_dec_1m] * 1e9}]]
@@ -181,8 +188,8 @@ switch -- [lindex $argv 0] {
         puts [format "sndr_db = %.3f" [dict get $r sndr_db]]
     }
     agree {
-        # the transistor staircase runs beside the block runs
-        set sdeck [deck staircase]
+        # the transistor staircase, with its near-Nyquist conversions, runs beside the block runs
+        set sdeck [deck staircase [list nyq $nyq]]
         set slog [file join $dir blocks staircase.log]
         set wd [pwd]
         cd [file join $dir blocks]
@@ -191,10 +198,13 @@ switch -- [lindex $argv 0] {
         set p [blocks]
         if {[catch {close $pipe} err]} { fail "staircase: ngspice failed: $err (see $slog)" }
         figures staircase $slog
-        if {[catch {::breve::staircase::score [file join $dir blocks staircase.dat] $vdd} rows]} {
-            fail "staircase: $rows"
+        if {[catch {::breve::staircase::record [file join $dir blocks staircase.dat] $vdd $nyq} rec]} {
+            fail "staircase: $rec"
         }
+        set words [dict get $rec words]
+        set rows [::breve::staircase::rows $words]
         set spice_codes [lmap row $rows { lindex $row 1 }]
+        set nyq_spice [lmap w [lrange $words [llength $rows] end] { lindex $w 1 }]
         # the model on the deck's levels and times (bench/staircase.sp: ts_k, 1 ns steps, codes at their centres)
         set levels $::breve::levels
         set steps [file join $dir steps.txt]
@@ -204,15 +214,43 @@ switch -- [lindex $argv 0] {
             set ts [expr {(52.5 + 24 * $k) * $tclk + 3e-9 + 0.5e-9}]
             puts $f "$ts [expr {([lindex $levels $k] + 0.5) * $lsb}]"
         }
+        # then the sine as the transistors' VIN pin had it at each sampling edge (conversion n's clock edge at
+        # (52.5 + 12 n) T): its level and slope there, a line from 1 ns before the edge
+        set t [lindex [dict get $rec cols] 0]
+        set vpin [lindex [dict get $rec cols] 12]
+        set nyq_in {}
+        for {set n [llength $rows]} {$n < [llength $rows] + $nyq} {incr n} {
+            set te [expr {(52.5 + 12 * $n) * $tclk}]
+            if {[catch {
+                set v [::breve::wave::value_at $t $vpin $te]
+                set sl [expr {([::breve::wave::value_at $t $vpin [expr {$te + 100e-12}]] - \
+                               [::breve::wave::value_at $t $vpin [expr {$te - 100e-12}]]) / 200e-12}]
+            } err]} { fail "staircase: VIN at conversion $n: $err" }
+            lappend nyq_in [list $v $sl]
+            puts $f "[expr {$te - 1e-9}] [expr {$v - $sl * 1e-9}] $sl"
+        }
         close $f
         print_params $p
-        set codes [run_model [write_params $p 0] +stim=steps +steps=$steps +words=[llength $spice_codes]]
+        set nwords [expr {[llength $spice_codes] + $nyq}]
+        set codes [run_model [write_params $p 0] +stim=steps +steps=$steps +words=$nwords]
         if {[catch {::breve::codes::read $codes} model_codes]} { fail "model record: $model_codes" }
+        if {[llength $model_codes] != $nwords} { fail "model record: [llength $model_codes] words, $nwords expected" }
+        set nyq_model [lrange $model_codes [llength $spice_codes] end]
+        set model_codes [lrange $model_codes 0 [expr {[llength $spice_codes] - 1}]]
         foreach s $spice_codes m $model_codes r $rows {
             puts [format "conversion %2d: level %4d  transistors %4d  model %4d" [lindex $r 0] [lindex $r 2] $s $m]
         }
+        set n [llength $rows]
+        foreach s $nyq_spice m $nyq_model in $nyq_in {
+            lassign $in v sl
+            puts [format "conversion %2d: near Nyquist, VIN %.5f V, %+.3f mV/ns  transistors %4d  model %4d" \
+                $n $v [expr {$sl * 1e-6}] $s $m]
+            incr n
+        }
         if {[catch {::breve::codes::diff_max $model_codes $spice_codes} d]} { fail "agreement: $d" }
+        if {[catch {::breve::codes::diff_max $nyq_model $nyq_spice} dn]} { fail "agreement near Nyquist: $dn" }
         puts "diff_max_lsb = $d"
+        puts "nyq_diff_max_lsb = $dn"
     }
     linearity {
         set p [blocks]

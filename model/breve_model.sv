@@ -1,12 +1,14 @@
 // breve_model: real-number model of breve-telemetry's analog part around its SAR logic (rtl/sar_ctrl.sv)
-// Volts at the VIN pin. Sample (TRK falls): vs = vin + e_samp - tau(vin)*slope + n_ktc. Trial (CLK falls, CMP_EN):
+// Volts at the VIN pin, at the CLK pin's rising edge. Sample (TRK falls): vs = vin + e(vin - vs_prev) + (t_samp -
+// tau(vin))*slope + n_ktc, with e(step) = e_up*step/vref up, e_dn*|step|/vref down (R19): the plates track from the
+// last sample's level, and the top switch opens t_samp after the clock edge. Trial (CLK falls, CMP_EN):
 // x = vs - vdac(d) - (vdac(d_prev) - vdac(d))*exp(-t_dac/tau_dac) + vos_in + n_comp, CMP = (x > 0), kept when
 // t_dec_1m + tau_regen*ln(1 mV/(alpha*|x|)) > t_window (the SR latch); vdac(d) = vref/1024 * sum_k d[k]*w[k].
 // Parameters from +params=FILE, `name value` lines in SI units (# lines are comments; a missing, unknown or garbled
 // line stops the run); +seed=N seeds the noise (xorshift64*, Box-Muller).
 `timescale 1ps / 1fs
 module breve_model (
-    input  real        vin,        // V at the VIN pin, valid at each rising CLK edge
+    input  real        vin,        // V at the VIN pin at each rising CLK edge
     input  real        vin_slope,  // V/s at the same instant
     input  logic       clk,
     input  logic       rst_n,
@@ -16,10 +18,11 @@ module breve_model (
     output real        vs          // the sampled input of the conversion under way (for benches)
 );
     // --- parameters (from +params) ---
-    real vref, alpha, vos_in, e_samp, sigma_ktc, sigma_comp;
+    real vref, alpha, vos_in, e_up, e_dn, t_samp, sigma_ktc, sigma_comp;
     real t_dec_1m, tau_regen, t_window, tau_dac, t_dac;
     real w [10];
-    real tau_lv [11];       // tracking time constant at VIN = 0.1, 0.2, ... 1.1 V
+    real tau_lv [11];       // tracking time constant at VIN = fr_lv * vref
+    real fr_lv [11] = '{0.02, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.98};
     int  noise;
 
     // --- the logic ---
@@ -62,17 +65,20 @@ module breve_model (
         return v * vref / 1024.0;
     endfunction
 
-    function automatic real tau_at(real v);    // linear between the tracking run's levels, held at the ends
-        real p = v / 0.1 - 1.0;
-        int  i;
-        if (p <= 0.0) return tau_lv[0];
-        if (p >= 10.0) return tau_lv[10];
-        i = int'($floor(p));
-        return tau_lv[i] + (p - i) * (tau_lv[i + 1] - tau_lv[i]);
+    function automatic real tau_at(real v);    // linear between the tracking run's levels, held beyond 2 and 98 %
+        real f = v / vref;
+        if (f <= fr_lv[0]) return tau_lv[0];
+        for (int i = 1; i < 11; i++)
+            if (f <= fr_lv[i]) return tau_lv[i - 1] + (f - fr_lv[i - 1]) / (fr_lv[i] - fr_lv[i - 1]) * (tau_lv[i] - tau_lv[i - 1]);
+        return tau_lv[10];
     endfunction
 
-    // sample: TRK falls; the top plate holds vs until the next track
-    always @(negedge trk) vs <= vin + e_samp - tau_at(vin) * vin_slope + noisy(sigma_ktc);
+    function automatic real e_step(real step);  // sampling error after the plates step from the last sample
+        return step >= 0.0 ? e_up * step / vref : -e_dn * step / vref;
+    endfunction
+
+    // sample: TRK falls; the top plate holds vs until the next track (vs still holds the last sample here)
+    always @(negedge trk) vs <= vin + e_step(vin - vs) + (t_samp - tau_at(vin)) * vin_slope + noisy(sigma_ktc);
 
     // trial: the comparator evaluates while CLK is low
     always @(negedge clk) if (cmp_en) begin
@@ -106,7 +112,9 @@ module breve_model (
                 "vref":       vref = value;
                 "alpha":      alpha = value;
                 "vos_in":     vos_in = value;
-                "e_samp":     e_samp = value;
+                "e_up":       e_up = value;
+                "e_dn":       e_dn = value;
+                "t_samp":     t_samp = value;
                 "sigma_ktc":  sigma_ktc = value;
                 "sigma_comp": sigma_comp = value;
                 "t_dec_1m":   t_dec_1m = value;
@@ -118,14 +126,14 @@ module breve_model (
                 "w0": w[0] = value;  "w1": w[1] = value;  "w2": w[2] = value;  "w3": w[3] = value;
                 "w4": w[4] = value;  "w5": w[5] = value;  "w6": w[6] = value;  "w7": w[7] = value;
                 "w8": w[8] = value;  "w9": w[9] = value;
-                "tau_0p1": tau_lv[0] = value;  "tau_0p2": tau_lv[1] = value;  "tau_0p3": tau_lv[2] = value;
-                "tau_0p4": tau_lv[3] = value;  "tau_0p5": tau_lv[4] = value;  "tau_0p6": tau_lv[5] = value;
-                "tau_0p7": tau_lv[6] = value;  "tau_0p8": tau_lv[7] = value;  "tau_0p9": tau_lv[8] = value;
-                "tau_1p0": tau_lv[9] = value;  "tau_1p1": tau_lv[10] = value;
+                "tau_f02": tau_lv[0] = value;  "tau_f10": tau_lv[1] = value;  "tau_f20": tau_lv[2] = value;
+                "tau_f30": tau_lv[3] = value;  "tau_f40": tau_lv[4] = value;  "tau_f50": tau_lv[5] = value;
+                "tau_f60": tau_lv[6] = value;  "tau_f70": tau_lv[7] = value;  "tau_f80": tau_lv[8] = value;
+                "tau_f90": tau_lv[9] = value;  "tau_f98": tau_lv[10] = value;
                 default: $fatal(1, "breve_model: %s: unknown parameter %s", path, name);
             endcase
         end
         $fclose(fd);
-        if (got.size() != 33) $fatal(1, "breve_model: %s holds %0d parameters, 33 expected", path, got.size());
+        if (got.size() != 35) $fatal(1, "breve_model: %s holds %0d parameters, 35 expected", path, got.size());
     end
 endmodule

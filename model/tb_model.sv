@@ -1,7 +1,8 @@
 // tb_model: breve_model converting a sine, a ramp or a staircase, at 96 MHz (8 MS/s), timed as bench/staircase.sp
 //   +stim=sine  +cycles=C +points=N [+dbfs=A]  VIN = vref/2 + A sin(2 pi C/N fs t), A = 10^(dbfs/20) vref/2
 //   +stim=ramp  +points=N                       VIN from -2 LSB to vref + 2 LSB over N conversions
-//   +stim=steps +steps=FILE                     VIN piecewise constant: `time_s vin_v` lines, each from its time
+//   +stim=steps +steps=FILE                     VIN piecewise linear: `time_s vin_v [slope_v_per_s]` lines, each from
+//                                               its time on VIN = vin_v + slope (t - time_s), the slope 0 if omitted
 //   +words=W +out=FILE                          write the first W words that EOC flags, as `n code` lines
 // +params=FILE and +seed=N go to the model; VIN is set at each falling CLK edge for the next rising edge, at that
 // edge's time on the clock's own grid: (k + 1/2) T for rising edge k, whatever the time precision makes of the
@@ -28,6 +29,7 @@ module tb_model;
     real   dbfs, vref;
     real   st_t [$];
     real   st_v [$];
+    real   st_s [$];
 
     function automatic void stimulus(real t, output real v, output real s);   // t in s
         real a, wn;
@@ -43,9 +45,10 @@ module tb_model;
                 v = -2.0 * vref / 1024.0 + s * t;
             end
             default: begin
-                v = st_v[0];
-                for (int i = 0; i < st_t.size(); i++) if (t >= st_t[i]) v = st_v[i];
-                s = 0.0;
+                int k = 0;
+                for (int i = 0; i < st_t.size(); i++) if (t >= st_t[i]) k = i;
+                v = st_v[k] + (t >= st_t[k] ? st_s[k] * (t - st_t[k]) : 0.0);
+                s = t >= st_t[k] ? st_s[k] : 0.0;
             end
         endcase
     endfunction
@@ -62,17 +65,22 @@ module tb_model;
         end else if (stim == "ramp") begin
             if (!$value$plusargs("points=%d", points)) $fatal(1, "tb_model: a ramp needs +points");
         end else if (stim == "steps") begin
-            real t, v;
-            int  sfd, k;
+            real   t, v, sl;
+            int    sfd, k;
+            string line;
             if (!$value$plusargs("steps=%s", steps_path)) $fatal(1, "tb_model: steps need +steps=FILE");
             sfd = $fopen(steps_path, "r");
             if (sfd == 0) $fatal(1, "tb_model: can't read %s", steps_path);
-            while (!$feof(sfd)) begin
-                k = $fscanf(sfd, "%f %f\n", t, v);
-                if (k == -1) break;
-                if (k != 2) $fatal(1, "tb_model: %s: a line is not `time vin`", steps_path);
+            while ($fgets(line, sfd) != 0) begin
+                if (line == "\n" || line.len() == 0) continue;
+                sl = 0.0;
+                k = $sscanf(line, "%f %f %f", t, v, sl);       // -1 where the line ends before a third number
+                if (k == -1 && $sscanf(line, "%f %f", t, v) == 2) k = 2;
+                if (k != 2 && k != 3) $fatal(1, "tb_model: %s: '%s' is not `time vin [slope]`", steps_path, line);
+                if (st_t.size() > 0 && t <= st_t[st_t.size() - 1]) $fatal(1, "tb_model: %s: times do not rise", steps_path);
                 st_t.push_back(t);
                 st_v.push_back(v);
+                st_s.push_back(sl);
             end
             $fclose(sfd);
             if (st_t.size() == 0) $fatal(1, "tb_model: %s holds no step", steps_path);

@@ -1,6 +1,7 @@
 # Tests of the real-number model's own bench (model/tb_model.sv, built as build/model/tb_model by make build)
 # With ideal parameters (tests/cases/model_ideal.params) the model is an ideal quantiser: its long records near
-# Nyquist must read as the ideal quantiser's on the same sampling instants (R20). A missing binary fails.
+# Nyquist must read as the ideal quantiser's on the same sampling instants (R20). With one parameter changed at a
+# time, the sample follows the model's equation (R19). A missing binary fails.
 package require tcltest 2
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -53,5 +54,83 @@ test model-1.3 {ideal parameters, 1024 points at bin 511 (the sndr row's record)
     set q [sndr [ideal_sine 1024 511 -0.5] 511]
     expr {abs($m - $q) <= 0.1 ? "ok" : "model [format %.3f $m] dB, ideal quantiser [format %.3f $q] dB"}
 } -result ok
+
+# The ideal parameters with some replaced (name value ...), written to a temporary file; returns its path.
+proc params_with {changes} {
+    set f [open $::ideal_params r]
+    set lines [split [string trimright [read $f] \n] \n]
+    close $f
+    set fd [file tempfile path model_params.txt]
+    foreach line $lines {
+        set name [lindex $line 0]
+        if {[string index $line 0] ne "#" && [dict exists $changes $name]} { set line "$name [dict get $changes $name]" }
+        puts $fd $line
+    }
+    close $fd
+    return $path
+}
+
+# The model's words on a +stim=steps file of lines (`time vin [slope]`), with params; `words` words.
+proc model_steps {params lines words} {
+    if {![file executable $::model]} { error "no model binary $::model (make build)" }
+    set fd [file tempfile steps model_steps.txt]
+    puts $fd [join $lines \n]
+    close $fd
+    set fd [file tempfile out model_steps.dat]
+    close $fd
+    set rc [catch {
+        exec $::model +params=$params +seed=1 +vref=1.2 +out=$out +stim=steps +steps=$steps +words=$words
+    } err]
+    file delete $steps
+    if {$rc} { file delete $out; error "the model failed: $err" }
+    set codes [::breve::codes::read $out]
+    file delete $out
+    return $codes
+}
+
+set lsb [expr {1.2 / 1024}]
+set T [expr {1.0 / 96e6}]
+proc edge {n} { expr {(52.5 + 12 * $n) * $::T} }   ;# the clock edge at which word n samples
+
+test model-2.1 {a steps line with a slope: VIN is its level plus slope times the time since the line (R19)} -body {
+    # from word 2's edge less 5 ns, 100.5 LSB rising by 10 LSB a ns: at word 2's edge 150.5 LSB; 1 ns later
+    set p [params_with {}]
+    set lines [list "0 [expr {50.5 * $lsb}]" \
+                   "[expr {[edge 2] - 5e-9}] [expr {100.5 * $lsb}] [expr {10 * $lsb / 1e-9}]" \
+                   "[expr {[edge 3] - 1e-9}] [expr {700.5 * $lsb}]"]
+    set c [model_steps $p $lines 4]
+    file delete $p
+    set c
+} -result {50 50 150 700}
+
+test model-2.2 {t_samp: the sample is VIN at the clock edge plus t_samp times its slope} -body {
+    # 290.2 LSB rising by 10 LSB a ns: 300.2 LSB at the edge; t_samp 1.25 ns: 12.5 LSB above it
+    set p [params_with [list t_samp 1.25e-9]]
+    set lines [list "0 [expr {290.2 * $lsb}]" "[expr {[edge 0] - 1e-9}] [expr {290.2 * $lsb}] [expr {10 * $lsb / 1e-9}]"]
+    set c [model_steps $p $lines 1]
+    file delete $p
+    set c
+} -result 312
+
+test model-2.3 {tau: the sample lags VIN by tau(VIN) times its slope, tau interpolated at the level's fraction of VREF} -body {
+    # tau 0 ps at 40 % of VREF, 400 ps at 50 %: at 45 % (460.8 LSB) 200 ps; slope 10 LSB a ns: 2 LSB behind
+    set p [params_with [list tau_f50 400e-12]]
+    set at [expr {460.8 - 10.0}]
+    set c [model_steps $p [list "0 [expr {$at * $lsb}]" "[expr {[edge 0] - 1e-9}] [expr {$at * $lsb}] [expr {10 * $lsb / 1e-9}]"] 1]
+    file delete $p
+    set c
+} -result 458
+
+test model-2.4 {e_samp by step direction and size: e_up times the step up over VREF, e_dn times the step down (R19)} -body {
+    # e_up 2.56 LSB: a step of 800 LSB up samples 2 LSB high; e_dn -1.28 LSB: 800 LSB down samples 1 LSB low;
+    # no step, no error: the word after each step is at the level again (the plates step only by its own error)
+    set p [params_with [list e_up [expr {2.56 * $lsb}] e_dn [expr {-1.28 * $lsb}]]]
+    set lines [list "0 [expr {100.5 * $lsb}]" \
+                   "[expr {[edge 1] + 3e-9}] [expr {900.5 * $lsb}]" \
+                   "[expr {[edge 3] + 3e-9}] [expr {100.5 * $lsb}]"]
+    set c [model_steps $p $lines 5]
+    file delete $p
+    set c
+} -result {100 100 902 900 99}
 
 cleanupTests
