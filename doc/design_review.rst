@@ -2,7 +2,8 @@ Design review table of breve-telemetry
 ======================================
 
 Every finding of the project's design reviews: the plan's review (R1-R10), the second review of the plan (its
-case 1), and the review of the built circuit (R11-R15). Each line gives the failing case, its severity, the fix
+case 1), the review of the built circuit (R11-R15), and of the finished converter's third round, the model's
+findings (R19, R20). Each line gives the failing case, its severity, the fix
 or the reason for none, and the test or run that would fail if the fault came back. Rows are signoff rows of
 ``signoff/breve.toml`` or ``signoff/cdac_core.toml`` (CI's ``make check``); their figures, and whether each comes
 from the schematic or the extracted layout, stand in README.md (*Results*), from the run named there.
@@ -113,6 +114,16 @@ limit rests on; **low**, a case that no limit sees yet.
      - low
      - none needed: the boosted loop has the same single dominant pole
      - vcm_stability_boost (vcm_loop with BOOST = 1, at every corner); vcm_wake prints handoff_step_mv
+   * - R19
+     - the model is blind to what a near-Nyquist input stresses: one constant sampling error, no memory, tau from
+       0.1 to 1.1 V only, and a transistor cross-check at code centres alone
+     - medium
+     - the model samples VIN at the CLK edge plus t_samp (bench/sw_in_aperture.sp: CLK to the top switch opening)
+       less tau(VIN) times the slope, tau at 2 ... 98 % of VREF at every corner, and a sampling error by the step
+       from the last sample, up or down (sw_in_track's two full-scale steps)
+     - model_agreement_nyquist: model_agree's transistor run adds 8 conversions of a full-scale 3.992 MHz sine after
+       the staircase (bench/staircase.sp nyq), compared code by code, at most 1 LSB at every corner;
+       tests/model.test model-2.*
    * - R20
      - long model records near Nyquist leak: the model bench's clock drifts from its stimulus (T/2 rounded to 1 fs)
      - medium
