@@ -1,7 +1,7 @@
 * sw_in_track: input switches and phase generator on the real DAC array
 * sw_in drives cdac_core; VIN through a 100 ohm rppd, VCM 0.4*vdd through 50 ohm, EN_DRV on 97 fF. Full-scale steps
 * up (track 23-43.84 ns) and down (53.84-74.68 ns), a 20 mV/ns ramp 0 -> vdd -> 0 from 88 ns, PD high at 222 ns.
-* Prints, in ps: tau_fNN_ps (at NN % of VDD), tau_mid_ps, tau_spread_ps, tau_{msb,lsb,src}_mid_ps and the phase gaps
+* Prints, in ps: tau_fNN_ps (at NN % of VDD) and tau_samp_fNN_ps (the sampling lag), tau_mid_ps, tau_spread_ps, tau_{msb,lsb,src}_mid_ps and the phase gaps
 * t_*_ps; in LSB: track_err_lsb, top_res_lsb, samp_err_lsb (the larger), samp_err_up_lsb and samp_err_dn_lsb (after
 * the up and the down step); pd_*_mv, pd_h_v, i_pd_swin_ua; and dev_volts.dat for meas/dev_volts.tcl.
 
@@ -196,24 +196,31 @@ let tmin = 1e9
 let kk = 0
 let dvin = deriv(v(vin))
 compose fr values 0.02 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.98 0.5
-foreach nm tau_f02_ps tau_f10_ps tau_f20_ps tau_f30_ps tau_f40_ps tau_f50_ps tau_f60_ps tau_f70_ps tau_f80_ps tau_f90_ps tau_f98_ps tau_half_ps
+* The sampling lag tau_samp_fNN_ps, for the model: the same from the value that opening the top switch would keep,
+* bpw - (TOP - REFH)/alpha - hb, so the tracking current's drop across the top switch counts too (R19).
+let vsmp = bpw - (v(top) - v(refh))/alpha - v(xdac.hb)
+foreach nm f02_ps f10_ps f20_ps f30_ps f40_ps f50_ps f60_ps f70_ps f80_ps f90_ps f98_ps half_ps
   let lv = fr[kk]*vddc
   let kk = kk + 1
   meas tran tu when v(vin)=$&lv rise=1 td=88e-9
   meas tran bu find bpw at=$&tu
+  meas tran qu find vsmp at=$&tu
   meas tran su find dvin at=$&tu
   meas tran td when v(vin)=$&lv fall=1 td=$&tdn
   meas tran bd find bpw at=$&td
+  meas tran qd find vsmp at=$&td
   meas tran sdn find dvin at=$&td
   let sd = -sdn
   let tau = 0.5*((lv - bu)/su + (bd - lv)/sd)*1e12
+  let taus = 0.5*((lv - qu)/su + (qd - lv)/sd)*1e12
   if tau > tmax
     let tmax = tau
   end
   if tau < tmin
     let tmin = tau
   end
-  echo "$nm = $&tau"
+  echo "tau_$nm = $&tau"
+  echo "tau_samp_$nm = $&taus"
 end
 * the last pass was vdd/2: bits 9 and 0 alone, and the lag behind the source instead of the pin
 let tau_mid_ps = tau

@@ -124,7 +124,7 @@ proc blocks {} {
         dict set p w$k [expr {2 ** $k + [need $dw dac_weights werr${k}_lsb]}]
     }
     foreach lv {f02 f10 f20 f30 f40 f50 f60 f70 f80 f90 f98} {
-        dict set p tau_$lv [expr {[need $trk sw_in_track tau_${lv}_ps] * 1e-12}]
+        dict set p tau_$lv [expr {[need $trk sw_in_track tau_samp_${lv}_ps] * 1e-12}]
     }
     return $p
 }
@@ -215,7 +215,8 @@ switch -- [lindex $argv 0] {
             puts $f "$ts [expr {([lindex $levels $k] + 0.5) * $lsb}]"
         }
         # then the sine as the transistors' VIN pin had it at each sampling edge (conversion n's clock edge at
-        # (52.5 + 12 n) T): its level and slope there, a line from 1 ns before the edge
+        # (52.5 + 12 n) T): its level, slope and curvature there (central differences over 1 ns), a line from
+        # 1 ns before the edge
         set t [lindex [dict get $rec cols] 0]
         set vpin [lindex [dict get $rec cols] 12]
         set nyq_in {}
@@ -223,11 +224,13 @@ switch -- [lindex $argv 0] {
             set te [expr {(52.5 + 12 * $n) * $tclk}]
             if {[catch {
                 set v [::breve::wave::value_at $t $vpin $te]
-                set sl [expr {([::breve::wave::value_at $t $vpin [expr {$te + 100e-12}]] - \
-                               [::breve::wave::value_at $t $vpin [expr {$te - 100e-12}]]) / 200e-12}]
+                set va [::breve::wave::value_at $t $vpin [expr {$te - 1e-9}]]
+                set vb [::breve::wave::value_at $t $vpin [expr {$te + 1e-9}]]
             } err]} { fail "staircase: VIN at conversion $n: $err" }
+            set sl [expr {($vb - $va) / 2e-9}]
+            set cv [expr {($vb - 2.0 * $v + $va) / 1e-18}]
             lappend nyq_in [list $v $sl]
-            puts $f "[expr {$te - 1e-9}] [expr {$v - $sl * 1e-9}] $sl"
+            puts $f "[expr {$te - 1e-9}] [expr {$v - $sl * 1e-9 + $cv * 1e-18 / 2.0}] [expr {$sl - $cv * 1e-9}] $cv"
         }
         close $f
         print_params $p

@@ -1,7 +1,8 @@
 // breve_model: real-number model of breve-telemetry's analog part around its SAR logic (rtl/sar_ctrl.sv)
-// Volts at the VIN pin, at the CLK pin's rising edge. Sample (TRK falls): vs = vin + e(vin - vs_prev) + (t_samp -
-// tau(vin))*slope + n_ktc, with e(step) = e_up*step/vref up, e_dn*|step|/vref down (R19): the plates track from the
-// last sample's level, and the top switch opens t_samp after the clock edge. Trial (CLK falls, CMP_EN):
+// Volts at the VIN pin, at the CLK pin's rising edge. Sample (TRK falls): the pin t_samp after the edge (the top
+// switch opens) less tau(vin) times its slope there: vs = vin + (t_samp - tau(vin))*slope + t_samp*(t_samp/2 -
+// tau(vin))*curv + e(vin - vs_prev) + n_ktc, with e(step) = e_up*step/vref up, e_dn*|step|/vref down (R19): the
+// plates track from the last sample's level. Trial (CLK falls, CMP_EN):
 // x = vs - vdac(d) - (vdac(d_prev) - vdac(d))*exp(-t_dac/tau_dac) + vos_in + n_comp, CMP = (x > 0), kept when
 // t_dec_1m + tau_regen*ln(1 mV/(alpha*|x|)) > t_window (the SR latch); vdac(d) = vref/1024 * sum_k d[k]*w[k].
 // Parameters from +params=FILE, `name value` lines in SI units (# lines are comments; a missing, unknown or garbled
@@ -10,6 +11,7 @@
 module breve_model (
     input  real        vin,        // V at the VIN pin at each rising CLK edge
     input  real        vin_slope,  // V/s at the same instant
+    input  real        vin_curv,   // V/s^2 at the same instant
     input  logic       clk,
     input  logic       rst_n,
     input  logic       pd,
@@ -21,7 +23,7 @@ module breve_model (
     real vref, alpha, vos_in, e_up, e_dn, t_samp, sigma_ktc, sigma_comp;
     real t_dec_1m, tau_regen, t_window, tau_dac, t_dac;
     real w [10];
-    real tau_lv [11];       // tracking time constant at VIN = fr_lv * vref
+    real tau_lv [11];       // sampling lag behind VIN (bottom plates and top switch) at VIN = fr_lv * vref
     real fr_lv [11] = '{0.02, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.98};
     int  noise;
 
@@ -78,7 +80,12 @@ module breve_model (
     endfunction
 
     // sample: TRK falls; the top plate holds vs until the next track (vs still holds the last sample here)
-    always @(negedge trk) vs <= vin + e_step(vin - vs) + (t_samp - tau_at(vin)) * vin_slope + noisy(sigma_ktc);
+    always @(negedge trk) begin
+        real tau;
+        tau = tau_at(vin);
+        vs <= vin + (t_samp - tau) * vin_slope + t_samp * (t_samp / 2.0 - tau) * vin_curv + e_step(vin - vs)
+              + noisy(sigma_ktc);
+    end
 
     // trial: the comparator evaluates while CLK is low
     always @(negedge clk) if (cmp_en) begin

@@ -1,8 +1,9 @@
 // tb_model: breve_model converting a sine, a ramp or a staircase, at 96 MHz (8 MS/s), timed as bench/staircase.sp
 //   +stim=sine  +cycles=C +points=N [+dbfs=A]  VIN = vref/2 + A sin(2 pi C/N fs t), A = 10^(dbfs/20) vref/2
 //   +stim=ramp  +points=N                       VIN from -2 LSB to vref + 2 LSB over N conversions
-//   +stim=steps +steps=FILE                     VIN piecewise linear: `time_s vin_v [slope_v_per_s]` lines, each from
-//                                               its time on VIN = vin_v + slope (t - time_s), the slope 0 if omitted
+//   +stim=steps +steps=FILE                     VIN piecewise: `time_s vin_v [slope_v_per_s [curv_v_per_s2]]` lines,
+//                                               each from its time on VIN = vin_v + slope dt + curv dt^2 / 2, dt =
+//                                               t - time_s; slope and curvature 0 where omitted
 //   +words=W +out=FILE                          write the first W words that EOC flags, as `n code` lines
 // +params=FILE and +seed=N go to the model; VIN is set at each falling CLK edge for the next rising edge, at that
 // edge's time on the clock's own grid: (k + 1/2) T for rising edge k, whatever the time precision makes of the
@@ -15,12 +16,12 @@ module tb_model;
     logic       clk, rst_n = 1'b0, pd = 1'b0;
     logic [9:0] dout;
     logic       eoc;
-    real        vin, vin_slope;
+    real        vin, vin_slope, vin_curv;
     /* verilator lint_off UNUSEDSIGNAL */
     real        vs;         // the model's sample: not scored here
     /* verilator lint_on UNUSEDSIGNAL */
 
-    breve_model u_adc (.vin(vin), .vin_slope(vin_slope), .clk(clk), .rst_n(rst_n), .pd(pd),
+    breve_model u_adc (.vin(vin), .vin_slope(vin_slope), .vin_curv(vin_curv), .clk(clk), .rst_n(rst_n), .pd(pd),
                        .dout(dout), .eoc(eoc), .vs(vs));
 
     string stim, out, steps_path;
@@ -30,25 +31,31 @@ module tb_model;
     real   st_t [$];
     real   st_v [$];
     real   st_s [$];
+    real   st_c [$];
 
-    function automatic void stimulus(real t, output real v, output real s);   // t in s
+    function automatic void stimulus(real t, output real v, output real s, output real c);   // t in s
         real a, wn;
+        c = 0.0;
         case (stim)
             "sine": begin
                 a  = $pow(10.0, dbfs / 20.0) * vref / 2.0;
                 wn = 6.283185307179586 * cycles / points * FS;
                 v  = vref / 2.0 + a * $sin(wn * t);
                 s  = a * wn * $cos(wn * t);
+                c  = -a * wn * wn * $sin(wn * t);
             end
             "ramp": begin
                 s = (vref + 4.0 * vref / 1024.0) * FS / points;
                 v = -2.0 * vref / 1024.0 + s * t;
             end
             default: begin
-                int k = 0;
+                int  k = 0;
+                real dt;
                 for (int i = 0; i < st_t.size(); i++) if (t >= st_t[i]) k = i;
-                v = st_v[k] + (t >= st_t[k] ? st_s[k] * (t - st_t[k]) : 0.0);
-                s = t >= st_t[k] ? st_s[k] : 0.0;
+                dt = t >= st_t[k] ? t - st_t[k] : 0.0;
+                v = st_v[k] + st_s[k] * dt + st_c[k] * dt * dt / 2.0;
+                s = dt > 0.0 ? st_s[k] + st_c[k] * dt : 0.0;
+                c = dt > 0.0 ? st_c[k] : 0.0;
             end
         endcase
     endfunction
@@ -65,7 +72,7 @@ module tb_model;
         end else if (stim == "ramp") begin
             if (!$value$plusargs("points=%d", points)) $fatal(1, "tb_model: a ramp needs +points");
         end else if (stim == "steps") begin
-            real   t, v, sl;
+            real   t, v, sl, cv;
             int    sfd, k;
             string line;
             if (!$value$plusargs("steps=%s", steps_path)) $fatal(1, "tb_model: steps need +steps=FILE");
@@ -74,13 +81,22 @@ module tb_model;
             while ($fgets(line, sfd) != 0) begin
                 if (line == "\n" || line.len() == 0) continue;
                 sl = 0.0;
-                k = $sscanf(line, "%f %f %f", t, v, sl);       // -1 where the line ends before a third number
-                if (k == -1 && $sscanf(line, "%f %f", t, v) == 2) k = 2;
-                if (k != 2 && k != 3) $fatal(1, "tb_model: %s: '%s' is not `time vin [slope]`", steps_path, line);
+                cv = 0.0;
+                // $sscanf gives -1 where the line ends before the format does: then try one number less
+                k = $sscanf(line, "%f %f %f %f", t, v, sl, cv);
+                if (k == -1) begin
+                    k = $sscanf(line, "%f %f %f", t, v, sl);
+                    if (k == -1) begin
+                        k = $sscanf(line, "%f %f", t, v);
+                        if (k != 2) k = 0;
+                    end else if (k != 3) k = 0;
+                end else if (k != 4) k = 0;
+                if (k == 0) $fatal(1, "tb_model: %s: '%s' is not `time vin [slope [curvature]]`", steps_path, line);
                 if (st_t.size() > 0 && t <= st_t[st_t.size() - 1]) $fatal(1, "tb_model: %s: times do not rise", steps_path);
                 st_t.push_back(t);
                 st_v.push_back(v);
                 st_s.push_back(sl);
+                st_c.push_back(cv);
             end
             $fclose(sfd);
             if (st_t.size() == 0) $fatal(1, "tb_model: %s holds no step", steps_path);
@@ -103,10 +119,11 @@ module tb_model;
 
     // VIN for the next rising edge, rising edge number `edges`
     always @(negedge clk) begin
-        real v, s;
-        stimulus((real'(edges) + 0.5) * T * 1e-12, v, s);
+        real v, s, c;
+        stimulus((real'(edges) + 0.5) * T * 1e-12, v, s, c);
         vin <= v;
         vin_slope <= s;
+        vin_curv <= c;
     end
 
     // words: read at the falling edge of the cycle in which EOC is high

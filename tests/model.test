@@ -112,6 +112,16 @@ test model-2.2 {t_samp: the sample is VIN at the clock edge plus t_samp times it
     set c
 } -result 312
 
+test model-2.5 {a steps line with a curvature: the sample takes VIN's curvature over t_samp too} -body {
+    # from 1 ns before the edge, 300.2 LSB bending up at 4 LSB a ns^2: at the edge 302.2 LSB rising 4 LSB a ns;
+    # t_samp 1 ns: 302.2 + 4 + 4/2 = 308.2 LSB
+    set p [params_with [list t_samp 1e-9]]
+    set lines [list "0 [expr {300.2 * $lsb}]" "[expr {[edge 0] - 1e-9}] [expr {300.2 * $lsb}] 0 [expr {4 * $lsb / 1e-18}]"]
+    set c [model_steps $p $lines 1]
+    file delete $p
+    set c
+} -result 308
+
 test model-2.3 {tau: the sample lags VIN by tau(VIN) times its slope, tau interpolated at the level's fraction of VREF} -body {
     # tau 0 ps at 40 % of VREF, 400 ps at 50 %: at 45 % (460.8 LSB) 200 ps; slope 10 LSB a ns: 2 LSB behind
     set p [params_with [list tau_f50 400e-12]]

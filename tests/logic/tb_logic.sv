@@ -18,7 +18,7 @@ module tb_logic;
     logic       eoc;
     real        vin, vs;
 
-    breve_model u_adc (.vin(vin), .vin_slope(0.0), .clk(clk), .rst_n(rst_n), .pd(pd),
+    breve_model u_adc (.vin(vin), .vin_slope(0.0), .vin_curv(0.0), .clk(clk), .rst_n(rst_n), .pd(pd),
                        .dout(dout), .eoc(eoc), .vs(vs));
 
     int failures = 0;
