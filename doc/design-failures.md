@@ -335,3 +335,18 @@ Runs at the three corners; the circuit met its budget at once.
   nominal rate: the tone moved by about 8191 x 6e-8 bins over the record.
 - **Fix:** the bench counts the clock's rising edges and sets VIN for edge k at (k + 1/2) T. The same record reads
   61.47 dB, every word the ideal quantiser's (tests/model.test, model-1.1 and model-1.2).
+
+### M9. The model was blind to a near-Nyquist input (R19)
+- **Failed:** the model took one sampling error (the larger of sw_in_track's two steps), no memory, tau at 0.1 to
+  1.1 V only, and VIN at the clock edge as sampled; nothing compared it with transistors off code centres. Its sample
+  came about 1 ns early: the top switch opens 1070 ps after the CLK edge (bench/sw_in_aperture.sp, typ), 4 LSB at
+  the record's 5 mV/ns. With that delay and the bottom plates' lag (60 ps), the first model_agree run with 8
+  near-Nyquist conversions read nyq_diff_max_lsb = 1, the model one code outward on all eight (965/964, 59/60, ...;
+  typ, commit 1c9f6fd, model and extracted core).
+- **Cause:** the sample also lags by the tracking current's drop across the top switch, (TOP - REFH)/alpha: the
+  sampling lag is 218-226 ps at typ, not 53-66 ps; and a straight line over the 1 ns aperture misses the sine's
+  bend by about 0.1 LSB.
+- **Fix:** the model samples VIN at the CLK edge plus t_samp, less tau_samp(VIN) times the slope there (sw_in_track's
+  tau_samp_fNN_ps, at 2 ... 98 % of VREF at every corner), with VIN's curvature over t_samp, and a sampling error
+  by the step from the last sample (e_up, e_dn). Second run: every code equal, staircase and near Nyquist (typ,
+  commit b118d3a).
