@@ -8,7 +8,7 @@ comp_noise: noise of the comparator at its input and referred to the ADC input, 
 .param vcm0 = '0.4*vdd'
 .param vod = 1m
 .csparam vddv = 'vdd'
-* largest time step 50 ps: the same t_int within 0.3 ps, half the CPU (design-failures M9)
+* largest time step 50 ps: the same t_int within 0.3 ps, half the CPU (design-failures T2)
 .param tmax = 50p
 .csparam tmaxc = {tmax}
 

@@ -6,7 +6,7 @@ comp_offset: comparator input offset by a binary search inside one run
 .param tclk = '1/96e6'
 .param vcm0 = '0.4*vdd'
 .csparam vddv = 'vdd'
-* largest time step 300 ps: the same trip points as 20 ps within 10 uV, half the CPU (design-failures M9)
+* largest time step 300 ps: the same trip points as 20 ps within 10 uV, half the CPU (design-failures T2)
 .param tmax = 300p
 .csparam tmaxc = {tmax}
 

@@ -11,7 +11,7 @@
 .param lsb={vdd/1024}
 .param ttrk={25n}
 .param tstop={ttrk+12n}
-* largest time step 10 ps: t_settle within 0.3 ps of 5 ps at all three corners (20 ps read 4 ps early at fast), 60% of the CPU (design-failures M9)
+* largest time step 10 ps: t_settle within 0.3 ps of 5 ps at all three corners (20 ps read 4 ps early at fast), 60% of the CPU (design-failures T2)
 .param tmax=10p
 
 vvdd vdd 0 {vdd}

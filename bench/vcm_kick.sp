@@ -9,7 +9,7 @@
 .param tcq=0.751n
 .param tedge=40p
 .param tstop={(12*9+3)*tclk}
-* largest time step 1 ns: the same VCM errors and slopes as 100 ps within 0.01 mV, half the CPU (design-failures M9)
+* largest time step 1 ns: the same VCM errors and slopes as 100 ps within 0.01 mV, half the CPU (design-failures T2)
 .param tmax=1n
 
 vvdd vdd 0 {vdd}

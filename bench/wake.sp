@@ -55,7 +55,7 @@ xwqe eoc 0 cparasitic c=10f
 .ic v(xdut.top)={0.4*vdd} v(xdut.refh)={0.4*vdd}
 .options xtrtol=7
 * Largest time step 300 ps: with none, ngspice never stepped over .tran's first argument (20 ps); the same codes
-* at every corner with 300 ps, at 45% of the CPU (design-failures M8).
+* at every corner with 300 ps, at 45% of the CPU (design-failures T1).
 .param tmax=300p
 .tran 20p {tstop} 0 {tmax}
 .control

@@ -326,6 +326,31 @@ Runs at the three corners; the circuit met its budget at once.
 - **Cause:** a histogram of 32 hits a code spreads by 1/sqrt(32) = 0.18 LSB a code by itself.
 - **Fix:** 256 conversions a code (0.06 LSB): DNL -0.24/+0.11 LSB (commit dc3cc1a).
 
+### M8. Long model records near Nyquist leaked (R20)
+- **Failed:** ideal parameters, noise off, 16384 points at bin 8191, -0.5 dBFS: 58.42 dB against 61.47 dB for the
+  ideal quantiser on the same instants, the largest spur beside the tone (model, tb_model at af01169; the review
+  read 57.2 dB on its own record).
+- **Cause:** the clock's delay T/2 is rounded to the 1 fs precision, so its edges drift from (k + 1/2) T by about
+  6e-8 of the elapsed time, while the stimulus took its time from the simulated clock and its frequency from the
+  nominal rate: the tone moved by about 8191 x 6e-8 bins over the record.
+- **Fix:** the bench counts the clock's rising edges and sets VIN for edge k at (k + 1/2) T. The same record reads
+  61.47 dB, every word the ideal quantiser's (tests/model.test, model-1.1 and model-1.2).
+
+### M9. The model was blind to a near-Nyquist input (R19)
+- **Failed:** the model took one sampling error (the larger of sw_in_track's two steps), no memory, tau at 0.1 to
+  1.1 V only, and VIN at the clock edge as sampled; nothing compared it with transistors off code centres. Its sample
+  came about 1 ns early: the top switch opens 1070 ps after the CLK edge (bench/sw_in_aperture.sp, typ), 4 LSB at
+  the record's 5 mV/ns. With that delay and the bottom plates' lag (60 ps), the first model_agree run with 8
+  near-Nyquist conversions read nyq_diff_max_lsb = 1, the model one code outward on all eight (965/964, 59/60, ...;
+  typ, commit 1c9f6fd, model and extracted core).
+- **Cause:** the sample also lags by the tracking current's drop across the top switch, (TOP - REFH)/alpha: the
+  sampling lag is 218-226 ps at typ, not 53-66 ps; and a straight line over the 1 ns aperture misses the sine's
+  bend by about 0.1 LSB.
+- **Fix:** the model samples VIN at the CLK edge plus t_samp, less tau_samp(VIN) times the slope there (sw_in_track's
+  tau_samp_fNN_ps, at 2 ... 98 % of VREF at every corner), with VIN's curvature over t_samp, and a sampling error
+  by the step from the last sample (e_up, e_dn). Second run: every code equal, staircase and near Nyquist (typ,
+  commit b118d3a).
+
 ## Layout: comp (layout/comp.py)
 `signoff run` of a configuration listing one leaf at a time (`--only drc,lvs`), then `signoff extract`; figures
 are extracted wiring capacitance (capacitance only), from the run named in each note.
@@ -389,7 +414,7 @@ are extracted wiring capacitance (capacitance only), from the run named in each 
 
 ## Sign-off time (issue 11)
 
-### M8. The sign-off took 1.7 times its aim
+### T1. The sign-off took 1.7 times its aim
 - **Failed:** a fresh clone's `.ci/run` of 2951d4c took 3088 s on 8 cores and 18 280 CPU-s, against the aim of
   30 minutes (about 14 400 CPU-s). The whole-converter decks (four staircases, model_agree's three, six wake runs)
   took about 12 300 of it.
@@ -410,6 +435,24 @@ are extracted wiring capacitance (capacitance only), from the run named in each 
   takes small steps through every edge and decision; 100 ps gains little over 300 ps because there it already sets
   the step. The wake deck at 300 ps, with the drawn comparator extracted: 630-639 CPU-s for its two runs (codes 1023
   and 0) a corner, about 600 each before; t_wake_ns 638.9 and bad_words 0 at every corner, as before.
+
+### T2. The block benches stepped finer than their figures need
+- **Failed:** the same cost in the block runs that the model bench repeats at every corner and sample: sw_in_track
+  87-107 CPU-s a run, dac_settling 46, comp_noise 35-44, comp_offset 16, vcm_kick 113-130 (signoff sim, one
+  ngspice a run, typ, slow and fast, the machine loaded).
+- **Cause:** the same as T1: no largest step, so `.tran`'s first argument (5-20 ps) set every step.
+- **Fix:** a largest step each, kept only where every figure of the bench stays put at all three corners:
+
+| bench | largest step | CPU-s a run, before -> after | the figures against the finer run |
+|---|---|---|---|
+| sw_in_track | 300 ps (was 20) | 87-107 -> 30-36 | taus within 0.3 ps, track and sampling errors within 0.002 LSB, vdev within 1 mV |
+| comp_offset | 300 ps (was 20) | 16-20 -> 8-9 | trip points within 10 uV (3 mismatch samples at typ; nominal at slow and fast) |
+| comp_noise | 50 ps (was 10) | 35-44 -> 18-20 | t_int within 0.5 ps, vn_in_uv within 0.1 uV |
+| dac_settling | 10 ps (was 5) | 46 -> 27 | t_settle within 0.3 ps (20 ps read 4 ps early at fast, so not taken) |
+| vcm_kick | 1 ns (was 100 ps) | 113-130 -> 61-67 | VCM errors within 0.01 mV, slopes within 0.001 mV/ns |
+
+  comp_decision (10 ps) and comp_regen were tried and left as they were: at 50 ps comp_decision read 16-30 ps
+  early. pd_current at 1 ns saved 17% on one run a sign-off, not worth a change.
 
 ## Bench: comp_decision (the third review's minor finding after R21)
 `signoff sim signoff/comp.toml comp_decision --samples 0` at the three corners (comparator drawn and extracted), and
