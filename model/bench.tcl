@@ -19,6 +19,7 @@ set t_window 3.7e-9      ;# CMP may arrive until 3.7 ns after CLK falls (flow/sa
 set t_co 0.751e-9        ;# the logic's clock-to-output (spice/breve_core.spice)
 set cycles 511           ;# sine: 511 periods in 1024 conversions, 3.992 MHz at 8 MS/s
 set points 1024
+set dbfs -0.5            ;# the sine's amplitude: 10^(dbfs/20) VREF/2 about VREF/2
 set nyq 8                ;# agree: near-Nyquist conversions after the staircase (bench/staircase.sp nyq, R19)
 
 proc fail {msg} { puts stderr "model bench: $msg"; exit 1 }
@@ -144,6 +145,7 @@ proc print_params {p} {
     global lsb
     puts [format "alpha = %.4f" [dict get $p alpha]]
     puts [format "vos_in_mv = %.4f" [expr {[dict get $p vos_in] * 1e3}]]
+    puts [format "vos_in_lsb = %.4f" [expr {[dict get $p vos_in] / $lsb}]]
     puts [format "e_up_lsb = %.4f" [expr {[dict get $p e_up] / $lsb}]]
     puts [format "e_dn_lsb = %.4f" [expr {[dict get $p e_dn] / $lsb}]]
     puts [format "t_samp_ps = %.2f" [expr {[dict get $p t_samp] * 1e12}]]
@@ -170,7 +172,7 @@ switch -- [lindex $argv 0] {
     sndr {
         set p [blocks]
         print_params $p
-        set codes [run_model [write_params $p 1] +stim=sine +cycles=$cycles +points=$points +words=$points]
+        set codes [run_model [write_params $p 1] +stim=sine +cycles=$cycles +points=$points +words=$points +dbfs=$dbfs]
         if {[catch {::breve::sndr::measure [set c [::breve::codes::read $codes]] $cycles} r]} { fail "SNDR: $r" }
         # the spectrum, for the datasheet's plot: bin and power over the signal's, dBc
         set mean [expr {[tcl::mathop::+ {*}$c] / double([llength $c])}]
@@ -186,6 +188,10 @@ switch -- [lindex $argv 0] {
         puts [format "sfdr_db = %.3f" [dict get $r sfdr_db]]
         puts [format "enob = %.3f" [dict get $r enob]]
         puts [format "sndr_db = %.3f" [dict get $r sndr_db]]
+        # offset and gain error from the same record (R17): an ideal quantiser reads the mean code 511.5 and the
+        # sine's own amplitude, 10^(dbfs/20) x 512 codes
+        puts [format "offset_err_lsb = %.4f" [expr {[dict get $r mean] - 511.5}]]
+        puts [format "gain_err_pct = %.4f" [expr {100.0 * ([dict get $r amplitude] / (10.0 ** ($dbfs / 20.0) * 512.0) - 1.0)}]]
     }
     agree {
         # the transistor staircase, with its near-Nyquist conversions, runs beside the block runs
