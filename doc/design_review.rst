@@ -2,10 +2,11 @@ Design review table of breve-telemetry
 ======================================
 
 Every finding of the project's design reviews: the plan's review (R1-R10), the second review of the plan (its
-case 1), the review of the built circuit (R11-R15), and of the finished converter's third round, the model's
-findings (R19, R20). Each line gives the failing case, its severity, the fix
+case 1), the review of the built circuit (R11-R15), the review of the finished converter (R16-R21) and the review
+of the plan after the first release (R25, R26; R22-R24 and R27-R30 concern the input multiplexer, which is planned
+again before it is built). Each line gives the failing case, its severity, the fix
 or the reason for none, and the test or run that would fail if the fault came back. Rows are signoff rows of
-``signoff/breve.toml`` or ``signoff/cdac_core.toml`` (CI's ``make check``); their figures, and whether each comes
+``signoff/breve.toml``, ``signoff/cdac_core.toml``, ``signoff/comp.toml`` or ``signoff/mismatch.toml`` (CI's ``make check``); their figures, and whether each comes
 from the schematic or the extracted layout, stand in README.md (*Results*), from the run named there.
 Severity: **high**, a wrong code or a missed limit of the specification; **medium**, a budget or margin that a
 limit rests on; **low**, a case that no limit sees yet.
@@ -114,6 +115,29 @@ limit rests on; **low**, a case that no limit sees yet.
      - low
      - none needed: the boosted loop has the same single dominant pole
      - vcm_stability_boost (vcm_loop with BOOST = 1, at every corner); vcm_wake prints handoff_step_mv
+   * - R16
+     - the bootstrap's g-line cascode conducts with 1.6 V from drain to source at every track end (hot-carrier
+       stress of a thin-oxide device)
+     - medium
+     - the g pull-down staged: hg = NOR2(t, cbn), so Cb first carries g down by VIN and the pull-down starts once cbn
+       is low; the sense device's node s held at VDD by a PMOS once g is up (design failures, sw_in 7-10)
+     - swin_vds_on: the largest VDS of any sw_in device while its drain current exceeds 1 uA, at most 1.32 V at every
+       corner (sw_in_track with meas/dev_volts.tcl), beside swin_dev_volts (1.65 V for any terminal pair)
+   * - R17
+     - offset and gain error neither stated nor judged; a systematic offset passes every comparator row
+     - medium
+     - the model bench prints the offset and gain error of its SNDR record at every corner and mismatch sample; the
+       datasheet gives their mean and spread
+     - comp_offset_nominal: the comparator's offset without mismatch, on the drawn comparator, referred to VIN through
+       alpha, within 0.5 LSB at every corner (model_agree's nominal run)
+   * - R18
+     - the mismatch of a drawn block is drawn once a finger, so its extracted mismatch rows flatter it
+     - medium
+     - both conventions run and both must hold: the extracted rows in signoff/breve.toml (comp_offset_sigma,
+       swin_sample_offset_mismatch) and their one-draw-a-device twins on the schematics, 30 samples each, in
+       signoff/mismatch.toml; dac_dnl_sigma's units are one instance each in both netlists
+     - comp_offset_sigma_schematic, swin_sample_offset_mismatch_schematic (signoff/mismatch.toml); each row's about
+       names its convention
    * - R19
      - the model is blind to what a near-Nyquist input stresses: one constant sampling error, no memory, tau from
        0.1 to 1.1 V only, and a transistor cross-check at code centres alone
@@ -130,9 +154,30 @@ limit rests on; **low**, a case that no limit sees yet.
      - tb_model counts the clock's rising edges and sets VIN for edge k at (k + 1/2) T
      - tests/model.test (make test): ideal parameters, 16384 points at bin 8191, within 0.1 dB of the ideal
        quantiser's SNDR on the same instants, and every word the quantiser's; a missing model binary fails it
+   * - R21
+     - the specification's own rule scripts (LU.b, wide-metal spacing) are neither built nor listed
+     - low
+     - none built: they would copy checks that signoff makes; its DRC runs LU.b and M1.e, M1.f to M5.e, M5.f, TM1.b,
+       TM2.b and TM2.bR of the kit's deck on every drawn block
+     - the README's sign-off section and signoff/pending (own_rule_scripts)
+   * - R25
+     - two drawn blocks would lose the subcircuits that their rows simulate (signoff takes a drawn cell as one flat
+       subcircuit)
+     - high
+     - leaf cells at the grain the benches need: comp_pre and comp_latch (both drawn now), and vcm_buf_core with FB
+       as a pin, the unity-feedback tie made in breve_core and the benches
+     - every row of signoff/breve.toml runs with the comparator drawn: comp_noise biases comp_pre alone, vcm_loop
+       breaks the loop at vcm_buf_core's FB
+   * - R26
+     - the CPU and area budgets cannot hold as planned
+     - medium
+     - the sign-off time cut first (design failures T1, T2: a largest time step where no figure moves); each new
+       configuration and row states its CPU cost in its comment; the area budget is 0.14 mm2 single-channel
+     - the wall and CPU time that .ci/run prints; the assembled macro's area (a later issue)
 
 Mismatch runs where matching matters (fixed seeds, the typical corner): comp_offset_sigma (30 samples),
 dac_dnl_sigma (the CDAC's DNL at the MSB carry with every unit's mismatch, 30 samples), and
-swin_sample_offset_mismatch (the top switch against its twin, 12 samples). The drawn core's own rows:
+swin_sample_offset_mismatch (the top switch against its twin, 12 samples), on the drawn blocks extracted; and
+their one-draw-a-device twins on the schematics, 30 samples each (signoff/mismatch.toml, R18). The drawn core's own rows:
 dac_settling on the extracted array (signoff/cdac_core.toml), dac_dnl_nominal (the array's wiring), and the planted
 layout fault, caught by LVS.
