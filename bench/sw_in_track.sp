@@ -2,7 +2,8 @@
 * sw_in drives cdac_core; VIN through a 100 ohm rppd, VCM 0.4*vdd through 50 ohm, EN_DRV on 97 fF. Full-scale steps
 * up (track 23-43.84 ns) and down (53.84-74.68 ns), a 20 mV/ns ramp 0 -> vdd -> 0 from 88 ns, PD high at 222 ns.
 * Prints, in ps: tau_LEVEL_ps, tau_mid_ps, tau_spread_ps, tau_{msb,lsb,src}_mid_ps and the phase gaps t_*_ps; in LSB:
-* track_err_lsb, top_res_lsb, samp_err_lsb; pd_*_mv, pd_h_v, i_pd_swin_ua; and dev_volts.dat for meas/dev_volts.tcl.
+* track_err_lsb, top_res_lsb, samp_err_lsb; pd_*_mv, pd_h_v, i_pd_swin_ua; and dev_volts.dat (every node of sw_in and
+* every device's drain current) for meas/dev_volts.tcl.
 
 .param s_ramp = 20e6
 .param t_up = {vdd/s_ramp}
@@ -41,6 +42,19 @@ set swnodes = ( cbn cbp g gx h hc hcm hg pdb s s1 s1m s3 s3m1 s3m2 t tgb tgm w x
 foreach n $swnodes
   save v(xsw.$n)
 end
+* sw_in's devices, once: each drain current (the PSP's ids) saved for the conducting VDS (R16)
+set swn = ( xn9 xn8 xn7 xn6 xn5 xn4 xn3 xn2 xn1 xn0 xnd xmni xmnb xmzk xmzf xmgc xmgd xmsn xpdn xs1n1 xs1n2
++ xs3n1 xs3n2 xs3n3 xphn xtgn1 xtgn2 xtn xhn xhgn xhcn xhcs xxn1 xxn2 xxn3 xyn1 xyn2 xwn xenn )
+set swp = ( xp9 xp8 xp7 xp6 xp5 xp4 xp3 xp2 xp1 xp0 xpd xmpc xmpt xmzp xpdp xs1p1 xs1p2 xs3p1 xs3p2 xs3p3 xphp
++ xtgp1 xtgp2 xtp xhp xhgp xhcp xhcq xxp1 xxp2 xxp3 xyp1 xyp2 xwp xenp )
+set idn = .nsg13_lv_nmos[ids]
+set idp = .nsg13_lv_pmos[ids]
+foreach d $swn
+  save @n.xsw.$d$idn
+end
+foreach d $swp
+  save @n.xsw.$d$idp
+end
 tran 20p 255n
 
 * --- every node of sw_in, for the device voltages (meas/dev_volts.tcl)
@@ -59,10 +73,19 @@ let p_vss = 0*v(vin)
 foreach k 0 1 2 3 4 5 6 7 8 9 10
   let p_bp$k = v(bp$k)
 end
+set inames = ( )
+foreach d $swn
+  let i_$d = @n.xsw.$d$idn
+  set inames = ( $inames i_$d )
+end
+foreach d $swp
+  let i_$d = @n.xsw.$d$idp
+  set inames = ( $inames i_$d )
+end
 set wr_vecnames
 set wr_singlescale
 wrdata dev_volts.dat $dvnames
-+ p_vin p_trk p_pd p_phi_top p_en_drv p_vdd p_vss p_bp0 p_bp1 p_bp2 p_bp3 p_bp4 p_bp5 p_bp6 p_bp7 p_bp8 p_bp9 p_bp10
++ p_vin p_trk p_pd p_phi_top p_en_drv p_vdd p_vss p_bp0 p_bp1 p_bp2 p_bp3 p_bp4 p_bp5 p_bp6 p_bp7 p_bp8 p_bp9 p_bp10 $inames
 unset wr_vecnames
 unset wr_singlescale
 let half = vddc/2

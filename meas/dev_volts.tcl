@@ -1,5 +1,7 @@
-# dev_volts.tcl: the largest voltage between the terminals of any MOS device of a cell over a transient (R14)
-# The record (wr_vecnames, wr_singlescale): p_PORT for each port, n_NODE for each inner node; a node missing fails.
+# dev_volts.tcl: the largest voltage between the terminals of any MOS device of a cell over a transient (R14), and
+# the largest drain-source voltage of a device while it conducts (R16)
+# The record (wr_vecnames, wr_singlescale): p_PORT for each port, n_NODE for each inner node, i_DEVICE for each
+# device's drain current; a node or a current missing fails.
 # Usage: tclsh meas/dev_volts.tcl NETLIST CELL [RECORD]   (default record $SIGNOFF_DIR/dev_volts.dat)
 source [file join [file dirname [info script]] wave.tcl]
 
@@ -62,6 +64,30 @@ proc ::breve::devv::worst {record ports devs} {
     return [list $best $bestj]
 }
 
+# The largest |VDS| of any device at the time points where its |drain current| exceeds ion (A): returns
+# {volts device time}. Every device needs its current (i_DEVICE); a record in which no device conducts fails.
+proc ::breve::devv::vds_on {record ports devs {ion 1e-6}} {
+    set t [dict get $record time]
+    set best {}
+    foreach d $devs {
+        lassign $d name dn gn sn bn
+        set cols {}
+        foreach node [list $dn $sn] {
+            set key [expr {$node in $ports ? "p_$node" : "n_$node"}]
+            if {![dict exists $record $key]} { error "node $node of the cell is not in the record (as $key)" }
+            lappend cols [dict get $record $key]
+        }
+        if {![dict exists $record i_$name]} { error "device $name has no drain current in the record (as i_$name)" }
+        foreach x $t vd [lindex $cols 0] vs [lindex $cols 1] i [dict get $record i_$name] {
+            if {abs($i) > $ion && ($best eq "" || abs($vd - $vs) > [lindex $best 0])} {
+                set best [list [expr {abs($vd - $vs)}] $name $x]
+            }
+        }
+    }
+    if {$best eq ""} { error "no device conducts more than $ion A in the record" }
+    return $best
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 2} { puts stderr "usage: dev_volts.tcl NETLIST CELL \[RECORD\]"; exit 1 }
     lassign $argv netlist cell path
@@ -71,10 +97,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     if {[catch {
         lassign [::breve::devv::devices $netlist $cell] ports devs
-        ::breve::devv::worst [::breve::wave::read_named $path] $ports $devs
+        set record [::breve::wave::read_named $path]
+        list {*}[::breve::devv::worst $record $ports $devs] [::breve::devv::vds_on $record $ports $devs]
     } result]} { puts stderr "dev_volts: $result"; exit 1 }
-    lassign $result best bestj
+    lassign $result best bestj on
     puts "worst terminal pair: [lindex $best 1] v[lindex $best 2]; worst junction: [lindex $bestj 1] v[lindex $bestj 2]"
+    puts "worst while conducting: [lindex $on 1] vds at [format %.4g [expr {[lindex $on 2] * 1e9}]] ns"
     puts "vdev_max_v = [format %.4f [lindex $best 0]]"
     puts "vjunc_max_v = [format %.4f [lindex $bestj 0]]"
+    puts "vds_on_max_v = [format %.4f [lindex $on 0]]"
 }

@@ -1,19 +1,16 @@
-# Tests of meas/dev_volts.tcl: the largest voltage between a cell's MOS terminals (design review R14).
+# Tests of meas/dev_volts.tcl: the largest voltage between a cell's MOS terminals (design review R14), and the largest
+# drain-source voltage of a conducting device (R16), on the cell and records in tests/cases/devv_*.
 package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. meas dev_volts.tcl]
 
+set here [file dirname [file normalize [info script]]]
 set tmp [makeDirectory devv_tmp]
 proc write {name text} { set p [file join $::tmp $name]; set f [open $p w]; puts -nonewline $f $text; close $f; return $p }
+proc case {name} { file join $::here cases $name }
 
 # A two-device cell: an NMOS A-n1-VSS gated by G, a PMOS n1 to VDD gated by G.
-set net [write cell.spice {* a test cell
-.subckt tc A G VDD VSS
-xn1 A G n1 VSS sg13_lv_nmos w=1u l=0.13u   $ pull-down
-xp1 n1 G
-+ VDD VDD sg13_lv_pmos w=1u l=0.13u
-.ends tc
-}]
+set net [case devv_cell.spice]
 # At t = 1 ns the NMOS sees VGS = 1.7 - 0.2 = 1.5 V and VGD = 1.7 V; the PMOS's drain n1 to VDD is 1.0 V.
 set rec [write ok.dat " time p_a p_g p_vdd p_vss n_n1\n 0 0 0 1.2 0 0\n 1e-9 0 1.7 1.2 0 0.2\n"]
 
@@ -58,5 +55,37 @@ test devv-2.5 {a named record whose time runs backwards fails} -body {
 test devv-2.4 {a missing record fails} -body {
     ::breve::wave::read_named [file join $tmp none.dat]
 } -returnCodes error -match glob -result {no waveform file*}
+
+# devv_on.dat: at 1 ns the NMOS has 1.25 V across it at 0.5 uA (off), the PMOS 0.95 V at -20 uA; at 2 ns the NMOS
+# 0.8 V at 3 uA, the PMOS 1.1 V at exactly 1 uA (not above it).
+proc on {name args} {
+    lassign [::breve::devv::devices $::net tc] ports devs
+    set r [::breve::devv::vds_on [::breve::wave::read_named [case $name]] $ports $devs {*}$args]
+    list [format %.4f [lindex $r 0]] [lindex $r 1] [lindex $r 2]
+}
+
+test devv-3.1 {the largest VDS while conducting: the PMOS's, a PMOS current counted by its size} -body {
+    on devv_on.dat
+} -result {0.9500 xp1 1e-9}
+
+test devv-3.2 {a current of exactly 1 uA is not conduction; a lower threshold takes the NMOS's 1.25 V} -body {
+    list [on devv_on.dat] [on devv_on.dat 4e-7]
+} -result {{0.9500 xp1 1e-9} {1.2500 xn1 1e-9}}
+
+test devv-3.3 {a device's drain current missing from the record fails} -body {
+    on devv_no_current.dat
+} -returnCodes error -result {device xp1 has no drain current in the record (as i_xp1)}
+
+test devv-3.4 {a record in which no device conducts fails, never reads zero} -body {
+    on devv_never_on.dat
+} -returnCodes error -match glob -result {no device conducts more than 1e-6 A*}
+
+test devv-3.5 {the post prints vds_on_max_v beside vdev_max_v} -body {
+    exec tclsh [file join $here .. meas dev_volts.tcl] $net tc [case devv_on.dat]
+} -match glob -result {*vdev_max_v = 1.5000*vds_on_max_v = 0.9500}
+
+test devv-3.6 {the post exits non-zero on a missing current} -body {
+    exec tclsh [file join $here .. meas dev_volts.tcl] $net tc [case devv_no_current.dat]
+} -returnCodes error -match glob -result {*device xp1 has no drain current*}
 
 cleanupTests
