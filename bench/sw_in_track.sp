@@ -38,15 +38,15 @@ xdaca ba ba ba ba ba ba ba ba ba ba ba topa refha vcm 0 0 cdac_core
 save v(topa) v(xdac.hb) v(vsrc) v(vin) v(top) v(refh) v(trk) v(pd) v(phi_top) v(en_drv) v(xsw.g) v(xsw.h) i(vsw)
 + v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bp5) v(bp6) v(bp7) v(bp8) v(bp9) v(bp10) v(vdd_sw)
 * sw_in's inner nodes, once: saved here, written for meas/dev_volts.tcl after the run
-set swnodes = ( cbn cbp g gx h hc hcm hg pdb s s1 s1m s3 s3m1 s3m2 t tgb tgm w x xm1 xm2 y ym z )
+set swnodes = ( cbn cbp g gx h hc hcm hg hgm pdb s s1 s1m s3 s3m1 s3m2 t tgb tgm w x xm1 xm2 y ym z )
 foreach n $swnodes
   save v(xsw.$n)
 end
 * sw_in's devices, once: each drain current (the PSP's ids) saved for the conducting VDS (R16)
 set swn = ( xn9 xn8 xn7 xn6 xn5 xn4 xn3 xn2 xn1 xn0 xnd xmni xmnb xmzk xmzf xmgc xmgd xmsn xpdn xs1n1 xs1n2
-+ xs3n1 xs3n2 xs3n3 xphn xtgn1 xtgn2 xtn xhn xhgn xhcn xhcs xxn1 xxn2 xxn3 xyn1 xyn2 xwn xenn )
-set swp = ( xp9 xp8 xp7 xp6 xp5 xp4 xp3 xp2 xp1 xp0 xpd xmpc xmpt xmzp xpdp xs1p1 xs1p2 xs3p1 xs3p2 xs3p3 xphp
-+ xtgp1 xtgp2 xtp xhp xhgp xhcp xhcq xxp1 xxp2 xxp3 xyp1 xyp2 xwp xenp )
++ xs3n1 xs3n2 xs3n3 xphn xtgn1 xtgn2 xtn xhn xhgn xhgk xhcn xhcs xhck xxn1 xxn2 xxn3 xyn1 xyn2 xwn xenn )
+set swp = ( xp9 xp8 xp7 xp6 xp5 xp4 xp3 xp2 xp1 xp0 xpd xmpc xmpt xmzp xsk xpdp xs1p1 xs1p2 xs3p1 xs3p2 xs3p3 xphp
++ xtgp1 xtgp2 xtp xhp xhgp xhgq xhcp xhcq xxp1 xxp2 xxp3 xyp1 xyp2 xwp xenp )
 set idn = .nsg13_lv_nmos[ids]
 set idp = .nsg13_lv_pmos[ids]
 foreach d $swn

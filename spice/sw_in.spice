@@ -41,7 +41,8 @@ xmzf z g cbn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1      $ holds z on cbn when cbn
 xmzp z t VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1        $ z to VDD at track end and in hold: mpc off
 xmgc g VDD gx VSS sg13_lv_nmos w=32u l=0.13u ng=8      $ cascode of the g pull-down: its VDS stays ~VDD
 xmgd gx hg VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8     $ g pull-down: ~0.3 pC in ~40 ps, with the cascode in series
-xmsn g VDD s VSS sg13_lv_nmos w=2u l=0.13u ng=1        $ sense of g for EN_DRV and hg; 2 um so s follows g within ~20 ps
+xmsn g VDD s VSS sg13_lv_nmos w=2u l=0.13u ng=1        $ sense of g for EN_DRV and hc; 2 um so s follows g within ~20 ps
+xsk s hc VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1       $ s to VDD once hc has fallen (g up): xmsn off, <= g - VDD across
 
 * ---------------------------------------------------------------- phase generator
 * PHI_TOP = TRK & !PD & !EN_DRV; TGs on = PHI_TOP & !PD; EN_DRV = !(TRK & !PD) & h & !g & !PD
@@ -71,19 +72,23 @@ xtn t tgb VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2        $ fall of t (track end):
 xtp t tgb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 xhp h t VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4         $ rise of h: 26 um of PMOS switch gate, ~40 fF
 xhn h t VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1          $ fall of h (track start): not timed
-xhgp hg t VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8       $ rise of hg: 56 um of mgd and mnb gate, ~80 fF
-xhgn hg t VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1        $ fall of hg (track start): not timed
+* hg = NOR2(t, cbn): mgd pulls g only once cbn is down, so Cb has first carried g down by VIN (R16)
+xhgp hgm t VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8      $ rise of hg: 32 um of mgd gate, ~60 fF; in series, so 32 um
+xhgq hg cbn hgm VDD sg13_lv_pmos w=32u l=0.13u ng=8     $ cbn, the later input, next to hg; as wide as xhgp
+xhgn hg t VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2      $ fall of hg (track start): mgd off before Cb lifts g
+xhgk hg cbn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ holds hg low while cbn is high: hg rises once cbn < ~0.4 V
 * hc = NAND2(t, s), the hold of cbn: falls only once g is up, so cbn stays at VSS while Cb charges g (R14)
 xhcp hc t VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8       $ rise of hc at track end: ahead of hg, Cb lets go before mgd pulls
 xhcq hc s VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        $ second pull-up: holds hc high at track start until g is up
 xhcn hc t hcm VSS sg13_lv_nmos w=4u l=0.13u ng=1        $ fall of hc (track start): not timed
-xhcs hcm s VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1       $ in series: s is at most VDD - Vtn, so no narrower
+xhcs hcm s VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1       $ in series; s on the VSS side, so hc's rise never kicks s
+xhck hcm tgb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ holds hcm at VSS in hold, when xhcs lets go (R16)
 * EN_DRV: x = NAND3(s1, h, pdb), y = NOR2(x, s), w = INV(y), EN_DRV = INV(w)
 xxp1 x s1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        $ rise of x (track start): EN_DRV falls first
 xxp2 x h VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xxp3 x pdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ PD forces EN_DRV low
-xxn1 x s1 xm1 VSS sg13_lv_nmos w=6u l=0.13u ng=2        $ stack of three, 6 um each: the track-end fall
-xxn2 xm1 h xm2 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xxn1 x h xm1 VSS sg13_lv_nmos w=6u l=0.13u ng=2         $ stack of three, 6 um each: the track-end fall; h, the
+xxn2 xm1 s1 xm2 VSS sg13_lv_nmos w=6u l=0.13u ng=2       $ later input, next to x: xm1 never floats below VSS
 xxn3 xm2 pdb VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 xyn1 y x VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1       $ fall of y (track start)
 xyn2 y s VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1       $ g still high holds EN_DRV low
