@@ -30,7 +30,8 @@ xnd VIN g BP10 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ dummy unit: sized like b
 xpd VIN h BP10 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1  $ dummy unit: sized like bit 0
 
 * ---------------------------------------------------------------- bootstrap of the N gate line g
-* hold: Cb charged to VDD, g at VSS; track: cbn lifted to VIN, g = VIN + ~0.85*VDD; no device sees more than VDD
+* hold: Cb charged to VDD, g at VSS; track: cbn lifted to VIN, g = VIN + ~0.85*VDD; track end: cbn to VSS first, so
+* g falls by VIN through Cb, then mgd pulls g down: no device conducts with more than ~1.3 V across it (R16)
 xcb cbp cbn cap_cmim w=28u l=28u                       $ 1.18 pF, ~10x the g line: VGS = 0.85*VDD; MIM top on cbp
 xmpc cbp z g cbp sg13_lv_pmos w=8u l=0.13u ng=4        $ connects Cb to g: charges the g line in ~0.1 ns; well on cbp
 xmpt VDD g cbp cbp sg13_lv_pmos w=2u l=0.13u ng=1      $ recharges Cb in hold (gate g = 0); off in track (g = cbp)
@@ -39,7 +40,7 @@ xmnb cbn hc VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8    $ drops cbn at track end,
 xmzk z t cbn VSS sg13_lv_nmos w=1u l=0.13u ng=1        $ kick: z to cbn (held at 0 by mnb) at track start
 xmzf z g cbn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1      $ holds z on cbn when cbn nears VDD (VGS = VDD); weak, mzp wins
 xmzp z t VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1        $ z to VDD at track end and in hold: mpc off
-xmgc g VDD gx VSS sg13_lv_nmos w=32u l=0.13u ng=8      $ cascode of the g pull-down: its VDS stays ~VDD
+xmgc g VDD gx VSS sg13_lv_nmos w=32u l=0.13u ng=8      $ cascode of the g pull-down: conducts once Cb has taken g down by VIN
 xmgd gx hg VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8     $ g pull-down: ~0.3 pC in ~40 ps, with the cascode in series
 xmsn g VDD s VSS sg13_lv_nmos w=2u l=0.13u ng=1        $ sense of g for EN_DRV and hc; 2 um so s follows g within ~20 ps
 xsk s hc VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1       $ s to VDD once hc has fallen (g up): xmsn off, <= g - VDD across
@@ -63,7 +64,7 @@ xs3n2 s3m1 pdb s3m2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xs3n3 s3m2 w VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xphn PHI_TOP s3 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8 $ the sampling edge: 0.2 pF down in ~50 ps at slow
 xphp PHI_TOP s3 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 $ PHI_TOP rise (track start, not timed): half, for PD leakage
-* tgb = NAND2(PHI_TOP, pdb), t = INV(tgb), h = hg = INV(t)
+* tgb = NAND2(PHI_TOP, pdb), t = INV(tgb), h = INV(t)
 xtgp1 tgb PHI_TOP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ weak: sets the >= 100 ps from PHI_TOP to the TGs at ff
 xtgp2 tgb pdb VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1    $ PD opens the TGs
 xtgn1 tgb PHI_TOP tgm VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -76,7 +77,7 @@ xhn h t VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1          $ fall of h (track start
 xhgp hgm t VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8      $ rise of hg: 32 um of mgd gate, ~60 fF; in series, so 32 um
 xhgq hg cbn hgm VDD sg13_lv_pmos w=32u l=0.13u ng=8     $ cbn, the later input, next to hg; as wide as xhgp
 xhgn hg t VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2      $ fall of hg (track start): mgd off before Cb lifts g
-xhgk hg cbn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ holds hg low while cbn is high: hg rises once cbn < ~0.4 V
+xhgk hg cbn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ holds hg low while cbn is high: hg rises at cbn ~0.2 V
 * hc = NAND2(t, s), the hold of cbn: falls only once g is up, so cbn stays at VSS while Cb charges g (R14)
 xhcp hc t VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8       $ rise of hc at track end: ahead of hg, Cb lets go before mgd pulls
 xhcq hc s VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        $ second pull-up: holds hc high at track start until g is up
