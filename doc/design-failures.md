@@ -325,3 +325,37 @@ Runs at the three corners; the circuit met its budget at once.
 - **Failed:** DNL -0.34/+0.32 LSB at typical with 32 conversions a code (make linearity, commit 0177bd9).
 - **Cause:** a histogram of 32 hits a code spreads by 1/sqrt(32) = 0.18 LSB a code by itself.
 - **Fix:** 256 conversions a code (0.06 LSB): DNL -0.24/+0.11 LSB (commit dc3cc1a).
+
+## Block: sw_in, drain-source voltage while conducting (R16)
+Runs of bench/sw_in_track.sp (sw_in schematic, the core extracted), figure vds_on_max_v of meas/dev_volts.tcl: the
+largest |VDS| of a sw_in device while its |drain current| exceeds 1 uA; limit 1.32 V. Attempts on 2ccd8ae.
+
+### 7. The g-line cascode conducted with 1.60 V across it
+- **Failed:** vds_on_max_v 1.6045 V (slow), 1.5805 (typ), 1.5158 (fast): xmgc at the track end with VIN at VREF.
+  Below it: xmsn 1.379 V (slow), xhcn 1.441 V and xxn1 1.417 V (fast).
+- **Cause:** hg = INV(t) started mgd as cbn began to fall: gx was at 0.3 V with g still at 1.9 V (slow). hcm and xm1
+  floated 0.18 V under VSS: the lower device of each stack let go last and left its channel charge there.
+- **Fix:** hg = NOR2(t, cbn): mgd starts at cbn ~0.2 V, once Cb has carried g down by VIN; h next to x in x's
+  stack; hcm held at VSS by tgb in hold (attempts in 8 to 10).
+
+### 8. Attempt 1: s kicked to 1.67 V, the boost 33 mV low
+- **Failed:** NOR2 hg, and hc's and x's later inputs (s, h) next to the output: 1.3771 V slow (xmsn at track start,
+  1.3 uA), 1.4365 V fast (xyp1 at PD); swin_dev_volts 1.676 V fast; g 2.216 V for 2.249 at fast, VIN 1.26 V.
+- **Cause:** s, held only by xmsn in cut-off, took hc's rise through xhcn's gate; at slow xmsn charges s to VDD - Vtn
+  in a 1-2 uA tail for ns with g at 2.0 V; hgm's charge slowed hg's fall at track start, so mgd drained Cb.
+- **Fix:** s restored to VDD (9, 10); xhgn 4 -> 12 um: g - VIN 1.005 V at fast, VIN 1.26 V (0.989 before R16).
+
+### 9. Attempts 2 to 4: s restored through an inverter, its output kicked below VSS
+- **Failed:** sb = INV(s) and a keeper on sb: 1.3325 V slow, 1.3699 fast (xsbp), swin_dev_volts 1.7615 V (s still
+  over hc's stack); s moved to the VSS side, hcm held by tgb: 1.2948 slow, 1.3396 fast; keeper 0.5/1.5 um: 1.4519.
+- **Cause:** s falls in ~30 ps at the track end and reaches sb's few fF through the gates of the inverter and the
+  keeper: sb 80-190 mV under VSS while xsbp turns on.
+- **Fix:** see 10.
+
+### 10. Attempt 5: a skewed inverter, 13 mV short
+- **Failed:** xsbn 1 um, xsbp 0.3 um: 1.3067 V slow, 1.3243 fast (xsbp).
+- **Cause:** the kick comes late in s's fall, where xsbn no longer holds sb and xsbp is still weak.
+- **Fix:** no inverter: the keeper's gate on hc, which falls only once g is up and rises at track end before g falls,
+  so the keeper never fights xmsn and no small node follows s: 1.2618 V slow, 1.2846 typ, 1.3116 fast (159ccc5).
+- **Left:** at fast the last 10-20 mV are the logic's own Miller overshoot (xhcp 1.3116 V when t's fall takes hc
+  40-50 mV under VSS); xmni's VGS reaches 1.585 V at fast (was 1.516), as g now lags cbn's fall through mpc.
