@@ -359,3 +359,11 @@ largest |VDS| of a sw_in device while its |drain current| exceeds 1 uA; limit 1.
   so the keeper never fights xmsn and no small node follows s: 1.2618 V slow, 1.2846 typ, 1.3116 fast (159ccc5).
 - **Left:** at fast the last 10-20 mV are the logic's own Miller overshoot (xhcp 1.3116 V when t's fall takes hc
   40-50 mV under VSS); xmni's VGS reaches 1.585 V at fast (was 1.516), as g now lags cbn's fall through mpc.
+
+### 11. A stronger tgb pull-up to win back TRK to EN_DRV: 1.3248 V
+- **Failed:** the wait for cbn adds 90 ps from TRK to EN_DRV at slow (571 -> 661 ps), 45 ps at fast, and leaves the
+  planted fault tg_before_top_switch 2 ps under swin_phase_gaps at fast (97.85 ps; 74.14 before R16). xtgp1 2 -> 4 um:
+  661 -> 614 ps (slow), gap 145 -> 121 ps (fast), but vds_on_max_v 1.3248 V at fast.
+- **Cause:** the sharper t edge takes the next stages further past the rails (Miller), and h then rises only 89 ps
+  after PHI_TOP at fast.
+- **Fix:** none: xtgp1 stays 2 um; the longer TRK to EN_DRV and the fault's thin margin are left open.
