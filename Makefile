@@ -10,6 +10,7 @@ GDS     := build/layout/cdac_core.gds
 CORECFG := signoff/cdac_core.toml
 COMPGDS := build/layout/comp_pre.gds build/layout/comp_latch.gds
 COMPCFG := signoff/comp.toml
+DRAWN   := $(GDS) $(COMPGDS)
 PYTHON_EXE ?= python3
 MODEL   := build/model/tb_model
 LBENCH  := build/model/tb_logic
@@ -37,20 +38,21 @@ help:
 	@echo "make crossings                each block's shortest benches at the crossings of the ranges: doc/crossings.md"
 	@echo "make source-impedance         the source resistance that VIN needs, swept at three corners: doc/source_impedance.md"
 
-all build: $(VVP) $(GDS) $(COMPGDS) $(MODEL) $(LBENCH)
+all build: $(VVP) $(DRAWN) $(MODEL) $(LBENCH)
 
 # The SAR logic for ngspice's d_cosim (Icarus, simulation="ivlng"), built from source.
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-typ: $(VVP)
+# Every simulation of the converter takes the drawn blocks' extracted netlists, so their layouts come first.
+typ: $(VVP) $(DRAWN)
 	signoff sim $(CONFIG) staircase --corner $(TYP)
 
-corners: $(VVP)
+corners: $(VVP) $(DRAWN)
 	signoff sim $(CONFIG) staircase --corner $(CORNER)
 
-wake: $(VVP)
+wake: $(VVP) $(DRAWN)
 	signoff sim $(CONFIG) wake --corner $(CORNER)
 
 test:
@@ -67,11 +69,11 @@ $(LBENCH): tests/logic/tb_logic.sv model/breve_model.sv rtl/sar_ctrl.sv
 	verilator $(VFLAGS) --top-module tb_logic -Mdir build/model/tb_logic.obj -o ../tb_logic $^
 
 # The bench `model` of signoff/breve.toml at typical, nominal: the block runs, their parameters, the SNDR.
-model: $(MODEL) $(GDS) $(VVP)
+model: $(MODEL) $(DRAWN) $(VVP)
 	signoff sim $(CONFIG) model --corner $(TYP) --samples 0
 
 # DNL and INL from the model (model/long.toml, too long for CI): three mismatch samples at typical.
-linearity: $(MODEL) $(GDS) $(VVP)
+linearity: $(MODEL) $(DRAWN) $(VVP)
 	signoff sim model/long.toml model_linearity --corner $(TYP) --samples 3 -j 3 --out build/linearity
 	$(PYTHON) doc/linearity.py "make linearity, commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
