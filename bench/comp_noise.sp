@@ -2,7 +2,7 @@ comp_noise: noise of the comparator at its input and referred to the ADC input, 
 * The preamplifier's .noise at its evaluation bias, weighted by the integrate-and-dump window sinc^2(f*t_int),
 * 1 MHz to 100 GHz, and referred to the ADC input through the array's alpha; the latch's own noise is left out.
 * Prints t_int_ns, sn_nv (nV/sqrt(Hz) at 1 GHz), vn_uv and vn_in_uv = vn_uv/alpha (uV rms), alpha, alpha_rst,
-* cin_eval_ff and cin_rst_ff (fF, one input evaluating and in reset).
+* cin_eval_ff (fF, one input evaluating).
 
 .param tclk = '1/96e6'
 .param vcm0 = '0.4*vdd'
@@ -53,9 +53,6 @@ vhna adn 0 '0.3*vdd'
 xdacr ba ba ba ba ba ba ba ba ba ba ba rtop rrefh acm aphi 0 cdac_core
 xprer rtop rrefh vdd rdp rdn vdd 0 comp_pre
 
-* ---- part 4: input capacitance in reset (evaluating: vnin of part 2) ----
-vcin cinp 0 dc 'vcm0' ac 1
-xprec cinp ninn vdd cdp cdn vdd 0 comp_pre
 
 .control
 * figures live in the const plot (defined before any analysis), so each analysis's plot sees them
@@ -66,11 +63,9 @@ let vn_uv = 0
 let alpha = 0
 let alpha_rst = 0
 let cin_eval_ff = 0
-let cin_rst_ff = 0
 let vn_in_uv = 0
 ac lin 1 10meg 10meg
 let cin_eval_ff = -imag(i(vnin))/(2*pi*1e7)*1e15
-let cin_rst_ff = -imag(i(vcin))/(2*pi*1e7)*1e15
 tran 10p 42n 0 $&tmaxc
 meas tran ta0 find v(atop) at=9.9n
 meas tran ta1 find v(atop) at=20n
@@ -114,6 +109,5 @@ echo "alpha = $&alpha"
 echo "alpha_rst = $&alpha_rst"
 echo "vn_in_uv = $&vn_in_uv"
 echo "cin_eval_ff = $&cin_eval_ff"
-echo "cin_rst_ff = $&cin_rst_ff"
 .endc
 .end

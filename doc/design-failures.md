@@ -478,6 +478,17 @@ at typ in signoff/breve.toml; commit 07a997c and the one after it.
   (495 fF): the switch pair's charge split unlike on TOP and REFH.
 - **Fix:** 495.6 fF on the bottom-plate node: 0.9994-1.0005 mV at typ, every polarity and common mode.
 
+### B3. comp_noise's operating point failed at slow on the drawn comparator
+- **Failed:** signoff sim comp_noise at slow_1v14_m20 (and the model bench's block run of it) sat over 10 CPU-minutes
+  in ngspice's pseudo-transient operating point after gmin and source stepping had failed; typ and fast ran. The
+  schematic comparator converged at slow, with dynamic gmin stepping.
+- **Cause:** the deck's fourth part, a fourth comp_pre in reset for its input capacitance, has its tail node TS held
+  only by subthreshold leakage at -20 C; with the extracted preamplifier (56 finger instances and its dummies on TS)
+  the whole deck's operating point no longer converged, though that part alone converged at once. A nodeset on TS,
+  pinned DP and DN, its own INN source and more iterations did not help.
+- **Fix:** the fourth part is gone, with its figure cin_rst_ff (the reset input capacitance, a datasheet figure of no
+  row); the loading of TOP and REFH in reset stays measured as alpha_rst. comp_noise at slow: 164.7 uV at VIN, 25 CPU-s.
+
 ## Block: sw_in, drain-source voltage while conducting (R16)
 Runs of bench/sw_in_track.sp (sw_in schematic, the core extracted), figure vds_on_max_v of meas/dev_volts.tcl: the
 largest |VDS| of a sw_in device while its |drain current| exceeds 1 uA; limit 1.32 V. Attempts on 2ccd8ae.
