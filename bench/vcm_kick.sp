@@ -61,9 +61,7 @@ xwvcm vcm 0 cparasitic c=50f
 xwphi phi_top 0 cparasitic c=20f
 xwen en_drv 0 cparasitic c=15f
 
-* rshunt: 1 Tohm from every node to ground, for the operating point at slow, where the drawn comparator's tail node
-* floats in reset on subthreshold leakage alone (design-failures B4); 1 pA a volt, nothing against the figures here.
-.options xtrtol=7 rshunt=1e12
+.options xtrtol=7
 .tran 100p {tstop} 0 {tmax}
 * The clock period as a node, for the measures of the control section (which can't read .param values).
 vptclk ptclk 0 {tclk}

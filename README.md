@@ -9,12 +9,13 @@ on VCM are common to both inputs; a two-stage dynamic comparator; a five-transis
 synthesisable SystemVerilog, run inside the transistor simulations through ngspice's d_cosim with Icarus.
 One conversion takes 12 cycles of a 96 MHz clock (120 MHz for 10 MS/s).
 
-Status: every part of the specification is built. The five analog blocks are transistors; the CDAC core (the
-unit arrays on TOP and REFH and the two top-plate switches) is drawn from the kit's PCells by
-layout/cdac_core.py, DRC-clean and LVS-matched, and every bench that uses it simulates its extracted netlist.
-The real-number model (model/) gives the SNDR from block runs at each corner; the SAR logic has a self-checking
-bench around the model and goes through the kit's OpenROAD flow (flow/). All four planted faults are caught.
-`signoff/pending` holds no open row. In CI's run on commit c7101ba both configurations read SIGNOFF PASS (see *Sign-off*).
+Status: every part of the specification is built. The five analog blocks are transistors, in six leaf cells
+(the comparator is two: comp_pre and comp_latch). Two blocks are drawn from the kit's PCells, DRC-clean and
+LVS-matched: the CDAC core (the unit arrays on TOP and REFH and the two top-plate switches, layout/cdac_core.py)
+and the comparator (layout/comp.py); every bench that uses them simulates their extracted netlists. The drivers,
+the VCM buffer and the input switches are drawn next, then the macro is assembled (`signoff/pending`). The
+real-number model (model/) gives the SNDR from block runs at each corner; the SAR logic has a self-checking bench
+around the model and goes through the kit's OpenROAD flow (flow/). All four planted faults are caught. CIRUN_STATUS
 
 ## Block diagram
 
@@ -118,8 +119,8 @@ its fix and the run that shows it), doc/design-failures.md (each failure met on 
 | `make corners CORNER=slow_1v14_m20` | the same at a corner (typ_1v20_27, slow_1v14_m20, fast_1v26_110) |
 | `make wake [CORNER=...]` | power-down release with VCM from 0 V, and the codes that follow |
 | `make test` | the tcltest suite of the measurement code (tests/*.test) |
-| `make layout` | the drawn CDAC core, build/layout/cdac_core.gds, from the kit's PCells (layout/cdac_core.py) |
-| `make drc`, `make lvs`, `make pex` | the core through signoff: DRC errors, the LVS match, the extracted netlist (build/extracted/) |
+| `make layout` | the drawn blocks from the kit's PCells: build/layout/cdac_core.gds (layout/cdac_core.py), comp_pre.gds and comp_latch.gds (layout/comp.py) |
+| `make drc`, `make lvs`, `make pex` | the drawn blocks through signoff: DRC errors, the LVS match, the extracted netlists (build/extracted/) with the wiring of TOP and REFH, DP and DN, OA and OB |
 | `make crossings` | each block's short benches at the crossings of the ranges that the three corners leave out; writes doc/crossings.md |
 | `make model` | the real-number model at typical: its block runs, then the SNDR of a 1024-point coherent sine |
 | `make linearity` | DNL and INL from a 262 144-conversion model ramp, three mismatch samples; writes doc/linearity.md (too long for CI) |
@@ -164,14 +165,14 @@ each drawn block must read 0 errors there. The item stays in `signoff/pending` (
 
 | path | contents |
 |---|---|
-| spice/ | the five leaf cells (sw_in, cdac_drv, cdac_core, comp, vcm_buf), one file each, and breve_core, the level that connects them |
-| layout/ | cdac_core.py (the drawn core from the kit's PCells) and plot.py (its PNG) |
+| spice/ | the six leaf cells (sw_in, cdac_drv, cdac_core, comp_pre and comp_latch (the comparator), vcm_buf_core), one file each, and breve_core, the level that connects them |
+| layout/ | cdac_core.py and comp.py (the drawn blocks from the kit's PCells) and plot.py (their PNGs) |
 | rtl/ | sar_ctrl.sv (the SAR logic) and sar_cosim.sv (its d_cosim wrapper) |
 | model/ | breve_model.sv (the real-number analog part around rtl/sar_ctrl.sv), tb_model.sv, bench.tcl (the model's bench: block runs, SNDR, agreement, linearity), long.toml (records too long for CI) |
 | flow/ | run.sh, config.mk, sar_ctrl.sdc and hooks: the SAR logic through the kit's OpenROAD flow; sar_ctrl_routed.png |
 | bench/ | plain ngspice decks, one a bench |
 | meas/ | Tcl measurement code: code error, decision timing, wake, SNDR, linearity, the staircase levels and their cover |
 | tests/ | tcltest suites (tests/*.test), logic benches (tests/logic/), test inputs (tests/cases/, with their generator), planted faults (tests/faults/) |
-| signoff/ | breve.toml (cells, benches, own rows, faults) and cdac_core.toml (the drawn core), their locked limits, pending |
+| signoff/ | breve.toml (cells, benches, own rows, faults), cdac_core.toml and comp.toml (the drawn blocks), mismatch.toml (the mismatch rows on the schematics, one draw a device), the locked limits files (equal copies of the shared lock), pending |
 | bench/crossings.toml, bench/sweeps.toml | the crossings' corners for `make crossings` and the source sweep of `make source-impedance` (not sign-off configurations) |
 | doc/ | datasheet, review table (design_review.rst), crossings table, design-failure notes, plots and their generators |

@@ -7,8 +7,8 @@ accelerator's on-die droop and thermal-sense voltages. It parks between bursts a
 Every figure below names its source:
 - **model**: the real-number model (model/breve_model.sv around the product's rtl/sar_ctrl.sv, in Verilator).
   It takes its parameters from block runs at the same corner and mismatch sample.
-- **extracted**: transistor runs with the drawn CDAC core's extracted netlist (capacitance only) and the
-  other blocks as schematics.
+- **extracted**: transistor runs with the drawn blocks' extracted netlists (capacitance only): the CDAC core
+  and the comparator (comp_pre and comp_latch); the other blocks as schematics.
 - **schematic**: transistor runs with no drawn block in them.
 
 The runs are named beside their tables. "CI" is `make check` (`.ci/run`) on a clean clone of commit
@@ -134,7 +134,9 @@ Min, typ and max are over the three corners: typ_1v20_27, slow_1v14_m20 (1.14 V,
 model/breve_model.sv models the sampling, the DAC and the comparator in volts at the VIN pin. Each conversion
 runs through the product's own rtl/sar_ctrl.sv:
 
-- **sample** (TRK falls, the top switch first): vs = VIN + e_samp - tau(VIN) x dVIN/dt + n_ktc
+- **sample** (TRK falls, the top switch first, t_samp after the CLK edge): vs = VIN(t_samp) - tau(VIN) x
+  dVIN/dt + e(step) + n_ktc, where tau(VIN) is the sampled value's lag (the bottom plates' and the top switch's)
+  at 2 .. 98 % of VREF, and e(step) the sampling error after a step from the last sample, up or down (R19)
 - **DAC level**: vdac(d) = VREF/1024 x sum of d_k w_k, with the bit weights w_k of the extracted array and
   their mismatch
 - **trial** (CLK falls): x = vs - vdac(d) - (the last step) x exp(-t_dac/tau_dac) + vos/alpha + n_comp, and
@@ -146,7 +148,8 @@ The bench `model` of signoff/breve.toml makes the block runs itself, at the row'
 signoff's header and netlist. They are the project's own decks:
 - comp_offset (vos), comp_regen (t_dec, tau_regen), comp_noise (alpha and n_comp, a .noise estimate);
 - dac_weights (w_k, and the kT/C noise on TOP and REFH by .noise);
-- dac_settling (tau_dac), sw_in_track (tau at eleven levels, e_samp).
+- dac_settling (tau_dac), sw_in_track (tau at eleven levels from 2 to 98 % of VREF, the sampling errors after
+  an up and a down step), sw_in_aperture (t_samp, CLK to the top switch opening).
 
 The bench then converts a coherent 1024-point sine of 511 cycles and scores it with meas/sndr.tcl.
 `make model` runs it at typical; a run takes about two minutes, nearly all of it block runs.
@@ -179,8 +182,8 @@ How each block works. Figures here are the design's hand values, not runs, excep
 | sw_in | Eleven transmission gates, NMOS bootstrapped, PMOS at half the NMOS width. In hold, Cb (1.18 pF) charges to VDD. At track start the boosted line g takes Cb's top; once g is up, Cb's bottom is lifted to VIN, so g = VIN + VDD x Cb/(Cb + C_g), about 0.85 VDD above VIN. At track end PHI_TOP falls first, then the gates (at least 100 ps later), then EN_DRV (at least 100 ps later). A 7.5 pF reservoir on VIN feeds the array's kick. PD opens every gate and holds EN_DRV low. |
 | cdac_core | 1024 cap_cmim units of 1.2 x 1.2 um on TOP (512 .. 1 and a dummy), the same on REFH as the hold capacitor, 0.97 pF attenuation capacitors on both plates (alpha about 0.69), and the top switch and its twin (72 um NMOS) to VCM. The hold array returns to VSS through 20 ohm, the same impedance that TOP sees through the switches and drivers, so the kicks on both comparator inputs match. |
 | cdac_drv | Ten split NAND/NOR drivers: BP_i = VREF exactly when D_i = 1 (no inversion of the code), PMOS at 3.2 times the NMOS width, so TOP sees about 19 ohm at every code against REFH's 20 ohm. EN_DRV low leaves the plates to the input switches. |
-| comp | Double-tail dynamic comparator: a PMOS input pair (56 um x 0.5 um) integrates onto 55 fF on each side while CLK is low; an NMOS-tailed latch fires, and a NOR SR latch holds CMP until the next decision. The internal clock is NOT CLK AND CMP_EN AND NOT PD: in power-down both tails are off. |
-| vcm_buf | A five-unit rhigh divider gives 0.4 VREF; a five-transistor OTA (PMOS pair) in unity feedback drives VCM onto about 95 pF of cap_cmim decoupling. The dominant pole is at VCM. After PD release a boosted tail and a fast divider string bring VCM up in the first 40 cycles, then hand over. |
+| comp (comp_pre, comp_latch) | Double-tail dynamic comparator in two leaf cells: comp_pre, a PMOS input pair (56 um x 0.5 um) that integrates onto 55 fF on each side while CLK is low; comp_latch, the clock gating, an NMOS-tailed latch and a NOR SR latch that holds CMP until the next decision. The internal clock is NOT CLK AND CMP_EN AND NOT PD: in power-down both tails are off. Drawn: the input pair in common centroid with a dummy finger at each end of each row, the two cells mirror-symmetric about one axis and abutting at DP, DN and ACTN. |
+| vcm_buf (vcm_buf_core) | A five-unit rhigh divider gives 0.4 VREF; a five-transistor OTA (PMOS pair) in unity feedback drives VCM onto about 95 pF of cap_cmim decoupling. The dominant pole is at VCM. After PD release a boosted tail and a fast divider string bring VCM up in the first 40 cycles, then hand over. |
 | sar_ctrl | One-hot 12-cycle ring, code register, two-flop synchronisers on PD and RST_N; every output leaves a flip-flop. |
 
 ## Areas
@@ -190,8 +193,9 @@ How each block works. Figures here are the design's hand values, not runs, excep
 | CDAC core, drawn (both unit arrays, attenuation capacitors, hold return, top switch and twin) | 47 433 um2 (320.8 x 147.9 um) | layout/cdac_core.py; DRC 0, LVS matched, CI |
 | SAR logic, routed (rtl/sar_ctrl.sv, the kit's OpenROAD flow) | die 12 982 um2 (113.9 x 113.9 um), core 5 915 um2; 175 cells, 47 flip-flops | make logic-flow, CI |
 
-The rest of the macro (sw_in, cdac_drv, comp, vcm_buf) is not drawn; its wire loads are estimates in the
-schematic.
+The rest of the macro (sw_in, cdac_drv, vcm_buf) is not drawn yet; its wire loads are estimates in the
+schematic. The area budget of the single-channel macro is 0.14 mm2: one MIM layer, so the VCM buffer's 90 pF of
+decoupling, the input reservoir and the bootstrap capacitor (about 0.07 mm2 of cap_cmim) cannot sit over the core.
 
 ## SAR logic
 
@@ -222,6 +226,7 @@ with the 12-cycle and 62-edge timing. It read 0 failures in 1100 conversions (CI
 - the model's spectrum: doc/spectrum.png
 - DNL and INL: doc/linearity.png
 - the drawn core: doc/cdac_core_layout.png
+- the drawn comparator: doc/comp_layout.png
 - the routed logic: flow/sar_ctrl_routed.png
 
 doc/plots.py draws the first three from CI's run, from what the posts and the model printed or wrote, never
@@ -236,6 +241,8 @@ from the waveforms.
 ![DNL and INL](linearity.png)
 
 ![Drawn CDAC core](cdac_core_layout.png)
+
+![Drawn comparator, comp_pre (left) and comp_latch (right)](comp_layout.png)
 
 ## Estimates and limits of this characterisation
 

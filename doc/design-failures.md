@@ -489,15 +489,17 @@ at typ in signoff/breve.toml; commit 07a997c and the one after it.
 - **Fix:** the fourth part is gone, with its figure cin_rst_ff (the reset input capacitance, a datasheet figure of no
   row); the loading of TOP and REFH in reset stays measured as alpha_rst. comp_noise at slow: 164.7 uV at VIN, 25 CPU-s.
 
-### B4. vcm_kick's operating point failed at slow on the drawn comparator
-- **Failed:** vcm_kick at slow_1v14_m20: "Transient op failed, timestep too small" after gmin and source stepping
-  (signoff sim, the comparator drawn); dac_settling, comp_decision and comp_offset at slow, and every bench at typ
+### B4. Operating points failed at slow on the drawn comparator
+- **Failed:** at slow_1v14_m20 (signoff sim, then CI's run on 2cf4875): vcm_kick, wake at code 0 and the model bench's
+  dac_settling block run in one mismatch sample stopped with "Transient op failed, timestep too small" after gmin
+  and source stepping; comp_decision, comp_offset, dac_settling and the staircase at slow, and every bench at typ
   and fast, ran.
-- **Cause:** as B3: comp_pre in reset as TOP's load, its tail node TS held by subthreshold leakage alone at -20 C.
-  With 1 Tohm more to ground, TS settles at 0.26 V instead of 0.50 V: that is how weakly it is held.
-- **Fix:** `.options rshunt=1e12` in this deck alone: vcm_kick_error 21.80 mV and slope -0.114 mV/ns at slow, the
-  figures of the schematic comparator's run (21.80, -0.114). A comparator that holds TS in reset, so that no
-  deck needs the shunt, goes with the next layout change of comp_pre.
+- **Cause:** as B3: comp_pre in reset (every deck starts there), its tail node TS held by subthreshold leakage
+  alone at -20 C. With 1 Tohm more to ground TS settles at 0.26 V instead of 0.50 V: that is how weakly it is held.
+- **Fix:** `rshunt=1e12` in the [spice] options of every configuration (1 pA a volt from each node to ground):
+  vcm_kick at slow 21.80 mV and -0.114 mV/ns, the schematic comparator's figures; comp_decision 1.452 ns and
+  comp_noise 199.8 uV at typ, as without it. A comparator that holds TS in reset, so that no run needs the shunt,
+  goes with the next layout change of comp_pre.
 
 ## Block: sw_in, drain-source voltage while conducting (R16)
 Runs of bench/sw_in_track.sp (sw_in schematic, the core extracted), figure vds_on_max_v of meas/dev_volts.tcl: the
