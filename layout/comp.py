@@ -218,20 +218,21 @@ def pre_half(c, s):
 
 for s in (1, -1):
     pre_half(pre, s)
+
+
+def strap(x, y1, y2, lower):
+    """A Metal3 strap across the axis at x, down to metal `lower` at both ends."""
+    pre.box('m3', x - 0.1, y1, x + 0.1, y2)
+    pre.via(lower, x, y1, 'm3')
+    pre.via(lower, x, y2, 'm3')
+
+
 # Straps across the axis: DP at the left end (top outer rail to bottom inner rail), DN at the right (the mirror).
-pre.box('m3', X_DPS - 0.1, R_OUT, X_DPS + 0.1, -R_IN)
-pre.via('m2', X_DPS, R_OUT, 'm3')
-pre.via('m2', X_DPS, -R_IN, 'm3')
-pre.box('m3', X_DNS - 0.1, R_IN, X_DNS + 0.1, -R_OUT)
-pre.via('m2', X_DNS, R_IN, 'm3')
-pre.via('m2', X_DNS, -R_OUT, 'm3')
+strap(X_DPS, R_OUT, -R_IN, 'm2')
+strap(X_DNS, R_IN, -R_OUT, 'm2')
 # INP: top outer bar to bottom inner bar at the left end; INN: the mirror at the right end.
-pre.box('m3', X_INP - 0.1, B_OUT, X_INP + 0.1, -B_IN)
-pre.via('m1', X_INP, B_OUT, 'm3')
-pre.via('m1', X_INP, -B_IN, 'm3')
-pre.box('m3', X_INN - 0.1, B_IN, X_INN + 0.1, -B_OUT)
-pre.via('m1', X_INN, B_IN, 'm3')
-pre.via('m1', X_INN, -B_OUT, 'm3')
+strap(X_INP, B_OUT, -B_IN, 'm1')
+strap(X_INN, B_IN, -B_OUT, 'm1')
 # Tail xmt1, 2 x 2 um x 0.13 um, centred on the axis: VDD | ACTN | TS | ACTN | VDD.
 tail = Mos(pre, 'pmos', 4, 0.13, 2, XT - 0.66, -1.0)
 for yb in (1.0, -1.0):
