@@ -42,71 +42,100 @@ Every logic signal enters and leaves the analog blocks through a kit sg13g2 buff
 
 ## Results
 
-All figures are from one run, CI's `.ci/run` (`make check`: `signoff run` on signoff/breve.toml and
-signoff/cdac_core.toml) on a clean clone of commit c7101ba, 2026-12-25, wall time 2464 s on 8 cores. Transistor
-simulations in ngspice 45 with the kit's models; **model** means the real-number model (model/) with the block
-parameters of that corner and sample, made by the same run. **Extracted** means the run
-simulates the drawn CDAC core's extracted netlist (capacitance only; `signoff extract`) with the other blocks as
-schematics; **schematic** means no drawn block is in the run. Corners: typ_1v20_27, slow_1v14_m20 (1.14 V,
--20 C), fast_1v26_110 (1.26 V, 110 C); the worst corner's figure is given where a row runs at all three.
+The figures are from CI's `.ci/run` (`make check`) on a clean clone of commit 0d6948e, 2026-12-25, on 8 cores:
+signoff/breve.toml read 39 of 39 rows met there (its faults are below). The final run, on commit FINALCOMMIT, is
+named under *Sign-off*. Transistor simulations in ngspice 45 with the kit's models; **model** means the
+real-number model (model/) with the block parameters of that corner and sample, made by the same run.
+**Extracted** means the run simulates the drawn blocks' extracted netlists (capacitance only; `signoff extract`):
+the CDAC core and the comparator, with the other blocks as schematics; **schematic** means no drawn block is in the
+run. Corners: typ_1v20_27, slow_1v14_m20 (1.14 V, -20 C), fast_1v26_110 (1.26 V, 110 C); the worst corner's
+figure is given where a row runs at all three.
 
 | row (specification) | limit | figure | corners | netlist |
 |---|---|---|---|---|
 | staircase_typ: largest code error, six levels, typical | <= 0.5 LSB | 0 LSB (every code exact, the warm-up word too) | typ | extracted |
 | staircase: largest code error, every corner | <= 1 LSB | 0 LSB at all three (first conversion after each step too) | typ, slow, fast | extracted |
 | staircase_10msps (stretch): 120 MHz clock | <= 1 LSB | 0 LSB | typ | extracted |
-| active_power at 8 MS/s | <= 0.4 mW | 0.227 mW (0.199 slow, 0.262 fast; 0.263 at 120 MHz) | typ | extracted |
-| comp_decision at 1 mV, VCM and VCM +/- 30 mV | <= 2.5 ns | 1.610 ns slow (1.266 typ, 1.135 fast) | all three | schematic |
-| comp_offset_sigma, 30 fixed-seed mismatch samples | <= 5 mV | 1.42 mV (at the comparator input) | typ | schematic |
+| active_power at 8 MS/s | <= 0.4 mW | 0.233 mW (0.205 slow, 0.268 fast; 0.270 at 120 MHz) | typ | extracted |
+| comp_decision at 1 mV on the array's load, VCM and VCM +/- 30 mV | <= 2.5 ns | 1.864 ns slow (1.452 typ, 1.296 fast) | all three | extracted |
+| comp_offset_sigma, 30 fixed-seed mismatch samples | <= 5 mV | 1.12 mV (drawn comparator, dW and dL drawn once a finger; its one-draw-a-device twin below) | typ | extracted |
 | dac_settling, MSB cycle | <= 4 ns | 0.872 ns (in both configurations) | slow | extracted |
-| wake: PD release to the first flagged word within 2 LSB | <= 1000 ns | 638.9 ns at all three (input at code 1023) | all three | extracted |
-| pd_current, clock stopped | <= 5 uA | 1.45 uA | fast | extracted |
+| wake: PD release to the first flagged word within 2 LSB | <= 1000 ns | 638.9 ns at all three (input at code 1023, and at code 0) | all three | extracted |
+| pd_current, clock stopped | <= 5 uA | 1.55 uA | fast | extracted |
 | vcm_stability: VCM buffer phase margin | >= 60 deg | 91.0 deg (all three) | all three | schematic |
-| sndr: SNDR, 3.992 MHz at -0.5 dBFS, 1024 points, 3 mismatch samples a corner | >= 56 dB | 59.28 dB fast (59.60 typ, 59.92 slow; up to 60.13) | all three | model (extracted core) |
-| sndr_stretch (stretch) | >= 59 dB | 59.28 dB: met | all three | model |
+| sndr: SNDR, 3.992 MHz at -0.5 dBFS, 1024 points, 3 mismatch samples a corner | >= 56 dB | 59.24 dB fast (59.68 typ, 60.16 slow, means; up to 60.31) | all three | model (extracted blocks) |
+| sndr_stretch (stretch) | >= 59 dB | 59.24 dB: met | all three | model |
 | model_agreement: model against the transistor staircase, six levels | <= 1 LSB | 0 LSB at all three | all three | model and extracted |
 | logic_bench, logic_bench_conversions: self-checked words | 0 failures, >= 1024 | 0 failures in 1100 conversions (PD and RST_N mid-conversion among them) | - | RTL and model |
 | logic_setup_slack, logic_hold_slack: routed, slow and fast, 5% derate | >= 0 ns | +0.080 ns (slow), +0.112 ns (fast) | - | routed logic |
 | logic_route_violations: route DRC and antenna | 0 | 0 | - | routed logic |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | - | RTL |
 
-The drawn core (signoff/cdac_core.toml, SIGNOFF PASS): DRC 0 errors, LVS matched, area 47 433 um2 (320.8 x
-147.9 um), 2 x 1024 active units and 264 dummies; dac_settling 0.872 ns at slow on its extracted netlist; the
-planted layout fault caught by LVS. doc/cdac_core_layout.png shows it.
+The drawn core (signoff/cdac_core.toml): DRC 0 errors, LVS matched, area 47 433 um2 (320.8 x 147.9 um), 2 x 1024
+active units and 264 dummies; dac_settling 0.872 ns at slow on its extracted netlist; the planted layout fault
+caught by LVS. doc/cdac_core_layout.png shows it.
+
+The drawn comparator (signoff/comp.toml, layout/comp.py): two leaf cells that abut at DP, DN and ACTN,
+mirror-symmetric about one axis. comp_pre (36.06 x 31.36 um, 1 130.8 um2): the input pair in two rows of 14 finger
+pairs with a dummy finger at each row end, the lower row the upper mirrored with the devices exchanged (common
+centroid), in one n-well with its ties; CD1 above and CD2 below, mirrored. comp_latch (24.48 x 29.68 um, 726.6
+um2): the latch pairs cross-coupled across the axis, SA and SB loaded alike. DRC 0 errors and LVS matched for both;
+comp_decision on the extracted comparator 1.864 ns slow, 1.452 typ, 1.296 fast (limit 2.5 ns); the planted
+schematic slip comp_cd1_tenth caught by LVS. It had no estimated wire loads of its own in breve_core to remove (the
+clock line's stays until the macro is assembled). Extracted wiring (`make pex`):
+
+| nets | wiring capacitance | apart |
+|---|---|---|
+| DP, DN in comp_pre | 25.444 fF, 25.450 fF | -0.03 % |
+| DP, DN pins of comp_latch | 1.571 fF, 1.568 fF | +0.18 % |
+| OA, OB | 6.278 fF, 6.252 fF | +0.43 % |
+| SA, SB | 2.973 fF, 2.967 fF | +0.20 % |
+
+On the bench's old load (sources through 330 ohm), the drawn comparator decided in 1.897 ns at slow against its
+schematic's 1.610 (the latch's wiring; design-failures L8); it draws 89 uW at typ (84 on the schematic).
 
 The project's own rows (the plan's block budgets and the design review's runs; they ease nothing):
 
 | own row | budget | figure | netlist |
 |---|---|---|---|
-| swin_tau_mid: input switch tau at mid-rail | <= 100 ps | 83.1 ps slow (65.9 typ, 60.9 fast) | extracted |
-| swin_tau_spread: tau spread over 0..VREF, slow cold | <= 30 ps | 17.1 ps | extracted |
-| swin_track_err: tracking error after a full-scale step | +/- 0.25 LSB | +0.078 LSB fast (-0.009 typ, -0.016 slow) | extracted |
-| swin_sample_offset: TOP's sampled charge against REFH's | +/- 0.25 LSB | +0.097 LSB fast | extracted |
-| swin_sample_offset_mismatch: its sigma, 12 mismatch samples | <= 0.25 LSB | 0.050 LSB | extracted |
-| swin_phase_gaps, swin_drv_gap: PHI_TOP -> TGs -> EN_DRV | >= 100 ps each | 122 ps and 118 ps, fast (159 / 148 typ, 217 / 197 slow) | extracted |
-| swin_dev_volts: largest VGS, VGD or VDS in sw_in (R14) | <= 1.65 V | 1.605 V slow (1.581 typ, 1.516 fast) | extracted |
+| swin_tau_mid: input switch tau at mid-rail | <= 100 ps | 82.4 ps slow (64.8 typ, 59.4 fast) | extracted |
+| swin_tau_spread: tau spread over 2..98 % of VREF, slow cold | <= 30 ps | 19.6 ps | extracted |
+| swin_track_err: tracking error after a full-scale step | +/- 0.25 LSB | +0.064 LSB fast (-0.006 typ, -0.013 slow) | extracted |
+| swin_sample_offset: TOP's sampled charge against REFH's | +/- 0.25 LSB | +0.079 LSB fast | extracted |
+| swin_sample_offset_mismatch: its sigma, 12 mismatch samples | <= 0.25 LSB | 0.033 LSB (the core's switch fingers drawn once each) | extracted |
+| swin_sample_offset_mismatch_schematic: the same, 30 samples, one draw a device (R18) | <= 0.25 LSB | 0.129 LSB | schematic |
+| comp_offset_sigma_schematic: 30 samples, one draw a device (R18) | <= 5 mV | 1.32 mV | schematic |
+| swin_phase_gaps, swin_drv_gap: PHI_TOP -> TGs -> EN_DRV | >= 100 ps each | 145 ps and 120 ps, fast (189 / 151 typ, 257 / 203 slow) | extracted |
+| swin_dev_volts: largest VGS, VGD or VDS in sw_in (R14) | <= 1.65 V | 1.585 V fast (1.570 typ, 1.516 slow) | extracted |
+| swin_vds_on: largest VDS of a conducting sw_in device (R16) | <= 1.32 V | 1.311 V fast (1.285 typ, 1.261 slow) | extracted |
 | dac_dnl_sigma: DNL sigma at the MSB carry, 30 mismatch samples | <= 0.33 LSB | 0.205 LSB | extracted |
 | dac_dnl_nominal: largest DNL at a carry from the array's wiring | <= 0.5 LSB | 0.054 LSB fast (0.050 typ, 0.047 slow) | extracted |
 | vcm_wake_settle: VCM within 10 mV after PD release | <= 450 ns | 358 ns slow (271 typ, 207 fast) | schematic |
 | vcm_kick_error, vcm_kick_slope at the sampling instants | +/- 30 mV, +/- 0.5 mV/ns | -26.2 mV fast (-21.7 typ, +21.8 slow); slope -0.13 mV/ns worst | extracted |
 | vcm_stability_boost: phase margin while boosted (R15) | >= 60 deg | 91.4 deg slow (91.5 typ, 91.7 fast); hand-off step 4.5 mV worst | schematic |
-| comp_noise: .noise estimate referred to the ADC input through alpha (R12) | <= 300 uV | 261 uV fast (208 typ, 172 slow); alpha 0.687-0.689 | extracted (alpha), estimate |
+| comp_noise: .noise estimate referred to the ADC input through alpha (R12) | <= 300 uV | 252 uV fast (200 typ, 165 slow); alpha 0.689-0.692 | extracted, estimate |
+| comp_offset_nominal: the comparator's offset without mismatch, at VIN (R17) | +/- 0.5 LSB | -0.040 LSB fast (-0.019 typ, -0.012 slow) | extracted |
+| model_agreement_nyquist: model against 8 near-Nyquist transistor conversions (R19) | <= 1 LSB | 1 LSB slow (0 typ, 0 fast) | model and extracted |
 | wake_bad_words, wake_bad_words_code0: flagged words > 2 LSB off (R11) | 0 | 0 at every corner, codes 1023 and 0 | extracted |
 | logic_release_failures: PD/RST_N released at 16 clock phases | 0 | 0 (88 698 checks, 362 conversions) | RTL |
 | levels_cover: stuck DAC bits and swapped bit pairs the six levels would miss | 0 | 0 | - |
 
 The four planted faults are caught: tg_before_top_switch (the input switches' command from TRK) by
-swin_phase_gaps; comp_cd1_tenth (one integration capacitor of the comparator at a tenth of its area) by the
-model's sndr; word_before_bit0 (DOUT registered before bit 0 is decided) by the logic bench; and
-twin_switch_22_fingers (a layout slip in the drawn core) by LVS. The crossings
-of the ranges that the three corners leave out (design review R13) are run by `make crossings`, outside CI; their
-table, doc/crossings.md, names its own run (commit 49c34d8): every row met at every crossing, the nearest to its
-budget swin_tau_mid at 92.8 ps (ss, 1.14 V, 110 C).
+swin_phase_gaps, at fast by 2 ps only (97.85 ps against 100; the staged bootstrap of R16 lengthened the normal
+gap); word_before_bit0 (DOUT registered before bit 0 is decided) by the logic bench; twin_switch_22_fingers (a
+layout slip in the drawn core) by LVS; and comp_cd1_tenth (one integration capacitor of the comparator at a tenth
+of its area in the schematic) by LVS in signoff/comp.toml. On the schematic comparator the model's sndr caught
+comp_cd1_tenth; with the comparator drawn the schematic slip no longer reaches any simulation, so the fault that
+must move a figure of the model stands open in `signoff/pending`. The crossings of the ranges that the three
+corners leave out (design review R13) are run by `make crossings`, outside CI; their table, doc/crossings.md,
+names its own run (commit 49c34d8, before this issue's changes): every row met at every crossing then, the nearest
+to its budget swin_tau_mid at 92.8 ps (ss, 1.14 V, 110 C).
 
 Plots: doc/staircase.png (each code read on the six levels, every corner), doc/wake.png (each flagged word's
 error after PD release) and doc/spectrum.png (the model's spectrum at typical), drawn by `make plots`
-(doc/plots.py) from the posts' and the model's outputs of the run above; doc/linearity.png (`make linearity`);
-doc/cdac_core_layout.png (layout/plot.py) and flow/sar_ctrl_routed.png (the routed logic).
+(doc/plots.py) from the posts' and the model's outputs of the run that each names; doc/linearity.png (`make
+linearity`); doc/cdac_core_layout.png and doc/comp_layout.png (layout/plot.py) and flow/sar_ctrl_routed.png (the
+routed logic).
 
 Design notes: doc/datasheet.md (the macro as a user sees it), doc/design_review.rst (every design-review finding,
 its fix and the run that shows it), doc/design-failures.md (each failure met on the way, its cause and fix).
@@ -133,16 +162,20 @@ its fix and the run that shows it), doc/design-failures.md (each failure met on 
 | `make pending` | print signoff/pending |
 
 `make check` is what CI runs (`.ci/run`, which also installs make, Tcl and rsync where missing, checks for Python
-with KLayout's module, Magic and netgen, Verilator, OpenROAD, Yosys and the flow scripts, and prints the wall
-time). A whole `make check` takes about 41 minutes on 8 cores, over the 30 minutes aimed at: 2464 s in the run
-above, of which signoff/breve.toml's spec group took 1881 s and its faults 537 s. What it costs:
-- the four transistor staircases: about 800-1000 s each;
-- the model: each run of the bench `model` takes 120-170 s, nearly all of it its six block runs (sw_in_track
-  alone 60-115 s), and the model itself well under a second. The bench model_agree adds a transistor staircase
-  of its own at each corner (about 1070-1120 s with the machine full); it is queued after the nine SNDR runs,
-  so it ends the spec group;
-- the planted model fault reruns the nine SNDR runs (most of the faults' 537 s);
-- the logic's OpenROAD flow: 60-90 s on two threads.
+with KLayout's module, Magic and netgen, Verilator, OpenROAD, Yosys and the flow scripts, and prints the wall and
+CPU time). Its cost, against the aim of 30 minutes on 8 cores (about 14 400 CPU-s): FINALCOST. Before this issue's
+time cut, a fresh clone's run of 2951d4c took 3088 s and 18 280 CPU-s (doc/design-failures.md, T1 and T2). The
+cut: a largest time step in the whole-converter decks (300 ps) and in five block benches, each kept only where no
+figure moved at any corner; the planted comparator fault moved from nine model runs to LVS. In CI's run on
+0d6948e signoff/breve.toml's spec group took 1413 s of wall time. What it costs, in CPU-s a run (signoff sim on this
+machine, loaded):
+- the whole converter: a staircase pair (96 and 120 MHz) about 1 190 at typ with the drawn comparator (1 134
+  without it, 2 000 before the cut); a wake pair (codes 1023 and 0) about 635; model_agree about 1 000 a corner,
+  nearly all of it its own staircase with the eight near-Nyquist conversions of R19;
+- the model: each run of the bench `model` about 100-115, nearly all of it its seven block runs (sw_in_track
+  30-36 of it), and the model itself well under a second;
+- signoff/mismatch.toml (60 runs on the schematics) 454 (157 s of wall time); signoff/comp.toml 160; signoff/cdac_core.toml 39;
+- the logic's OpenROAD flow: about 130 s of wall time on two threads.
 
 ## Sign-off
 

@@ -12,7 +12,9 @@ Every figure below names its source:
 - **schematic**: transistor runs with no drawn block in them.
 
 The runs are named beside their tables. "CI" is `make check` (`.ci/run`) on a clean clone of commit
-c7101ba, 2026-12-25. Every transistor run is ngspice 45 with the kit's models. An **estimate** says so.
+0d6948e, 2026-12-25, whose signoff/breve.toml met every row; the comparator's own configuration and the
+schematic mismatch rows are from the final run on FINALCOMMIT ("CI final"). Every transistor run is ngspice 45 with
+the kit's models. An **estimate** says so.
 
 ## Ports
 
@@ -101,33 +103,42 @@ Min, typ and max are over the three corners: typ_1v20_27, slow_1v14_m20 (1.14 V,
 |---|---|---|---|---|---|---|
 | resolution | | | 10 | | bit | |
 | conversion rate | CLK 96 MHz (120 MHz) | | 8 (10) | | MS/s | |
-| SNDR | 3.992 MHz, -0.5 dBFS, 1024 points; 3 mismatch samples a corner | 59.28 | 59.77 | 60.13 | dB | model, CI |
-| SFDR | the same | 76.2 | 77.6 | 79.3 | dB | model, CI |
-| ENOB | the same | 9.55 | 9.64 | 9.70 | bit | model, CI |
+| SNDR | 3.992 MHz, -0.5 dBFS, 1024 points; 3 mismatch samples a corner | 59.24 | 59.68 | 60.31 | dB | model, CI |
+| SFDR | the same | 75.6 | 77.9 | 79.0 | dB | model, CI |
+| ENOB | the same | 9.55 | 9.62 | 9.73 | bit | model, CI |
+| offset error, at VIN | the same record; mean (sigma) of 3 mismatch samples: typ, slow, fast | | +0.09 (1.18), -0.00 (1.17), +0.26 (1.22) | | LSB | model, CI |
+| gain error | the same record; mean (sigma): typ, slow, fast | | +0.002 (0.002), +0.003 (0.004), -0.009 (0.002) | | % | model, CI |
 | DNL | typ, slow ramp, 256 hits a code, 3 mismatch samples | -0.24 | | +0.11 | LSB | model, make linearity (commit dc3cc1a) |
 | INL | the same, end-point fit | -0.19 | | +0.15 | LSB | model, make linearity (commit dc3cc1a) |
 | missing codes | the same | | 0 | | | model, make linearity (commit dc3cc1a) |
 | code error, six levels | 96 MHz, every corner; 120 MHz, typ | | 0 | | LSB | extracted, CI |
 | model against the transistors | the six levels, nominal, noise off | | 0 | | LSB | model and extracted, CI |
-| active analog power (VDD + VREF + IBIAS) | 8 MS/s | 0.199 | 0.227 | 0.262 | mW | extracted, CI |
-| power-down current | fast, clock stopped | | | 1.45 | uA | extracted, CI |
+| active analog power (VDD + VREF + IBIAS) | 8 MS/s | 0.205 | 0.233 | 0.268 | mW | extracted, CI |
+| power-down current | fast, clock stopped | | | 1.55 | uA | extracted, CI |
 | wake: PD release to the first flagged word | VCM from 0 V | | 638.9 | | ns | extracted, CI |
-| comparator decision at 1 mV | worst of VCM and VCM +/- 30 mV | 1.14 | 1.27 | 1.61 | ns | schematic, CI |
-| comparator offset sigma, at its input | typ, 30 mismatch samples | | 1.42 | | mV | schematic, CI |
-| comparator noise, at VIN | .noise, through alpha: **estimate** | 172 | 208 | 261 | uV rms | extracted (alpha), CI |
-| kT/C of the top plate and the hold, at VIN | .noise of the extracted core, through alpha | 79 | 88 | 103 | uV rms | extracted, CI (model bench) |
+| comparator decision at 1 mV | on the array's load; worst of VCM and VCM +/- 30 mV | 1.30 | 1.45 | 1.86 | ns | extracted, CI |
+| comparator offset sigma, at its input | typ, 30 mismatch samples, one draw a device (the schematic) | | 1.32 | | mV | schematic, CI final |
+| the same, drawn comparator | typ, 30 mismatch samples, dW and dL drawn once a finger (reads low, R18) | | 1.12 | | mV | extracted, CI |
+| comparator offset without mismatch, at VIN | every corner | -0.040 | -0.019 | -0.012 | LSB | extracted, CI (model_agree) |
+| comparator noise, at VIN | .noise, through alpha: **estimate** | 165 | 200 | 252 | uV rms | extracted, CI |
+| kT/C of the top plate and the hold, at VIN | .noise of the extracted core, through alpha | 78 | 88 | 103 | uV rms | extracted, CI (model bench) |
 | MSB-cycle DAC settling to 0.5 LSB | slow | | | 0.87 | ns | extracted, CI |
-| DNL sigma at the MSB carry | typ, 30 mismatch samples | | 0.205 | | LSB | extracted, CI |
-| input tracking time constant, mid-rail | the array alone | 60.9 | 65.9 | 83.1 | ps | extracted, CI |
+| DNL sigma at the MSB carry | typ, 30 mismatch samples, one draw a unit capacitor | | 0.205 | | LSB | extracted, CI |
+| top switch against its twin, sampled-offset sigma at VIN | typ, 30 samples, one draw a device | | 0.129 | | LSB | schematic, CI final |
+| input tracking time constant, mid-rail | the array alone | 59.4 | 64.8 | 82.4 | ps | extracted, CI |
 | VCM buffer phase margin | normal and boosted | 91.0 | | | deg | schematic, CI |
 
 - **Columns:** for SNDR, SFDR and ENOB, typ is the mean of the typical corner's three samples; min and max
-  are over all nine runs. The worst SNDR, 59.28 dB, is at fast, where the comparator is noisiest.
+  are over all nine runs. The worst SNDR, 59.24 dB, is at fast, where the comparator is noisiest.
+- **Offset and gain error** (design review R17) come from the SNDR record: the mean code against an ideal
+  quantiser's 511.5, and the sine's amplitude against its own. The offset is the comparator's, from its mismatch
+  run, through alpha; three samples a corner give only a rough spread, and the model draws it on the drawn comparator (read low, R18).
+  Untrimmed, plan on +/-4.9 LSB (3 sigma of the schematic's 1.32 mV through alpha 0.69).
 - **Attenuation:** the array's 0.97 pF attenuation capacitor keeps the top plate above VSS, so alpha is about
   0.69. The comparator's offset and noise therefore count 1/alpha = 1.45 times at the input.
-- **Comparator:** it draws 84 uW at typ (71 at slow, 101 at fast) at 96 MHz, with CMP toggling every cycle. Its
-  input loads TOP, and alike REFH, with 178 fF while evaluating and 79 fF in reset, at typ. These figures are
-  schematic, from CI's comp_decision and comp_noise runs.
+- **Comparator:** drawn, it draws 89 uW at typ (77 at slow, 106 at fast) at 96 MHz, with CMP toggling every
+  cycle. Its input loads TOP, and alike REFH, with 190 fF while evaluating, at typ. These figures are extracted,
+  from CI's comp_decision and comp_noise runs.
 
 ## The model and its SNDR
 
@@ -156,15 +167,19 @@ The bench then converts a coherent 1024-point sine of 511 cycles and scores it w
 
 | parameter, nominal | typ | slow | fast | source |
 |---|---|---|---|---|
-| alpha (the comparator evaluating) | 0.688 | 0.689 | 0.687 | extracted, CI (model_agree) |
-| comparator noise at VIN, n_comp (**estimate**) | 208 | 172 | 261 | uV rms, extracted (alpha), CI |
-| kT/C at VIN, n_ktc | 88 | 79 | 103 | uV rms, extracted, CI |
-| decision time at 1 mV, t_dec | 1.227 | 1.531 | 1.121 | ns, schematic, CI |
-| regeneration, tau_regen | 107 | 138 | 129 | ps, schematic, CI |
-| DAC settling, tau_dac | 84 | 126 | 130 | ps, extracted, CI |
+| alpha (the comparator evaluating) | 0.691 | 0.692 | 0.690 | extracted, CI (model_agree) |
+| comparator noise at VIN, n_comp (**estimate**) | 200 | 165 | 252 | uV rms, extracted, CI |
+| kT/C at VIN, n_ktc | 88 | 78 | 103 | uV rms, extracted, CI |
+| decision time at 1 mV, t_dec | 1.428 | 1.816 | 1.287 | ns, extracted, CI |
+| regeneration, tau_regen | 123 | 169 | 144 | ps, extracted, CI |
+| DAC settling, tau_dac | 84 | 126 | 117 | ps, extracted, CI |
+| CLK edge to the top switch opening, t_samp | 1070 | 1150 | 1019 | ps, extracted, CI |
+| sampling error after a full-scale step, up; down | +0.003; +0.002 | -0.007; -0.005 | -0.007; +0.079 | LSB, extracted, CI |
 
 The model with nominal parameters and noise off reads the transistor staircase's codes on the six levels
-exactly at every corner (bench model_agree; row model_agreement).
+exactly at every corner (bench model_agree; row model_agreement). On eight conversions of a full-scale 3.992 MHz
+sine after the staircase, steps of 0.89 VREF alternately up and down, it reads every code at typ and fast and is
+1 LSB off at slow (row model_agreement_nyquist, at most 1 LSB; design review R19).
 
 DNL and INL come from a 262 144-conversion ramp through the model: doc/linearity.md.
 
