@@ -38,7 +38,7 @@ def staircase(label):
         ax.plot([x + 0.1 * (k - 1) for x in n], [int(r[2]) for r in rows], "o", ms=4, mfc="none", label=f"DOUT, {corner}")
     ax.set_xlabel("flagged conversion")
     ax.set_ylabel("code")
-    ax.set_title(f"Staircase, whole converter, 96 MHz (transistors, CDAC core extracted; {label})", fontsize=8)
+    ax.set_title(f"Staircase, whole converter, 96 MHz (transistors, drawn blocks extracted; {label})", fontsize=8)
     ax.legend(fontsize=7, loc="center right")
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -61,7 +61,7 @@ def wake(label):
     ax.set_xlim(0, 1100)
     ax.legend(fontsize=6, ncol=2)
     ax.grid(alpha=0.3)
-    ax.set_title(f"Wake from power-down, VCM from 0 V (transistors, CDAC core extracted; {label})", fontsize=8)
+    ax.set_title(f"Wake from power-down, VCM from 0 V (transistors, drawn blocks extracted; {label})", fontsize=8)
     fig.tight_layout()
     fig.savefig(ROOT / "doc" / "wake.png")
 

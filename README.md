@@ -15,7 +15,8 @@ LVS-matched: the CDAC core (the unit arrays on TOP and REFH and the two top-plat
 and the comparator (layout/comp.py); every bench that uses them simulates their extracted netlists. The drivers,
 the VCM buffer and the input switches are drawn next, then the macro is assembled (`signoff/pending`). The
 real-number model (model/) gives the SNDR from block runs at each corner; the SAR logic has a self-checking bench
-around the model and goes through the kit's OpenROAD flow (flow/). All four planted faults are caught. CIRUN_STATUS
+around the model and goes through the kit's OpenROAD flow (flow/). All four planted faults are caught. In CI's run on commit a8dc122 all four configurations read SIGNOFF PASS (see
+*Sign-off*).
 
 ## Block diagram
 
@@ -42,9 +43,8 @@ Every logic signal enters and leaves the analog blocks through a kit sg13g2 buff
 
 ## Results
 
-The figures are from CI's `.ci/run` (`make check`) on a clean clone of commit 0d6948e, 2026-12-25, on 8 cores:
-signoff/breve.toml read 39 of 39 rows met there (its faults are below). The final run, on commit FINALCOMMIT, is
-named under *Sign-off*. Transistor simulations in ngspice 45 with the kit's models; **model** means the
+The figures are from CI's `.ci/run` (`make check`) on a clean clone of commit a8dc122, 2026-12-25, on 8 cores: wall
+time 1526 s, 9 409 CPU-s, every configuration SIGNOFF PASS (CI's earlier run on 0d6948e read the same rows). Transistor simulations in ngspice 45 with the kit's models; **model** means the
 real-number model (model/) with the block parameters of that corner and sample, made by the same run.
 **Extracted** means the run simulates the drawn blocks' extracted netlists (capacitance only; `signoff extract`):
 the CDAC core and the comparator, with the other blocks as schematics; **schematic** means no drawn block is in the
@@ -163,11 +163,12 @@ its fix and the run that shows it), doc/design-failures.md (each failure met on 
 
 `make check` is what CI runs (`.ci/run`, which also installs make, Tcl and rsync where missing, checks for Python
 with KLayout's module, Magic and netgen, Verilator, OpenROAD, Yosys and the flow scripts, and prints the wall and
-CPU time). Its cost, against the aim of 30 minutes on 8 cores (about 14 400 CPU-s): FINALCOST. Before this issue's
+CPU time). Its cost, against the aim of 30 minutes on 8 cores (about 14 400 CPU-s): 1526 s of wall time and 9 409 CPU-s (user 9 346, system 63: `.ci/run`'s times) in
+the run above. Before this issue's
 time cut, a fresh clone's run of 2951d4c took 3088 s and 18 280 CPU-s (doc/design-failures.md, T1 and T2). The
 cut: a largest time step in the whole-converter decks (300 ps) and in five block benches, each kept only where no
-figure moved at any corner; the planted comparator fault moved from nine model runs to LVS. In CI's run on
-0d6948e signoff/breve.toml's spec group took 1413 s of wall time. What it costs, in CPU-s a run (signoff sim on this
+figure moved at any corner; the planted comparator fault moved from nine model runs to LVS. In the run above
+signoff/breve.toml's spec group took 1358 s of wall time and its faults 21 s. What it costs, in CPU-s a run (signoff sim on this
 machine, loaded):
 - the whole converter: a staircase pair (96 and 120 MHz) about 1 190 at typ with the drawn comparator (1 134
   without it, 2 000 before the cut); a wake pair (codes 1023 and 0) about 635; model_agree about 1 000 a corner,
@@ -184,10 +185,12 @@ Icarus Verilog 13, Verilator 5 (the model and the logic bench), OpenROAD and Yos
 in `$FLOW_HOME` (the logic's flow), tclsh with tcltest, Python with KLayout's module (`$PYTHON_EXE`) for the layout script, Magic and
 netgen (which signoff's LVS and extraction run), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every bench at
 every corner and holds each figure to the specification's locked rows (signoff/breve.limits.toml and, for the drawn
-core, signoff/cdac_core.limits.toml, equal copies of the shared lock). Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
-that everything that failed stands in `signoff/pending` with its reason. In the run above, both configurations
-read SIGNOFF PASS: signoff/breve.toml (36 of 36 rows met, 3 of 3 faults caught) and signoff/cdac_core.toml (DRC,
-LVS, extraction, its row and its layout fault).
+blocks, signoff/cdac_core.limits.toml and signoff/comp.limits.toml; equal copies of the shared lock, with the
+locked files of the blocks still to draw). Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
+SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. In the run above, all
+four configurations read SIGNOFF PASS: signoff/breve.toml (39 of 39 rows met, 2 of 2 faults caught),
+signoff/cdac_core.toml and signoff/comp.toml (DRC, LVS, extraction, their rows and their faults), and
+signoff/mismatch.toml (2 of 2 rows met).
 
 The project writes no copy of a check that signoff makes. The specification's own scripts for the latch-up tie
 distance (LU.b) and the wide-metal spacing rules are therefore not built; signoff's DRC runs the kit's KLayout deck,

@@ -12,9 +12,8 @@ Every figure below names its source:
 - **schematic**: transistor runs with no drawn block in them.
 
 The runs are named beside their tables. "CI" is `make check` (`.ci/run`) on a clean clone of commit
-0d6948e, 2026-12-25, whose signoff/breve.toml met every row; the comparator's own configuration and the
-schematic mismatch rows are from the final run on FINALCOMMIT ("CI final"). Every transistor run is ngspice 45 with
-the kit's models. An **estimate** says so.
+a8dc122, 2026-12-25, in which every configuration read SIGNOFF PASS. Every transistor run is ngspice 45 with the
+kit's models. An **estimate** says so.
 
 ## Ports
 
@@ -117,14 +116,14 @@ Min, typ and max are over the three corners: typ_1v20_27, slow_1v14_m20 (1.14 V,
 | power-down current | fast, clock stopped | | | 1.55 | uA | extracted, CI |
 | wake: PD release to the first flagged word | VCM from 0 V | | 638.9 | | ns | extracted, CI |
 | comparator decision at 1 mV | on the array's load; worst of VCM and VCM +/- 30 mV | 1.30 | 1.45 | 1.86 | ns | extracted, CI |
-| comparator offset sigma, at its input | typ, 30 mismatch samples, one draw a device (the schematic) | | 1.32 | | mV | schematic, CI final |
+| comparator offset sigma, at its input | typ, 30 mismatch samples, one draw a device (the schematic) | | 1.32 | | mV | schematic, CI |
 | the same, drawn comparator | typ, 30 mismatch samples, dW and dL drawn once a finger (reads low, R18) | | 1.12 | | mV | extracted, CI |
 | comparator offset without mismatch, at VIN | every corner | -0.040 | -0.019 | -0.012 | LSB | extracted, CI (model_agree) |
 | comparator noise, at VIN | .noise, through alpha: **estimate** | 165 | 200 | 252 | uV rms | extracted, CI |
 | kT/C of the top plate and the hold, at VIN | .noise of the extracted core, through alpha | 78 | 88 | 103 | uV rms | extracted, CI (model bench) |
 | MSB-cycle DAC settling to 0.5 LSB | slow | | | 0.87 | ns | extracted, CI |
 | DNL sigma at the MSB carry | typ, 30 mismatch samples, one draw a unit capacitor | | 0.205 | | LSB | extracted, CI |
-| top switch against its twin, sampled-offset sigma at VIN | typ, 30 samples, one draw a device | | 0.129 | | LSB | schematic, CI final |
+| top switch against its twin, sampled-offset sigma at VIN | typ, 30 samples, one draw a device | | 0.129 | | LSB | schematic, CI |
 | input tracking time constant, mid-rail | the array alone | 59.4 | 64.8 | 82.4 | ps | extracted, CI |
 | VCM buffer phase margin | normal and boosted | 91.0 | | | deg | schematic, CI |
 
@@ -206,6 +205,8 @@ How each block works. Figures here are the design's hand values, not runs, excep
 | part | area | source, run |
 |---|---|---|
 | CDAC core, drawn (both unit arrays, attenuation capacitors, hold return, top switch and twin) | 47 433 um2 (320.8 x 147.9 um) | layout/cdac_core.py; DRC 0, LVS matched, CI |
+| comparator, drawn: comp_pre (input pair, tail, resets, CD1 and CD2) | 1 130.8 um2 (36.06 x 31.36 um) | layout/comp.py; DRC 0, LVS matched, CI |
+| comparator, drawn: comp_latch (clock gating, latch, SR latch), abutting comp_pre | 726.6 um2 (24.48 x 29.68 um) | layout/comp.py; DRC 0, LVS matched, CI |
 | SAR logic, routed (rtl/sar_ctrl.sv, the kit's OpenROAD flow) | die 12 982 um2 (113.9 x 113.9 um), core 5 915 um2; 175 cells, 47 flip-flops | make logic-flow, CI |
 
 The rest of the macro (sw_in, cdac_drv, vcm_buf) is not drawn yet; its wire loads are estimates in the
