@@ -445,15 +445,21 @@ m2(lat, XM + 0.8, yg, IN[0] + 0.5)      # 0.17 um2 (M2.d)
 cut(lat, 'v2', XM + 0.8, IN[0])
 
 
+def inverter(c, wp, wn, x, out, inn, mid):
+    """A static inverter of one finger a side at x: output strip, rail ties, gates joined on track mid."""
+    p = Mos(c, 'pmos', wp, 0.13, 1, x, YP)
+    n = Mos(c, 'nmos', wn, 0.13, 1, x, YN)
+    strip(c, p, 0, out)
+    tie(c, p, 1, YT + 0.5)
+    strip(c, n, 0, inn)
+    tie(c, n, 1, 0.0)
+    pn(c, p, 0, n, 0, mid)
+    return p, n
+
+
 def gating(c, x0):
     """Clock gating (top half): ACT = NOR(CLK, ENB), ENB = NAND(CMP_EN, PDB), PDB = NOT PD, ACTN = NOT ACT."""
-    pdp = Mos(c, 'pmos', 0.5, 0.13, 1, x0, YP)
-    pdn = Mos(c, 'nmos', 0.3, 0.13, 1, x0, YN)
-    strip(c, pdp, 0, OUTT[0])
-    tie(c, pdp, 1, YT + 0.5)
-    strip(c, pdn, 0, IN[1])
-    tie(c, pdn, 1, 0.0)
-    pn(c, pdp, 0, pdn, 0, MID[0])
+    pdp, pdn = inverter(c, 0.5, 0.3, x0, OUTT[0], IN[1], MID[0])
     enp = Mos(c, 'pmos', 1, 0.13, 2, x0 + 1.6, YP)
     enn = Mos(c, 'nmos', 1, 0.13, 2, x0 + 1.6, YN)
     strip(c, enp, 0, OUTT[1])
@@ -479,13 +485,7 @@ def gating(c, x0):
     pn(c, norp, 1, norna, 0, MID[4])
     gate(c, norp, 2, -1, MID[4])
     pn(c, norp, 3, nornb, 0, MID[3])
-    aip = Mos(c, 'pmos', 2, 0.13, 1, x0 + 6.7, YP)
-    ain = Mos(c, 'nmos', 2, 0.13, 1, x0 + 6.7, YN)
-    strip(c, aip, 0, OUTT[4])
-    tie(c, aip, 1, YT + 0.5)
-    strip(c, ain, 0, IN[3])
-    tie(c, ain, 1, 0.0)
-    pn(c, aip, 0, ain, 0, MID[5])
+    aip, ain = inverter(c, 2, 2, x0 + 6.7, OUTT[4], IN[3], MID[5])
     # Tracks and risers: PD, CMP_EN, CLK and act_x alone; PDB, ENB, ACT and ACTN across the channels.
     track(c, MID[0], pdp.g(0) - 0.3, pdp.g(0) + 0.3)      # 0.18 um2 (M3.d)
     track(c, MID[1], enp.g(0) - 0.3, enp.g(0) + 0.3)
