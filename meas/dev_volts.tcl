@@ -35,15 +35,22 @@ proc ::breve::devv::devices {path cell} {
     return [list $ports $devs]
 }
 
-# The worst terminal pair: returns {volts device pair} over gs, gd, ds, and the worst junction {volts device pair}
-# over db, sb.
-proc ::breve::devv::worst {record ports devs} {
+# Each node of the devices with its column of the record: p_NODE for a port, n_NODE for an inner node; a node
+# missing fails.
+proc ::breve::devv::columns {record ports devs} {
     set col {}
     foreach node [lsort -unique [concat {*}[lmap d $devs { lrange $d 1 4 }]]] {
         set key [expr {$node in $ports ? "p_$node" : "n_$node"}]
         if {![dict exists $record $key]} { error "node $node of the cell is not in the record (as $key)" }
         dict set col $node [dict get $record $key]
     }
+    return $col
+}
+
+# The worst terminal pair: returns {volts device pair} over gs, gd, ds, and the worst junction {volts device pair}
+# over db, sb.
+proc ::breve::devv::worst {record ports devs} {
+    set col [columns $record $ports $devs]
     set best {0 - -}
     set bestj {0 - -}
     foreach d $devs {
@@ -68,17 +75,12 @@ proc ::breve::devv::worst {record ports devs} {
 # {volts device time}. Every device needs its current (i_DEVICE); a record in which no device conducts fails.
 proc ::breve::devv::vds_on {record ports devs {ion 1e-6}} {
     set t [dict get $record time]
+    set col [columns $record $ports $devs]
     set best {}
     foreach d $devs {
         lassign $d name dn gn sn bn
-        set cols {}
-        foreach node [list $dn $sn] {
-            set key [expr {$node in $ports ? "p_$node" : "n_$node"}]
-            if {![dict exists $record $key]} { error "node $node of the cell is not in the record (as $key)" }
-            lappend cols [dict get $record $key]
-        }
         if {![dict exists $record i_$name]} { error "device $name has no drain current in the record (as i_$name)" }
-        foreach x $t vd [lindex $cols 0] vs [lindex $cols 1] i [dict get $record i_$name] {
+        foreach x $t vd [dict get $col $dn] vs [dict get $col $sn] i [dict get $record i_$name] {
             if {abs($i) > $ion && ($best eq "" || abs($vd - $vs) > [lindex $best 0])} {
                 set best [list [expr {abs($vd - $vs)}] $name $x]
             }
