@@ -3,6 +3,7 @@
 * 0's centre, so the MSB trial moves TOP the most (~0.54 V). Prints step_mv, alpha and t_settle_ns.
 * The blocks other than cdac_core from these files where it alone is a cell (signoff/cdac_core.toml).
 .include ../spice/sw_in.spice
+.include ../spice/vin_cap.spice
 .include ../spice/cdac_drv.spice
 .include ../spice/comp_pre.spice
 .include ../spice/vcm_buf_core.spice
@@ -37,6 +38,7 @@ vd0 dlo 0 0
 xbdl dl dlo dvdd 0 sg13g2_buf_2
 
 xsw vin bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 trk 0 phi_top en_drv vdd 0 sw_in
+xvc vin 0 vin_cap                                 $ the input reservoir, 7.5 pF on VIN
 xdrv dl dl dl dl dl dl dl dl dl d9 en_drv bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 vref vdd 0 cdac_drv
 xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 top refh vcm phi_top 0 cdac_core
 * The comparator's first stage as the array's load, in reset (ACTN high: tail off, DP and DN at VSS).

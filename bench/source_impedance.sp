@@ -43,6 +43,7 @@ vrm rm_src 0 0.1
 xrm rm_src 0 0 rppd w={wsrc} l={lsrc}
 
 xsw vin bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 trk pd phi_top en_drv vdd 0 sw_in
+xvc vin 0 vin_cap                                 $ the input reservoir, 7.5 pF on VIN
 xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 top refh vcm phi_top 0 cdac_core
 
 .csparam vddc = {vdd}

@@ -5,6 +5,7 @@
 * gates. Prints t_samp_ps, from the start of the CLK edge to PHI_TOP falling through vdd/2 (bottom-plate sampling:
 * the top plate's charge is kept from there), and t_trk_ps, to TRK falling; the model's sampling instant (R19).
 .include ../spice/sw_in.spice
+.include ../spice/vin_cap.spice
 .include ../spice/comp_latch.spice
 .param t0=10n
 
@@ -35,6 +36,7 @@ xrvcm vcm_src vcm 0 rppd w=8u l=1.27u
 xcen en_drv 0 cap_cmim w=8u l=8u
 
 xsw vin bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 trk 0 phi_top en_drv vdd 0 sw_in
+xvc vin 0 vin_cap                                 $ the input reservoir, 7.5 pF on VIN
 xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 top refh vcm phi_top 0 cdac_core
 xwphi phi_top 0 cparasitic c=20f
 xwen en_drv 0 cparasitic c=15f

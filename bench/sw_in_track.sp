@@ -24,6 +24,7 @@ xrvcm vcm_src vcm 0 rppd w=8u l=1.27u              $ 50 ohm: the VCM buffer's ou
 xcen en_drv 0 cap_cmim w=8u l=8u                   $ 97 fF: ten driver enables
 
 xsw vin bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 trk pd phi_top en_drv vdd_sw 0 sw_in
+xvc vin 0 vin_cap                                 $ the input reservoir, 7.5 pF on VIN
 xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 top refh vcm phi_top 0 cdac_core
 * A second array, its top switch off, measures the array's attenuation alpha = dTOP/dBP (cdac_core's attenuation
 * capacitor and the switch's junction): its bottom plates step by 0.1 V at 200 ns.

@@ -50,6 +50,7 @@ xbd1 d1 dhs dvdd 0 sg13g2_buf_2
 xbd0 d0 dhs dvdd 0 sg13g2_buf_2
 
 xsw vin bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 trk 0 phi_top en_drv vdd 0 sw_in
+xvc vin 0 vin_cap                                 $ the input reservoir, 7.5 pF on VIN
 xdrv d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 en_drv bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 vref vdd 0 cdac_drv
 xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 top refh vcm phi_top 0 cdac_core
 * The comparator's first stage as the array's load, in reset (ACTN high: tail off, DP and DN at VSS).

@@ -45,8 +45,9 @@ xbd2 d2 d2_l DVDD VSS sg13g2_buf_2
 xbd1 d1 d1_l DVDD VSS sg13g2_buf_2
 xbd0 d0 d0_l DVDD VSS sg13g2_buf_2
 
-* --- The five analog blocks ---
+* --- The five analog blocks and the input reservoir ---
 xsw VIN bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 trk pd_a phi_top en_drv VDD VSS sw_in
+xvc VIN VSS vin_cap                        $ the input reservoir at the VIN pin, 7.5 pF
 xdrv d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 en_drv bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 VREF VDD VSS cdac_drv
 xdac bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 top refh vcm phi_top VSS cdac_core
 xcpre top refh actn dp dn VDD VSS comp_pre                 $ comparator, stage 1

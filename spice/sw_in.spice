@@ -99,7 +99,4 @@ xwn w y VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1          $ fall of w (track end):
 xwp w y VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 xenp EN_DRV w VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4   $ EN_DRV rise: 0.1 pF of driver enables in ~60 ps at slow
 xenn EN_DRV w VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2    $ EN_DRV fall (track start)
-* ---------------------------------------------------------------- input reservoir
-xcin1 VIN VSS cap_cmim w=50u l=50u   $ 3.75 pF (kit's largest MIM): 7.5 pF, AC ground at the sampling edge (C7)
-xcin2 VIN VSS cap_cmim w=50u l=50u   $ the second half; linear RC with the source: no distortion
 .ends sw_in
