@@ -3,7 +3,7 @@
 * up (track 23-43.84 ns) and down (53.84-74.68 ns), a 20 mV/ns ramp 0 -> vdd -> 0 from 88 ns, PD high at 222 ns.
 * Prints, in ps: tau_fNN_ps (at NN % of VDD) and tau_samp_fNN_ps (the sampling lag), tau_mid_ps, tau_spread_ps, tau_{msb,lsb,src}_mid_ps and the phase gaps
 * t_*_ps; in LSB: track_err_lsb, top_res_lsb, samp_err_lsb (the larger), samp_err_up_lsb and samp_err_dn_lsb (after
-* the up and the down step); pd_*_mv, pd_h_v, i_pd_swin_ua; and dev_volts.dat (every node of sw_in and every
+* the up and the down step); in V: g_boost_mid_v (g - VIN at mid-rail), pd_h_v; pd_*_mv, i_pd_swin_ua; and dev_volts.dat (every node of sw_in and every
 * device's drain current) for meas/dev_volts.tcl.
 
 .param s_ramp = 20e6
@@ -42,16 +42,15 @@ xdaca ba ba ba ba ba ba ba ba ba ba ba topa refha vcm 0 0 cdac_core
 .control
 save v(topa) v(xdac.hb) v(vsrc) v(vin) v(top) v(refh) v(trk) v(pd) v(phi_top) v(en_drv) v(xsw.g) v(xsw.h) i(vsw)
 + v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bp5) v(bp6) v(bp7) v(bp8) v(bp9) v(bp10) v(vdd_sw)
-* sw_in's inner nodes, once: saved here, written for meas/dev_volts.tcl after the run
-set swnodes = ( cbn cbp g gx h hc hcm hg hgm pdb s s1 s1m s3 s3m1 s3m2 t tgb tgm w x xm1 xm2 y ym z )
+* sw_in's devices and inner nodes as this run has them (the schematic's, or the extracted layout's fingers, which
+* the extraction renumbers): swn, swp and swnodes from the netlist, by meas/sw_devices.tcl
+shell tclsh $ROOT/meas/sw_devices.tcl sw_in sw_devices.cir
+source sw_devices.cir
+* its inner nodes, saved here, written for meas/dev_volts.tcl after the run
 foreach n $swnodes
   save v(xsw.$n)
 end
-* sw_in's devices, once: each drain current (the PSP's ids) saved for the conducting VDS (R16)
-set swn = ( xn9 xn8 xn7 xn6 xn5 xn4 xn3 xn2 xn1 xn0 xnd xmni xmnb xmzk xmzf xmgc xmgd xmsn xpdn xs1n1 xs1n2
-+ xs3n1 xs3n2 xs3n3 xphn xtgn1 xtgn2 xtn xhn xhgn xhgk xhcn xhcs xhck xxn1 xxn2 xxn3 xyn1 xyn2 xwn xenn )
-set swp = ( xp9 xp8 xp7 xp6 xp5 xp4 xp3 xp2 xp1 xp0 xpd xmpc xmpt xmzp xsk xpdp xs1p1 xs1p2 xs3p1 xs3p2 xs3p3 xphp
-+ xtgp1 xtgp2 xtp xhp xhgp xhgq xhcp xhcq xxp1 xxp2 xxp3 xyp1 xyp2 xwp xenp )
+* every device's (or finger's) drain current, the PSP's ids, for the conducting VDS (R16)
 set idn = .nsg13_lv_nmos[ids]
 set idp = .nsg13_lv_pmos[ids]
 foreach d $swn
@@ -263,6 +262,11 @@ let tau_src_mid_ps = 0.5*((vsu - bu)/su + (bd - vsd)/sd)*1e12
 let tau_up_mid_ps = (lv - bu)/su*1e12
 let tau_dn_mid_ps = (bd - lv)/sd*1e12
 print tau_mid_ps tau_msb_mid_ps tau_lsb_mid_ps tau_src_mid_ps tau_up_mid_ps tau_dn_mid_ps
+* the boost that the g line's capacitance leaves: g - VIN at mid-rail, mean of the two ramps
+meas tran gmu find v(xsw.g) at=$&tu
+meas tran gmd find v(xsw.g) at=$&td
+let g_boost_mid_v = 0.5*(gmu + gmd) - lv
+print g_boost_mid_v
 let tau_spread_ps = tmax - tmin
 print tau_spread_ps
 

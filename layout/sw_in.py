@@ -37,10 +37,10 @@ NROW = [
     ('xhck', 0.5, 1, 'VSS', 'tgb', 'hcm'), ('xhcn', 4, 1, 'hcm', 't', 'hc'), ('xxn3', 6, 2, 'VSS', 'pdb', 'xm2'),
     ('xxn2', 6, 2, 'xm2', 's1', 'xm1'), ('xxn1', 6, 2, 'xm1', 'h', 'x'), ('xyn1', 1.5, 1, 'VSS', 'x', 'y'),
     ('xyn2', 0.5, 1, 'VSS', 's', 'y'), ('xwn', 4, 1, 'VSS', 'y', 'w'), ('xenn', 8, 2, 'VSS', 'w', 'EN_DRV'),
-    # bootstrap
-    ('xmsn', 2, 1, 's', 'VDD', 'g'), ('xmzk', 1, 1, 'cbn', 't', 'z'), ('xmzf', 0.3, 1, 'cbn', 'g', 'z'),
-    ('xmnb', 24, 8, 'VSS', 'hc', 'cbn'), ('xmni', 6, 2, 'cbn', 'g', 'VIN'), ('xmgd', 32, 8, 'VSS', 'hg', 'gx'),
-    ('xmgc', 32, 8, 'gx', 'VDD', 'g'),
+    # bootstrap: the devices on g last, next to the switches
+    ('xmzk', 1, 1, 'cbn', 't', 'z'), ('xmnb', 24, 8, 'VSS', 'hc', 'cbn'), ('xmgd', 32, 8, 'VSS', 'hg', 'gx'),
+    ('xmgc', 32, 8, 'gx', 'VDD', 'g'), ('xmsn', 2, 1, 's', 'VDD', 'g'), ('xmzf', 0.3, 1, 'cbn', 'g', 'z'),
+    ('xmni', 6, 2, 'cbn', 'g', 'VIN'),
 ]
 PROW = [
     ('xpdp', 1, 1, 'VDD', 'PD', 'pdb'), ('xs1p1', 1, 1, 'VDD', 'TRK', 's1'), ('xs1p2', 1, 1, 'VDD', 'pdb', 's1'),
@@ -197,15 +197,16 @@ def clear(v, n):
 
 def place_riser(n, pref, lo, hi):
     cands = sorted((round(lo + 0.25 + PITCH * k, 3) for k in range(int((hi - lo) / PITCH))), key=lambda v: abs(v - pref))
+    room = 2 * PITCH if n == 'g' else PITCH     # g's riser one pitch clear of its neighbours
     for v in cands:
-        if all(abs(v - t) >= PITCH - 1e-6 for t in taken) and clear(v, n):
+        if all(abs(v - t) >= room - 1e-6 for t in taken) and clear(v, n):
             taken.append(v)
             return v
     raise SystemExit('no room for the riser of ' + n)
 
 
-for n in sorted(need, key=lambda n: (not n.startswith('BP'), n)):
-    xs = sorted(x for v in places[n].values() for x in v)
+for n in sorted(need, key=lambda n: (n != 'g', not n.startswith('BP'), n)):
+    xs = sorted((min(v) + max(v)) / 2 for v in places[n].values())     # each channel's stretch counts once
     lo, hi = -1.0, XR - 0.5
     if n.startswith('BP'):
         lo = BUSX[n] + 0.2
@@ -336,7 +337,7 @@ sw.inst(pcell('ptap1', w='%gu' % (XSW - 1.0 - XL), l='0.78u'), XL, Y_RB)
 sw.inst(pcell('ptap1', w='%gu' % (XR - 0.5 - XL), l='0.78u'), XL, Y_RM)
 segs = [(XL, CBP[0] - WELLGAP + 0.9, 'VDD'), (CBP[0], CBP[1], 'cbp'), (CBP[1] + WELLGAP - 0.9, XR - 0.5, 'VDD')]
 for a, b, n in segs:
-    sw.box('nwell', a - 0.3, Y_NW, b + 0.3, Y_RT + 1.24)
+    sw.box('nwell', a - 0.3, Y_NW if n == 'VDD' else YP - 0.5, b + 0.3, Y_RT + 1.24)   # cbp's: no more than it needs
     sw.inst(pcell('ntap1', w='%gu' % round(b - a, 3), l='1u'), a, Y_RT)
 # pSD over the PMOS row within each well: one implant region, no 0.31 um notches between devices (pSD.b).
 for a, b, n in segs:

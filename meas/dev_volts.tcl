@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval ::breve::devv {}
 
-# The MOS devices of subcircuit cell in a SPICE file: a list of {name d g s b}; continuation lines joined.
+# The MOS devices of subcircuit cell in a SPICE file: a list of {name d g s b model}; continuation lines joined.
 proc ::breve::devv::devices {path cell} {
     if {![file readable $path]} { error "no netlist $path" }
     set f [open $path r]
@@ -27,7 +27,7 @@ proc ::breve::devv::devices {path cell} {
         }
         if {!$inside} continue
         if {[lindex $w 0] eq ".ends"} { set inside 0; break }
-        if {[lsearch -glob $w sg13_*v_?mos] == 5} { lappend devs [lrange $w 0 4] }
+        if {[lsearch -glob $w sg13_*v_?mos] == 5} { lappend devs [lrange $w 0 5] }
     }
     if {$ports eq ""} { error "$path: no subcircuit $cell" }
     if {$inside} { error "$path: subcircuit $cell has no .ends" }

@@ -36,7 +36,7 @@ if {![file executable $model]} { fail "no model $model (make model)" }
 proc slurp {path} { set f [open $path r]; set t [read $f]; close $f; return $t }
 
 # A bench deck as signoff runs it: title line dropped, the deck's own .include of cell files dropped (the
-# cells come from SIGNOFF_NETLIST), breve_core inlined with $ROOT set; params overrides .param lines.
+# cells come from SIGNOFF_NETLIST), breve_core inlined, $ROOT set in every line; params overrides .param lines.
 proc deck {name {params {}}} {
     global root dir stdcells
     set out [slurp $::env(SIGNOFF_HEADER)]
@@ -52,7 +52,7 @@ proc deck {name {params {}}} {
         foreach {p v} $params {
             if {[regexp "^\\.param\\s+$p\\s*=" $line]} { set line ".param $p = $v" }
         }
-        append out $line \n
+        append out [string map [list {$ROOT} $root] $line] \n
     }
     file mkdir [file join $dir blocks]
     set path [file join $dir blocks $name.sp]

@@ -16,7 +16,7 @@ set rec [write ok.dat " time p_a p_g p_vdd p_vss n_n1\n 0 0 0 1.2 0 0\n 1e-9 0 1
 
 test devv-1.1 {the netlist's MOS devices, continuation lines joined} -body {
     lindex [::breve::devv::devices $net tc] 1
-} -result {{xn1 a g n1 vss} {xp1 n1 g vdd vdd}}
+} -result {{xn1 a g n1 vss sg13_lv_nmos} {xp1 n1 g vdd vdd sg13_lv_pmos}}
 
 test devv-1.2 {the worst pair is the NMOS's gate to drain} -body {
     lassign [::breve::devv::devices $net tc] ports devs
