@@ -1,6 +1,4 @@
-* sw_in: bootstrapped input switches VIN -> BP0..BP10 and the interlocked phase generator
-* Ports: VIN BP0..BP10 (BP10: the dummy unit) TRK PD PHI_TOP EN_DRV VDD VSS. At track end PHI_TOP falls, then the
-* TGs open, then EN_DRV rises, each >= 100 ps after the last, by interlock; PD parks all. Every L is 0.13 um.
+* sw_in: bootstrapped input switches and their interlocked phase generator
 
 .subckt sw_in VIN BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BP9 BP10 TRK PD PHI_TOP EN_DRV VDD VSS
 
@@ -59,27 +57,27 @@ xs1n2 s1m pdb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xs3p1 s3 TRK VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2    $ rise of s3 at track end: into the 44 um PHI_TOP driver
 xs3p2 s3 pdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1    $ PD: not timed
 xs3p3 s3 w VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1      $ EN_DRV high holds PHI_TOP low
-xs3n1 s3 TRK s3m1 VSS sg13_lv_nmos w=4u l=0.13u ng=1   $ series stack of three for the track-start fall
+xs3n1 s3 w s3m1 VSS sg13_lv_nmos w=4u l=0.13u ng=1     $ stack of three for the track-start fall; w, the last, on top
 xs3n2 s3m1 pdb s3m2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-xs3n3 s3m2 w VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xs3n3 s3m2 TRK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1   $ TRK at the foot: its rise kicks s3m2, not s3, over VDD (R36)
 xphn PHI_TOP s3 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8 $ the sampling edge: 0.2 pF down in ~50 ps at slow
 xphp PHI_TOP s3 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 $ PHI_TOP rise (track start, not timed): half, for PD leakage
 * tgb = NAND2(PHI_TOP, pdb), t = INV(tgb), h = INV(t)
 xtgp1 tgb PHI_TOP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ weak: sets the >= 100 ps from PHI_TOP to the TGs at ff
 xtgp2 tgb pdb VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1    $ PD opens the TGs
-xtgn1 tgb PHI_TOP tgm VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xtgn2 tgm pdb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xtgn1 tgb pdb tgm VSS sg13_lv_nmos w=2u l=0.13u ng=1    $ pdb on top: PHI_TOP's fall kicks tgm, not tgb, under VSS (R36)
+xtgn2 tgm PHI_TOP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xtn t tgb VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2        $ fall of t (track end): drives h, hg and mzp
 xtp t tgb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 xhp h t VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4         $ rise of h: 26 um of PMOS switch gate, ~40 fF
 xhn h t VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1          $ fall of h (track start): not timed
 * hg = NOR2(t, cbn): mgd pulls g only once cbn is down, so Cb has first carried g down by VIN (R16)
-xhgp hgm t VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8      $ rise of hg: 32 um of mgd gate, ~60 fF; in series, so 32 um
-xhgq hg cbn hgm VDD sg13_lv_pmos w=32u l=0.13u ng=8     $ cbn, the later input, next to hg; as wide as xhgp
+xhgp hg t hgm VDD sg13_lv_pmos w=32u l=0.13u ng=8       $ rise of hg: 32 um of mgd gate, ~60 fF; in series, so 32 um
+xhgq hgm cbn VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8    $ cbn on the VDD side: its 1.26 V fall kicks hgm, not hg (R36)
 xhgn hg t VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2      $ fall of hg (track start): mgd off before Cb lifts g
-xhgk hg cbn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ holds hg low while cbn is high: hg rises at cbn ~0.2 V
+xhgk hg cbn VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1      $ holds hg at VSS while cbn falls: hg above -0.05 V (R36)
 * hc = NAND2(t, s), the hold of cbn: falls only once g is up, so cbn stays at VSS while Cb charges g (R14)
-xhcp hc t VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8       $ rise of hc at track end: ahead of hg, Cb lets go before mgd pulls
+xhcp hc t VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5       $ rise of hc at track end, ahead of hg; 10 um: t's kick into hc (R36)
 xhcq hc s VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        $ second pull-up: holds hc high at track start until g is up
 xhcn hc t hcm VSS sg13_lv_nmos w=4u l=0.13u ng=1        $ fall of hc (track start): not timed
 xhcs hcm s VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1       $ in series; s on the VSS side, so hc's rise never kicks s
@@ -88,13 +86,13 @@ xhck hcm tgb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ holds hcm at VSS in ho
 xxp1 x s1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        $ rise of x (track start): EN_DRV falls first
 xxp2 x h VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xxp3 x pdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ PD forces EN_DRV low
-xxn1 x h xm1 VSS sg13_lv_nmos w=6u l=0.13u ng=2         $ stack of three, 6 um each: the track-end fall; h, the
-xxn2 xm1 s1 xm2 VSS sg13_lv_nmos w=6u l=0.13u ng=2       $ later input, next to x: xm1 never floats below VSS
+xxn1 x h xm1 VSS sg13_lv_nmos w=3u l=0.13u ng=2         $ stack of three for the track-end fall; h, the later input,
+xxn2 xm1 s1 xm2 VSS sg13_lv_nmos w=6u l=0.13u ng=2       $ next to x: xm1 never floats below VSS; 3 um: h's kick into x (R36)
 xxn3 xm2 pdb VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 xyn1 y x VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1       $ fall of y (track start)
-xyn2 y s VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1       $ g still high holds EN_DRV low
-xyp1 y x ym VDD sg13_lv_pmos w=6u l=0.13u ng=2          $ series pair for the track-end rise
-xyp2 ym s VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2        $ s sits at VDD - Vt in track; x is high then: no static path
+xyn2 y s VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1         $ g still high holds EN_DRV low; 2 um holds y against x's kick
+xyp1 ym x VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2        $ series pair for the track-end rise; x, the first to fall, at VDD:
+xyp2 y s ym VDD sg13_lv_pmos w=6u l=0.13u ng=2          $ ym is at VDD when s falls, never kicked over it (R36)
 xwn w y VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1          $ fall of w (track end): into the 28 um EN_DRV driver
 xwp w y VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 xenp EN_DRV w VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4   $ EN_DRV rise: 0.1 pF of driver enables in ~60 ps at slow

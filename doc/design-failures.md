@@ -554,3 +554,17 @@ largest |VDS| of a sw_in device while its |drain current| exceeds 1 uA; limit 1.
 - **Cause:** the sharper t edge takes the next stages further past the rails (Miller), and h then rises only 89 ps
   after PHI_TOP at fast.
 - **Fix:** none: xtgp1 stays 2 um; the longer TRK to EN_DRV and the fault's thin margin are left open.
+
+### 12. 1.3425 V at ff, 1.26 V, -20 C (R36)
+- **Failed:** `signoff sim signoff/breve.toml sw_in_track --corner fast_1v26_110 --schematic --samples 0 --at
+  temp=-20` on c1bab68: vds_on_max_v 1.3425 V (xs3n1), xhgq 1.3404 V at 0.44 mA, xyp1 1.3365, xhcp 1.3244, xxn1
+  1.3204; hg down to -0.163 V. No CI corner reached ff at -20 C.
+- **Cause:** Miller kicks of fast input edges past a rail, each into a node whose holder lets go at that edge: cbn's
+  1.26 V fall into hg through xhgq (held by a 1 um xhgk); TRK's rise into s3 through xs3n1 on top of its stack;
+  PHI_TOP's fall into tgb; ym, between two off PMOS, floated to 1.42 V, so xyp1 turned on with 1.34 V across it.
+- **Fix:** xhgq (cbn) to the VDD side of hg's stack and xhgk 1 -> 5 um: hg no lower than -0.046 V; the late inputs
+  on top of the s3 and tgb stacks (w, pdb), the kicking ones (TRK, PHI_TOP) at the foot; the y pull-up pair swapped,
+  so ym sits at VDD when s falls; xhcp 24 -> 10 um, xxn1 6 -> 3 um, xyn2 0.5 -> 2 um against the rest. Schematic,
+  same command: 1.3102 V at -20 C (xhcp), 1.3004 V at fast 110 C, 1.2837 V slow, 1.2554 V typ, 1.1931 V at ss, 1.14
+  V, 110 C; phase gaps 133 / 113 ps at ff -20 C. A first try with h at the foot of x's stack took xm1 under VSS at
+  PD entry (xxn1 1.599 V): reverted. Rows swin_vds_on_cold and swin_dev_volts_cold run the fast corner at -20 C.
