@@ -41,18 +41,19 @@ limit rests on; **low**, a case that no limit sees yet.
      - TG resistance varies with the input level and distorts a Nyquist input
      - medium
      - bootstrapped NMOS gates (plain TGs could not meet the budget at slow cold)
-     - swin_tau_mid, swin_tau_spread; the near-Nyquist sine run that feeds the model comes with the model (next issue)
+     - swin_tau_mid, swin_tau_spread; the block run sw_in_aperture gives the model its sampling error by level and
+       slope; model_agreement_nyquist
    * - R5
      - LSB decided and word registered on the same edge: every even code reads one high
      - high
      - DOUT <= {D[9:1], CMP} at the edge after cycle 11; levels at code centres
-     - staircase_typ (every code exact); logic_release_failures (each word against the code converted); the logic bench
-       around the model comes with the model
+     - staircase_typ (every code exact); logic_release_failures (each word against the code converted); logic_bench (the
+       self-checking bench around the model)
    * - R6
      - model agreement compared unlike runs
      - medium
      - nominal block parameters for model_agree; mismatch and noise only for the SNDR rows
-     - model_agreement, with the model (next issue; signoff/pending)
+     - model_agreement
    * - R7
      - wake from a discharged VCM misses 1 us
      - high
@@ -63,12 +64,12 @@ limit rests on; **low**, a case that no limit sees yet.
      - high
      - asynchronous assertion, two-flop release; self-correcting ring; EOC and DOUT only for a finished conversion
      - logic_release_failures (16 release phases, PD in every cycle, ring upsets), logic_reset; the flow's recovery and
-       removal constraints come with the flow (next issue)
+       removal timing (logic_setup_slack, logic_hold_slack)
    * - R9
      - d_cosim gives the slow corner zero logic delay
      - medium
      - 0.751 ns clock-to-output on every bridge at every corner (kit slow Liberty x 1.05)
-     - staircase and dac_settling with that delay; logic_setup_slack with the flow (next issue)
+     - staircase and dac_settling with that delay; logic_setup_slack
    * - R10
      - sign-off time over 30 minutes
      - low
@@ -95,7 +96,7 @@ limit rests on; **low**, a case that no limit sees yet.
        integration capacitors 4.5 -> 6 um square (design failures, comparator 7); it costs comparator power, within
        the active-power row
      - comp_noise: the .noise estimate referred to the ADC input through the alpha that the same run measures on the
-       array, at every corner; the model's SNDR rows (next issue)
+       array, at every corner; the model's SNDR rows (sndr, sndr_stretch)
    * - R13
      - the crossings of the ranges were never run (ff at 1.14 V and 110 C, ss at 110 C, passives against transistors)
      - medium
@@ -173,7 +174,7 @@ limit rests on; **low**, a case that no limit sees yet.
      - medium
      - the sign-off time cut first (design failures T1, T2: a largest time step where no figure moves); each new
        configuration and row states its CPU cost in its comment; the area budget is 0.14 mm2 single-channel
-     - the wall and CPU time that .ci/run prints; the assembled macro's area (a later issue)
+     - the wall and CPU time that .ci/run prints; the assembled macro's area (not built yet: breve_macro in signoff/pending)
 
 Mismatch runs where matching matters (fixed seeds, the typical corner): comp_offset_sigma (30 samples),
 dac_dnl_sigma (the CDAC's DNL at the MSB carry with every unit's mismatch, 30 samples), and

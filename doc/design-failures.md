@@ -412,7 +412,7 @@ are extracted wiring capacitance (capacitance only), from the run named in each 
   xmt2 on the axis (no track): OA 6.28, OB 6.25, SA 2.97, SB 2.97 fF; comp_decision 1.4701 / 1.8969 / 1.3049 ns
   (typ / slow / fast, extracted), SIGNOFF PASS.
 
-## Sign-off time (issue 11)
+## Sign-off time (2951d4c to a8dc122)
 
 ### T1. The sign-off took 1.7 times its aim
 - **Failed:** a fresh clone's `.ci/run` of 2951d4c took 3088 s on 8 cores and 18 280 CPU-s, against the aim of
@@ -435,7 +435,7 @@ are extracted wiring capacitance (capacitance only), from the run named in each 
   takes small steps through every edge and decision; 100 ps gains little over 300 ps because there it already sets
   the step. The wake deck at 300 ps, with the drawn comparator extracted: 630-639 CPU-s for its two runs (codes 1023
   and 0) a corner, about 600 each before; t_wake_ns 638.9 and bad_words 0 at every corner, as before.
-  Tried and not kept: KLU in place of SPARSE (6% on the issue's own trial; not run again here, since .noise breaks
+  Tried and not kept: KLU in place of SPARSE (6% in a trial before 2951d4c; not run again here, since .noise breaks
   with it and the decks share one option set). The drawn comparator, 56 finger instances where the schematic had
   two, costs the staircase pair 5% (1 192 against 1 134 CPU-s at typ). Where the rest went, and what was done:
   - the planted comparator fault reran the nine SNDR runs (about 900 CPU-s); with the comparator drawn its
@@ -443,7 +443,7 @@ are extracted wiring capacitance (capacitance only), from the run named in each 
   - sw_in_track ran 18 times a sign-off (three corners, twelve mismatch samples, the model bench's block runs) at
     about 90 CPU-s: T2 cut it to about 33;
   - the model bench's block runs: T2's steps for comp_offset, comp_noise and dac_settling (about 70 CPU-s a run).
-  Added by this issue: model_agree's eight near-Nyquist conversions (R19, about 280 CPU-s a corner at 300 ps),
+  Added in the same span: model_agree's eight near-Nyquist conversions (R19, about 280 CPU-s a corner at 300 ps),
   signoff/mismatch.toml (R18, 454 CPU-s), signoff/comp.toml (160 CPU-s). The result, CI's `.ci/run` on a clean clone of
   a8dc122: 1526 s of wall time and 9 409 CPU-s (bash's times of the check), against 3088 s and 18 280 before; every
   configuration SIGNOFF PASS.
