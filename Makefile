@@ -10,7 +10,9 @@ GDS     := build/layout/cdac_core.gds
 CORECFG := signoff/cdac_core.toml
 COMPGDS := build/layout/comp_pre.gds build/layout/comp_latch.gds
 COMPCFG := signoff/comp.toml
-DRAWN   := $(GDS) $(COMPGDS)
+SWGDS   := build/layout/sw_in.gds build/layout/vin_cap.gds
+SWCFG   := signoff/sw_in.toml
+DRAWN   := $(GDS) $(COMPGDS) $(SWGDS)
 PYTHON_EXE ?= python3
 MODEL   := build/model/tb_model
 LBENCH  := build/model/tb_logic
@@ -24,7 +26,7 @@ help:
 	@echo "make corners CORNER=NAME      the same at a corner (typ_1v20_27, slow_1v14_m20, fast_1v26_110)"
 	@echo "make wake [CORNER=NAME]       power-down release and the first conversions"
 	@echo "make test                     the tcltest suite of the measurements"
-	@echo "make layout                   the drawn blocks from the kit's PCells: $(GDS) $(COMPGDS)"
+	@echo "make layout                   the drawn blocks from the kit's PCells: $(DRAWN)"
 	@echo "make drc | lvs | pex          the drawn blocks through signoff: DRC errors, LVS match, extracted netlists"
 	@echo "make model                    the real-number model at typical: block runs, then SNDR of a 1024-point sine"
 	@echo "make linearity                DNL and INL from a 256-hit-a-code model ramp, three mismatch samples: doc/linearity.md"
@@ -77,8 +79,8 @@ linearity: $(MODEL) $(DRAWN) $(VVP)
 	signoff sim model/long.toml model_linearity --corner $(TYP) --samples 3 -j 3 --out build/linearity
 	$(PYTHON) doc/linearity.py "make linearity, commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
-# --- The drawn blocks (signoff/cdac_core.toml, signoff/comp.toml): layout, DRC, LVS and extraction, judged by signoff ---
-layout: $(GDS) $(COMPGDS)
+# --- The drawn blocks (signoff/cdac_core.toml, comp.toml, sw_in.toml): layout, DRC, LVS and extraction, judged by signoff ---
+layout: $(DRAWN)
 
 $(GDS): layout/cdac_core.py
 	@mkdir -p $(dir $@)
@@ -87,11 +89,15 @@ $(GDS): layout/cdac_core.py
 $(COMPGDS) &: layout/comp.py
 	$(PYTHON_EXE) layout/comp.py $(dir $(firstword $(COMPGDS)))
 
-drc lvs: $(GDS) $(COMPGDS)
+$(SWGDS) &: layout/sw_in.py
+	$(PYTHON_EXE) layout/sw_in.py $(dir $(firstword $(SWGDS)))
+
+drc lvs: $(DRAWN)
 	signoff run $(CORECFG) --only $@ -v
 	signoff run $(COMPCFG) --only $@ -v
+	signoff run $(SWCFG) --only $@ -v
 
-pex: $(GDS) $(COMPGDS)
+pex: $(DRAWN)
 	signoff extract $(CORECFG) cdac_core
 	@grep -c cap_cmim build/extracted/cdac_core.spice | sed 's/^/cap_cmim devices: /'
 	@grep -E '^C' build/extracted/cdac_core.spice | \
@@ -100,6 +106,9 @@ pex: $(GDS) $(COMPGDS)
 	@for c in comp_pre:DP:DN comp_latch:DP:DN comp_latch:oa:ob comp_latch:sa:sb; do IFS=: read cell a b <<< "$$c"; \
 	  grep -E '^C' build/extracted/$$cell.spice | awk -v c=$$cell -v a=$$a -v b=$$b \
 	  '{ for (i = 2; i <= 3; i++) w[$$i] += $$4 } END { printf "%s: %s %.3f fF, %s %.3f fF, %+.2f %%\n", c, a, w[a] * 1e15, b, w[b] * 1e15, (w[a] / w[b] - 1) * 100 }'; done
+	signoff extract $(SWCFG) sw_in vin_cap
+	@grep -E '^C' build/extracted/sw_in.spice | \
+	  awk '{ for (i = 2; i <= 3; i++) w[$$i] += $$4 } END { printf "sw_in wiring: g %.1f fF, cbp %.1f fF, h %.1f fF, VIN %.1f fF\n", w["g"] * 1e15, w["cbp"] * 1e15, w["h"] * 1e15, w["VIN"] * 1e15 }'
 
 # --- Logic tests in Icarus (design review R8; the row logic_reset and the release test) ---
 LOGIC := $(dir $(VVP))

@@ -30,13 +30,13 @@ WELLGAP = 3.6     # between the devices of the two n-wells (VDD and cbp): 2.1 um
 # (the outer net takes strips 0, 2, ...: the rail or the less sensitive side)
 NROW = [
     ('xpdn', 0.5, 1, 'VSS', 'PD', 'pdb'), ('xs1n2', 1, 1, 'VSS', 'pdb', 's1m'), ('xs1n1', 1, 1, 's1m', 'TRK', 's1'),
-    ('xs3n3', 4, 1, 'VSS', 'w', 's3m2'), ('xs3n2', 4, 1, 's3m2', 'pdb', 's3m1'), ('xs3n1', 4, 1, 's3m1', 'TRK', 's3'),
-    ('xphn', 20, 8, 'VSS', 's3', 'PHI_TOP'), ('xtgn2', 2, 1, 'VSS', 'pdb', 'tgm'),
-    ('xtgn1', 2, 1, 'tgm', 'PHI_TOP', 'tgb'), ('xtn', 8, 2, 'VSS', 'tgb', 't'), ('xhn', 4, 1, 'VSS', 't', 'h'),
-    ('xhgn', 12, 2, 'VSS', 't', 'hg'), ('xhgk', 1, 1, 'VSS', 'cbn', 'hg'), ('xhcs', 4, 1, 'VSS', 's', 'hcm'),
+    ('xs3n3', 4, 1, 'VSS', 'TRK', 's3m2'), ('xs3n2', 4, 1, 's3m2', 'pdb', 's3m1'), ('xs3n1', 4, 1, 's3m1', 'w', 's3'),
+    ('xphn', 20, 8, 'VSS', 's3', 'PHI_TOP'), ('xtgn2', 2, 1, 'VSS', 'PHI_TOP', 'tgm'),
+    ('xtgn1', 2, 1, 'tgm', 'pdb', 'tgb'), ('xtn', 8, 2, 'VSS', 'tgb', 't'), ('xhn', 4, 1, 'VSS', 't', 'h'),
+    ('xhgn', 12, 2, 'VSS', 't', 'hg'), ('xhgk', 5, 1, 'VSS', 'cbn', 'hg'), ('xhcs', 4, 1, 'VSS', 's', 'hcm'),
     ('xhck', 0.5, 1, 'VSS', 'tgb', 'hcm'), ('xhcn', 4, 1, 'hcm', 't', 'hc'), ('xxn3', 6, 2, 'VSS', 'pdb', 'xm2'),
-    ('xxn2', 6, 2, 'xm2', 's1', 'xm1'), ('xxn1', 6, 2, 'xm1', 'h', 'x'), ('xyn1', 1.5, 1, 'VSS', 'x', 'y'),
-    ('xyn2', 0.5, 1, 'VSS', 's', 'y'), ('xwn', 4, 1, 'VSS', 'y', 'w'), ('xenn', 8, 2, 'VSS', 'w', 'EN_DRV'),
+    ('xxn2', 6, 2, 'xm2', 's1', 'xm1'), ('xxn1', 3, 2, 'xm1', 'h', 'x'), ('xyn1', 1.5, 1, 'VSS', 'x', 'y'),
+    ('xyn2', 2, 1, 'VSS', 's', 'y'), ('xwn', 4, 1, 'VSS', 'y', 'w'), ('xenn', 8, 2, 'VSS', 'w', 'EN_DRV'),
     # bootstrap: the devices on g last, next to the switches
     ('xmzk', 1, 1, 'cbn', 't', 'z'), ('xmnb', 24, 8, 'VSS', 'hc', 'cbn'), ('xmgd', 32, 8, 'VSS', 'hg', 'gx'),
     ('xmgc', 32, 8, 'gx', 'VDD', 'g'), ('xmsn', 2, 1, 's', 'VDD', 'g'), ('xmzf', 0.3, 1, 'cbn', 'g', 'z'),
@@ -47,9 +47,9 @@ PROW = [
     ('xs3p1', 8, 2, 'VDD', 'TRK', 's3'), ('xs3p2', 1, 1, 'VDD', 'pdb', 's3'), ('xs3p3', 2, 1, 'VDD', 'w', 's3'),
     ('xphp', 12, 4, 'VDD', 's3', 'PHI_TOP'), ('xtgp1', 2, 1, 'VDD', 'PHI_TOP', 'tgb'),
     ('xtgp2', 3, 1, 'VDD', 'pdb', 'tgb'), ('xtp', 4, 1, 'VDD', 'tgb', 't'), ('xhp', 16, 4, 'VDD', 't', 'h'),
-    ('xhgp', 32, 8, 'VDD', 't', 'hgm'), ('xhgq', 32, 8, 'hgm', 'cbn', 'hg'), ('xhcp', 24, 8, 'VDD', 't', 'hc'),
+    ('xhgq', 32, 8, 'VDD', 'cbn', 'hgm'), ('xhgp', 32, 8, 'hgm', 't', 'hg'), ('xhcp', 10, 5, 'VDD', 't', 'hc'),
     ('xhcq', 1, 1, 'VDD', 's', 'hc'), ('xxp1', 1, 1, 'VDD', 's1', 'x'), ('xxp2', 1, 1, 'VDD', 'h', 'x'),
-    ('xxp3', 1, 1, 'VDD', 'pdb', 'x'), ('xyp2', 6, 2, 'VDD', 's', 'ym'), ('xyp1', 6, 2, 'ym', 'x', 'y'),
+    ('xxp3', 1, 1, 'VDD', 'pdb', 'x'), ('xyp1', 6, 2, 'VDD', 'x', 'ym'), ('xyp2', 6, 2, 'ym', 's', 'y'),
     ('xwp', 6, 2, 'VDD', 'y', 'w'), ('xenp', 20, 4, 'VDD', 'w', 'EN_DRV'), ('xmzp', 2, 1, 'VDD', 't', 'z'),
     ('xsk', 0.5, 1, 'VDD', 'hc', 's'),
     # the n-well on cbp: the precharge switch and the gate connection of Cb
