@@ -1,11 +1,15 @@
 * sw_in_track: input switches and phase generator on the real DAC array
 * sw_in drives cdac_core; VIN through a 100 ohm rppd, VCM 0.4*vdd through 50 ohm, EN_DRV on 97 fF. Full-scale steps
 * up (track 23-43.84 ns) and down (53.84-74.68 ns), a 20 mV/ns ramp 0 -> vdd -> 0 from 88 ns, PD high at 222 ns.
-* Prints, in ps: tau_fNN_ps (at NN % of VDD) and tau_samp_fNN_ps (the sampling lag), tau_mid_ps, tau_spread_ps, tau_{msb,lsb,src}_mid_ps and the phase gaps
-* t_*_ps; in LSB: track_err_lsb, top_res_lsb, samp_err_lsb (the larger), samp_err_up_lsb and samp_err_dn_lsb (after
-* the up and the down step); in V: g_boost_mid_v (g - VIN at mid-rail), pd_h_v; pd_*_mv, i_pd_swin_ua; and dev_volts.dat (every node of sw_in and every
-* device's drain current) for meas/dev_volts.tcl.
+* Prints, in ps: tau_fNN_ps (at NN % of VDD) and tau_samp_fNN_ps (the sampling lag), tau_mid_ps, tau_spread_ps,
+* tau_{msb,lsb,src}_mid_ps and the phase gaps t_*_ps; in LSB: track_err_lsb, top_res_lsb, samp_err_lsb (the larger),
+* samp_err_up_lsb and samp_err_dn_lsb (after the up and the down step); in V: g_boost_mid_v (g - VIN at mid-rail) and
+* pd_h_v; pd_*_mv, i_pd_swin_ua; and dev_volts.dat (every node of sw_in and every device's drain current) for
+* meas/dev_volts.tcl.
 
+* cdac_core from its file where sw_in and vin_cap alone are cells (signoff/sw_in.toml); signoff/breve.toml's drawn core
+* takes its place there.
+.include ../spice/cdac_core.spice
 .param s_ramp = 20e6
 .param t_up = {vdd/s_ramp}
 
