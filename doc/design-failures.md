@@ -568,3 +568,48 @@ largest |VDS| of a sw_in device while its |drain current| exceeds 1 uA; limit 1.
   same command: 1.3102 V at -20 C (xhcp), 1.3004 V at fast 110 C, 1.2837 V slow, 1.2554 V typ, 1.1931 V at ss, 1.14
   V, 110 C; phase gaps 133 / 113 ps at ff -20 C. A first try with h at the foot of x's stack took xm1 under VSS at
   PD entry (xxn1 1.599 V): reverted. Rows swin_vds_on_cold and swin_dev_volts_cold run the fast corner at -20 C.
+
+## Layout: sw_in (layout/sw_in.py)
+`signoff run signoff/sw_in.toml --only drc` (or lvs), `signoff extract signoff/sw_in.toml sw_in`, and `signoff sim
+signoff/breve.toml sw_in_track --samples 0` on the extracted switches (capacitance only), each named in its note.
+
+### S1. pSD notches, stacked cuts and off-grid tracks (DRC)
+- **Failed:** the first cut: 32 of pSD.b (0.31 um), 1 of M2.b, 2 of V1.a, 20 of metal3 off-grid.
+- **Cause:** each PMOS PCell draws its own pSD, 0.04 um from its neighbour's at a 0.4 um device gap; two risers'
+  rail stacks landed on a strip's Via1 on the same rail (overlapping cuts), the cbp stack 0.4 um from a cbp strip's
+  landing; short tracks centred on an odd 2.5 nm.
+- **Fix:** one pSD region over each well's PMOS row; risers and the VDD and cbp stacks kept 0.5 um from any rail
+  landing of their net; track ends on the 5 nm grid: 0 errors.
+
+### S2. The left n-well on no net (LVS)
+- **Failed:** "port VDD lacks 24 sg13_lv_pmos body": the phase generator's n-well matched no net.
+- **Cause:** the Metal3 strap that joins the two VDD ties across the cbp well was drawn between fixed ends, while its
+  left stack had been moved off a VDD landing, out of the strap's reach.
+- **Fix:** the strap drawn between the stacks where they land: 79 devices and 18 ports match.
+
+### S3. The g line's wiring took 25 mV of boost
+- **Failed:** the first clean cut (layout of 6ea9233, the deck of 3c51fec), extracted: g 49.1 fF of wiring;
+  sw_in_track swin_tau_mid 95.9 ps at slow (82.5 on the schematic sw_in: 3c51fec with sw_in's layout key taken out,
+  limit 100), swin_tau_spread 27.7 ps (19.5, limit 30), swin_track_err +0.120 LSB at fast (+0.064) and
+  swin_sample_offset +0.143 LSB (+0.079).
+- **Cause:** g's riser sat at the median of all its terminals, which the 22 switch-gate stubs put among the switches:
+  g's tracks in three channels ran 31 um to it, beside BP5's riser (0.5 um apart over about 20 um: 4.3 fF) and
+  gx's track; the cbp n-well took in the PMOS gate channel.
+- **Fix:** each riser at the median of its net's channel stretches (each channel counted once), g's a pitch clear of
+  its neighbours and laid first; the bootstrap's devices on g next to the switches; the cbp well no larger than its
+  devices and tie: g 26.7 fF, cbp 13.7 fF (15.1). Figures on the extracted switches in README (g - VIN at mid-rail
+  about 25 mV below the schematic's at each corner).
+
+### S4. sw_in_track's device currents named by the schematic
+- **Failed:** bench/sw_in_track.sp saved each sw_in device's drain current as @n.xsw.xn9.nsg13_lv_nmos[ids]; the
+  extracted netlist names its fingers X0 .. X165, so those vectors do not exist once sw_in is drawn, and
+  meas/dev_volts.tcl read the schematic's device list.
+- **Cause:** the device list was written into the deck and the post.
+- **Fix:** meas/sw_devices.tcl reads the netlist that runs (the run's cells.spice, or $SIGNOFF_NETLIST in the model's
+  block runs) and writes swn, swp and swnodes, which the deck sources before its saves; dev_volts.tcl reads
+  $SIGNOFF_NETLIST: every finger's current and every node of the extracted cell are held to the rows.
+
+### S5. sw_in_track found no cdac_core in signoff/sw_in.toml
+- **Failed:** the first `signoff run signoff/sw_in.toml`: "unknown subckt ... cdac_core" at every corner.
+- **Cause:** only sw_in and vin_cap are cells there, and the deck took the core from breve.toml's cells.
+- **Fix:** the deck includes spice/cdac_core.spice, which signoff/breve.toml's drawn core replaces; SIGNOFF PASS.
