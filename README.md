@@ -10,10 +10,10 @@ synthesisable SystemVerilog, run inside the transistor simulations through ngspi
 One conversion takes 12 cycles of a 96 MHz clock (120 MHz for 10 MS/s).
 
 Status: every part of the specification is built. The five analog blocks are transistors, in six leaf cells
-(the comparator is two: comp_pre and comp_latch). Two blocks are drawn from the kit's PCells, DRC-clean and
-LVS-matched: the CDAC core (the unit arrays on TOP and REFH and the two top-plate switches, layout/cdac_core.py)
-and the comparator (layout/comp.py); every bench that uses them simulates their extracted netlists. The drivers,
-the VCM buffer and the input switches are drawn next, then the macro is assembled (`signoff/pending`). The
+(the comparator is two: comp_pre and comp_latch). Three blocks are drawn from the kit's PCells, DRC-clean and
+LVS-matched: the CDAC core (the unit arrays on TOP and REFH and the two top-plate switches, layout/cdac_core.py),
+the comparator (layout/comp.py) and the input switches with their reservoir vin_cap (layout/sw_in.py); every bench
+that uses them simulates their extracted netlists. The drivers and the VCM buffer are drawn next, then the macro is assembled (`signoff/pending`). The
 real-number model (model/) gives the SNDR from block runs at each corner; the SAR logic has a self-checking bench
 around the model and goes through the kit's OpenROAD flow (flow/). All four planted faults are caught. In CI's run on commit a8dc122 all four configurations read SIGNOFF PASS (see
 *Sign-off*).
@@ -94,6 +94,35 @@ clock line's stays until the macro is assembled). Extracted wiring (`make pex`):
 On the bench's old load (sources through 330 ohm), the drawn comparator decided in 1.897 ns at slow against its
 schematic's 1.610 (the latch's wiring; design-failures L8); it draws 89 uW at typ (84 on the schematic).
 
+The drawn input switches (signoff/sw_in.toml, layout/sw_in.py; doc/sw_in_layout.png): sw_in as one leaf, 78.92 x
+80.52 um (6 354.6 um2): one NMOS row under one PMOS row, the phase generator, then the bootstrap, then the eleven
+switches with the MSB at the right edge, where BP0..BP10 leave on Metal2 at cdac_core's trunk pitch and height; Cb
+(28 x 28 um) above the bootstrap, over the n-well of xmpc and xmpt on cbp. Its 7.5 pF input reservoir is the leaf
+vin_cap (103.0 x 51.2 um, 5 273.6 um2, two 50 x 50 um cap_cmim), instanced at VIN in breve_core and in each bench
+that instances sw_in. DRC 0 and LVS matched for both; `signoff run signoff/sw_in.toml` reads SIGNOFF PASS
+(swin_track_err -0.0051 / -0.0059 / +0.0811 LSB at typ / slow / fast on the extracted switches with the schematic
+core, commit 9f293f1). Extracted wiring (`make pex`): g 26.2 fF, cbp 13.7 fF, h 25.6 fF, VIN 41.9 fF. In
+signoff/breve.toml every bench now simulates the extracted sw_in and vin_cap; sw_in_track on them (`signoff sim
+signoff/breve.toml sw_in_track --corner typ_1v20_27,slow_1v14_m20,fast_1v26_110 --samples 0 -j 2`, commit 9f293f1,
+extracted sw_in and core; the fast corner also at -20 C for R36's rows):
+
+| row | limit | typ | slow | fast | fast, -20 C |
+|---|---|---|---|---|---|
+| g - VIN at mid-rail (g_boost_mid_v) | - | 0.999 V | 0.971 V | 1.017 V | 1.024 V |
+| swin_tau_mid | <= 100 ps | 69.3 | 88.9 | 61.7 | 53.0 |
+| swin_tau_spread (row at slow) | <= 30 ps | 13.9 | 24.0 | 7.4 | 9.2 |
+| swin_track_err | +/- 0.25 LSB | -0.005 | -0.011 | +0.083 | -0.004 |
+| swin_sample_offset | +/- 0.25 LSB | +0.016 | +0.002 | +0.116 | +0.031 |
+| swin_phase_gaps | >= 100 ps | 218.8 | 303.6 | 163.4 | 155.6 |
+| swin_drv_gap | >= 100 ps | 185.2 | 254.8 | 143.2 | 133.2 |
+| swin_dev_volts (and _cold) | <= 1.65 V | 1.518 | 1.477 | 1.531 | 1.562 |
+| swin_vds_on (and _cold) | <= 1.32 V | 1.271 | 1.219 | 1.306 | **1.329: missed** |
+
+The drawn g line leaves about 25 mV less boost than the schematic's (1.025 / 0.995 / 1.041 V at typ / slow / fast on
+3c51fec's schematic, before R36), and swin_vds_on_cold misses by 9 mV on the drawn switches (design-failures S6;
+open in `signoff/pending`). The device-voltage rows read every extracted finger: the deck takes its device list from
+the netlist that runs (meas/sw_devices.tcl).
+
 The project's own rows (the plan's block budgets and the design review's runs; they ease nothing):
 
 | own row | budget | figure | netlist |
@@ -148,8 +177,8 @@ its fix and the run that shows it), doc/design-failures.md (each failure met on 
 | `make corners CORNER=slow_1v14_m20` | the same at a corner (typ_1v20_27, slow_1v14_m20, fast_1v26_110) |
 | `make wake [CORNER=...]` | power-down release with VCM from 0 V, and the codes that follow |
 | `make test` | the tcltest suite of the measurement code (tests/*.test) |
-| `make layout` | the drawn blocks from the kit's PCells: build/layout/cdac_core.gds (layout/cdac_core.py), comp_pre.gds and comp_latch.gds (layout/comp.py) |
-| `make drc`, `make lvs`, `make pex` | the drawn blocks through signoff: DRC errors, the LVS match, the extracted netlists (build/extracted/) with the wiring of TOP and REFH, DP and DN, OA and OB |
+| `make layout` | the drawn blocks from the kit's PCells: build/layout/cdac_core.gds (layout/cdac_core.py), comp_pre.gds and comp_latch.gds (layout/comp.py), sw_in.gds and vin_cap.gds (layout/sw_in.py) |
+| `make drc`, `make lvs`, `make pex` | the drawn blocks through signoff: DRC errors, the LVS match, the extracted netlists (build/extracted/) with the wiring of TOP and REFH, DP and DN, OA and OB, g, cbp, h and VIN |
 | `make crossings` | each block's short benches at the crossings of the ranges that the three corners leave out; writes doc/crossings.md |
 | `make model` | the real-number model at typical: its block runs, then the SNDR of a 1024-point coherent sine |
 | `make linearity` | DNL and INL from a 262 144-conversion model ramp, three mismatch samples; writes doc/linearity.md (too long for CI) |
@@ -201,14 +230,14 @@ each drawn block must read 0 errors there. The item stays in `signoff/pending` (
 
 | path | contents |
 |---|---|
-| spice/ | the six leaf cells (sw_in, cdac_drv, cdac_core, comp_pre and comp_latch (the comparator), vcm_buf_core), one file each, and breve_core, the level that connects them |
-| layout/ | cdac_core.py and comp.py (the drawn blocks from the kit's PCells) and plot.py (their PNGs) |
+| spice/ | the seven leaf cells (sw_in and vin_cap (its reservoir), cdac_drv, cdac_core, comp_pre and comp_latch (the comparator), vcm_buf_core), one file each, and breve_core, the level that connects them |
+| layout/ | cdac_core.py, comp.py and sw_in.py (the drawn blocks from the kit's PCells) and plot.py (their PNGs) |
 | rtl/ | sar_ctrl.sv (the SAR logic) and sar_cosim.sv (its d_cosim wrapper) |
 | model/ | breve_model.sv (the real-number analog part around rtl/sar_ctrl.sv), tb_model.sv, bench.tcl (the model's bench: block runs, SNDR, agreement, linearity), long.toml (records too long for CI) |
 | flow/ | run.sh, config.mk, sar_ctrl.sdc and hooks: the SAR logic through the kit's OpenROAD flow; sar_ctrl_routed.png |
 | bench/ | plain ngspice decks, one a bench |
 | meas/ | Tcl measurement code: code error, decision timing, wake, SNDR, linearity, the staircase levels and their cover |
 | tests/ | tcltest suites (tests/*.test), logic benches (tests/logic/), test inputs (tests/cases/, with their generator), planted faults (tests/faults/) |
-| signoff/ | breve.toml (cells, benches, own rows, faults), cdac_core.toml and comp.toml (the drawn blocks), mismatch.toml (the mismatch rows on the schematics, one draw a device), the locked limits files (equal copies of the shared lock), pending |
+| signoff/ | breve.toml (cells, benches, own rows, faults), cdac_core.toml, comp.toml and sw_in.toml (the drawn blocks), mismatch.toml (the mismatch rows on the schematics, one draw a device), the locked limits files (equal copies of the shared lock), pending |
 | bench/crossings.toml, bench/sweeps.toml | the crossings' corners for `make crossings` and the source sweep of `make source-impedance` (not sign-off configurations) |
 | doc/ | datasheet, review table (design_review.rst), crossings table, design-failure notes, plots and their generators |

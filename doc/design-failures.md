@@ -613,3 +613,13 @@ signoff/breve.toml sw_in_track --samples 0` on the extracted switches (capacitan
 - **Failed:** the first `signoff run signoff/sw_in.toml`: "unknown subckt ... cdac_core" at every corner.
 - **Cause:** only sw_in and vin_cap are cells there, and the deck took the core from breve.toml's cells.
 - **Fix:** the deck includes spice/cdac_core.spice, which signoff/breve.toml's drawn core replaces; SIGNOFF PASS.
+
+### S6. xmpc conducted with 1.329 V across it at ff, 1.26 V, -20 C (R16, R36)
+- **Failed:** `signoff sim signoff/breve.toml sw_in_track --corner typ_1v20_27,slow_1v14_m20,fast_1v26_110 --samples 0
+  -j 2` on 9f293f1 (sw_in extracted, after R36's schematic): swin_vds_on_cold 1.3293 V (limit 1.32; the schematic's
+  1.3102 V in note 12), a finger of xmpc (cbp to g, gate z) at 54.79 ns; swin_vds_on 1.3063 V at fast, 110 C.
+- **Cause:** at track start g is let go by its pull-down (hg falls) while z falls to open xmpc; z's fall, through
+  xmpc's gate overlap and 1.4 fF of extracted g-z coupling, takes g to -0.071 V before xmpc lifts it, with cbp still
+  at 1.257 V. The layout's g line rises later than the schematic's (26 fF of wiring), so xmpc carries its peak
+  current with the larger drop.
+- **Fix:** none yet: open in signoff/pending (breve:spec:swin_vds_on_cold).
