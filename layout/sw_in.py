@@ -228,17 +228,17 @@ for ch in term:
                 a, b = (a + b) / 2 - 0.4, (a + b) / 2 + 0.4
             a, b = int(a / 0.005) * 0.005 - 0.005, int(b / 0.005) * 0.005 + 0.005
             spans.append((a, b, n))
-    ends = []
-    for a, b, n in sorted(spans):
-        for k, e in enumerate(ends):
-            if e + 0.3 <= a:
-                break
-        else:
-            k = len(ends)
-            ends.append(None)
-        ends[k] = b
+    # g first, on track 1, with tracks 0 and 2 kept clear along it: no net that swings at track start (z, hg, h)
+    # runs beside the boosted line, whose dip at track start sets xmpc's drop (design-failures S6)
+    used = {}
+    for a, b, n in sorted(spans, key=lambda s: (s[2] != 'g', s[0])):
+        k = 1 if n == 'g' else 0
+        while any(a < e + 0.3 and s < b + 0.3 for s, e in used.get(k, [])):
+            k += 1
+        for j in ((0, 1, 2) if n == 'g' else (k,)):
+            used.setdefault(j, []).append((a, b))
         tracks[(ch, n)] = (k, a, b)
-    term[ch] = len(ends)
+    term[ch] = max(used) + 1
 
 # --- Heights: rails and channels up from the bus ---
 HN = max(d.h for d in nrow)
