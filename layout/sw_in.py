@@ -37,9 +37,9 @@ NROW = [
     ('xhck', 0.5, 1, 'VSS', 'tgb', 'hcm'), ('xhcn', 4, 1, 'hcm', 't', 'hc'), ('xxn3', 6, 2, 'VSS', 'pdb', 'xm2'),
     ('xxn2', 6, 2, 'xm2', 's1', 'xm1'), ('xxn1', 3, 2, 'xm1', 'h', 'x'), ('xyn1', 1.5, 1, 'VSS', 'x', 'y'),
     ('xyn2', 2, 1, 'VSS', 's', 'y'), ('xwn', 4, 1, 'VSS', 'y', 'w'), ('xenn', 8, 2, 'VSS', 'w', 'EN_DRV'),
-    # bootstrap: the devices on g last, next to the switches
-    ('xmzk', 1, 1, 'cbn', 't', 'z'), ('xmnb', 24, 8, 'VSS', 'hc', 'cbn'), ('xmgd', 32, 8, 'VSS', 'hg', 'gx'),
-    ('xmgc', 32, 8, 'gx', 'VDD', 'g'), ('xmsn', 2, 1, 's', 'VDD', 'g'), ('xmzf', 0.3, 1, 'cbn', 'g', 'z'),
+    # bootstrap: the devices on g last, next to the switches; z's two, side by side under xmpc (z short: S6)
+    ('xmnb', 24, 8, 'VSS', 'hc', 'cbn'), ('xmgd', 32, 8, 'VSS', 'hg', 'gx'), ('xmgc', 32, 8, 'gx', 'VDD', 'g'),
+    ('xmsn', 2, 1, 's', 'VDD', 'g'), ('xmzk', 2, 1, 'cbn', 't', 'z'), ('xmzf', 0.3, 1, 'cbn', 'g', 'z'),
     ('xmni', 6, 2, 'cbn', 'g', 'VIN'),
 ]
 PROW = [

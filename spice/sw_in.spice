@@ -35,7 +35,7 @@ xmpc cbp z g cbp sg13_lv_pmos w=8u l=0.13u ng=4        $ connects Cb to g: charg
 xmpt VDD g cbp cbp sg13_lv_pmos w=2u l=0.13u ng=1      $ recharges Cb in hold (gate g = 0); off in track (g = cbp)
 xmni VIN g cbn VSS sg13_lv_nmos w=6u l=0.13u ng=2      $ lifts cbn to VIN: moves Cb's 1.2 pF in ~0.2 ns
 xmnb cbn hc VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8    $ drops cbn at track end, 4x mni, so cbp falls and mpc opens
-xmzk z t cbn VSS sg13_lv_nmos w=1u l=0.13u ng=1        $ kick: z to cbn (held at 0 by mnb) at track start
+xmzk z t cbn VSS sg13_lv_nmos w=2u l=0.13u ng=1        $ kick: z to cbn (held at 0 by mnb) at track start; 2 um: z down as hg lets g go (S6)
 xmzf z g cbn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1      $ holds z on cbn when cbn nears VDD (VGS = VDD); weak, mzp wins
 xmzp z t VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1        $ z to VDD at track end and in hold: mpc off
 xmgc g VDD gx VSS sg13_lv_nmos w=32u l=0.13u ng=8      $ cascode of the g pull-down: conducts once Cb has taken g down by VIN
