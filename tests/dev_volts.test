@@ -1,5 +1,6 @@
 # Tests of meas/dev_volts.tcl: the largest voltage between a cell's MOS terminals (design review R14), and the largest
-# drain-source voltage of a conducting device (R16), on the cell and records in tests/cases/devv_*.
+# drain-source voltage of a conducting device (R16), on the cell and records in tests/cases/devv_*; and of
+# meas/sw_devices.tcl, the device list that bench/sw_in_track.sp saves.
 package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. meas dev_volts.tcl]
@@ -87,5 +88,23 @@ test devv-3.5 {the post prints vds_on_max_v beside vdev_max_v} -body {
 test devv-3.6 {the post exits non-zero on a missing current} -body {
     exec tclsh [file join $here .. meas dev_volts.tcl] $net tc [case devv_no_current.dat]
 } -returnCodes error -match glob -result {*device xp1 has no drain current*}
+
+# meas/sw_devices.tcl: the deck's device and node lists, from the netlist that runs (here $SIGNOFF_NETLIST, no
+# cells.spice in the folder).
+test devv-4.1 {sw_devices writes the NMOS, the PMOS and the inner nodes as control variables} -body {
+    set out [file join $tmp devs.cir]
+    set wd [pwd]
+    cd $tmp
+    set env(SIGNOFF_NETLIST) $net
+    exec tclsh [file join $here .. meas sw_devices.tcl] tc $out
+    unset env(SIGNOFF_NETLIST)
+    cd $wd
+    lrange [split [string trim [read [set f [open $out]]]] \n] 2 end
+} -cleanup { close $f } -result {remcirc {set swn = ( xn1 )} {set swp = ( xp1 )} {set swnodes = ( n1 )} .endc}
+
+test devv-4.2 {sw_devices exits non-zero when the cell is not in the netlist} -body {
+    set env(SIGNOFF_NETLIST) $net
+    exec tclsh [file join $here .. meas sw_devices.tcl] nosuch [file join $tmp x.cir]
+} -cleanup { unset env(SIGNOFF_NETLIST) } -returnCodes error -match glob -result {*no subcircuit nosuch*}
 
 cleanupTests
