@@ -616,10 +616,13 @@ signoff/breve.toml sw_in_track --samples 0` on the extracted switches (capacitan
 
 ### S6. xmpc conducted with 1.329 V across it at ff, 1.26 V, -20 C (R16, R36)
 - **Failed:** `signoff sim signoff/breve.toml sw_in_track --corner typ_1v20_27,slow_1v14_m20,fast_1v26_110 --samples 0
-  -j 2` on 9f293f1 (sw_in extracted, after R36's schematic): swin_vds_on_cold 1.3293 V (limit 1.32; the schematic's
-  1.3102 V in note 12), a finger of xmpc (cbp to g, gate z) at 54.79 ns; swin_vds_on 1.3063 V at fast, 110 C.
-- **Cause:** at track start g is let go by its pull-down (hg falls) while z falls to open xmpc; z's fall, through
-  xmpc's gate overlap and 1.4 fF of extracted g-z coupling, takes g to -0.071 V before xmpc lifts it, with cbp still
-  at 1.257 V. The layout's g line rises later than the schematic's (26 fF of wiring), so xmpc carries its peak
-  current with the larger drop.
-- **Fix:** none yet: open in signoff/pending (breve:spec:swin_vds_on_cold).
+  -j 2` on 9f293f1 (sw_in extracted, after R36's schematic): swin_vds_on_cold 1.3293 V (limit 1.32), a finger of xmpc
+  (cbp to g, gate z) at 54.79 ns. The schematic sw_in at the same corner: xmpc 1.3097 V, the row 1.3100 V (xhcp)
+  (`signoff sim` of a configuration with sw_in's layout key left out, the same commit).
+- **Cause:** at track start hg falls and lets g go before z has opened xmpc; hg's fall through xmgd and gx, and z's
+  through xmpc's gate, take g under VSS (-0.059 V on the schematic, -0.073 V drawn) while cbp is still at 1.257 V.
+  The drawn z falls later against hg (z 0.79 V when hg is at 0.08 V; the schematic's z 0.63 V at hg 0.13 V): its 13
+  fF of wiring is a larger share of its load than hg's 24 fF is of hg's. Keeping g's tracks clear of z's (3d047f6: g-z
+  1.41 -> under 0.4 fF, g 24.0 fF) gave 1.3312 V, z's two devices side by side 1.3286 V: the margin was the schematic's.
+- **Fix:** xmzk 1 -> 2 um (schematic and layout, bb10285), so z falls as hg lets g go: swin_vds_on_cold 1.2997 V
+  (xhcp at track end, no longer xmpc), swin_vds_on 1.287 V at fast; the other rows in README.
