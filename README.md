@@ -100,28 +100,31 @@ switches with the MSB at the right edge, where BP0..BP10 leave on Metal2 at cdac
 (28 x 28 um) above the bootstrap, over the n-well of xmpc and xmpt on cbp. Its 7.5 pF input reservoir is the leaf
 vin_cap (103.0 x 51.2 um, 5 273.6 um2, two 50 x 50 um cap_cmim), instanced at VIN in breve_core and in each bench
 that instances sw_in. DRC 0 and LVS matched for both; `signoff run signoff/sw_in.toml` reads SIGNOFF PASS
-(swin_track_err -0.0051 / -0.0059 / +0.0811 LSB at typ / slow / fast on the extracted switches with the schematic
-core, commit 9f293f1). Extracted wiring (`make pex`): g 26.2 fF, cbp 13.7 fF, h 25.6 fF, VIN 41.9 fF. In
-signoff/breve.toml every bench now simulates the extracted sw_in and vin_cap; sw_in_track on them (`signoff sim
-signoff/breve.toml sw_in_track --corner typ_1v20_27,slow_1v14_m20,fast_1v26_110 --samples 0 -j 2`, commit 9f293f1,
-extracted sw_in and core; the fast corner also at -20 C for R36's rows):
+(swin_track_err on the extracted switches with the schematic core). Extracted wiring (`make pex`): g 27.6 fF, cbp
+14.4 fF, h 26.5 fF, VIN 41.5 fF. In signoff/breve.toml every bench now simulates the extracted sw_in and vin_cap.
+sw_in_track on them (`signoff sim signoff/breve.toml sw_in_track --corner typ_1v20_27,slow_1v14_m20,fast_1v26_110
+--samples 0 -j 2`, commit bb10285, extracted sw_in and core; the fast corner also at -20 C for R36's rows), beside
+the schematic sw_in on the same core (the same command on a scratch configuration, not kept, of sw_in.limits.toml's
+corners with sw_in and vin_cap as schematics and cdac_core drawn; commit d596a56):
 
-| row | limit | typ | slow | fast | fast, -20 C |
-|---|---|---|---|---|---|
-| g - VIN at mid-rail (g_boost_mid_v) | - | 0.999 V | 0.971 V | 1.017 V | 1.024 V |
-| swin_tau_mid | <= 100 ps | 69.3 | 88.9 | 61.7 | 53.0 |
-| swin_tau_spread (row at slow) | <= 30 ps | 13.9 | 24.0 | 7.4 | 9.2 |
-| swin_track_err | +/- 0.25 LSB | -0.005 | -0.011 | +0.083 | -0.004 |
-| swin_sample_offset | +/- 0.25 LSB | +0.016 | +0.002 | +0.116 | +0.031 |
-| swin_phase_gaps | >= 100 ps | 218.8 | 303.6 | 163.4 | 155.6 |
-| swin_drv_gap | >= 100 ps | 185.2 | 254.8 | 143.2 | 133.2 |
-| swin_dev_volts (and _cold) | <= 1.65 V | 1.518 | 1.477 | 1.531 | 1.562 |
-| swin_vds_on (and _cold) | <= 1.32 V | 1.271 | 1.219 | 1.306 | **1.329: missed** |
+| row | limit | typ | slow | fast | fast, -20 C | schematic: typ / slow / fast |
+|---|---|---|---|---|---|---|
+| g - VIN at mid-rail (g_boost_mid_v) | - | 0.997 V | 0.969 V | 1.013 V | 1.022 V | 1.024 / 0.996 / 1.038 V |
+| swin_tau_mid | <= 100 ps | 69.6 | 89.5 | 62.1 | 53.3 | 65.0 / 82.2 / 59.6 |
+| swin_tau_spread (row at slow) | <= 30 ps | 13.9 | 24.1 | 7.3 | 9.2 | 11.2 / 19.7 / 7.7 |
+| swin_track_err | +/- 0.25 LSB | -0.005 | -0.012 | +0.090 | -0.004 | -0.007 / -0.013 / +0.068 |
+| swin_sample_offset | +/- 0.25 LSB | +0.015 | +0.002 | +0.122 | +0.031 | +0.006 / -0.007 / +0.083 |
+| swin_phase_gaps | >= 100 ps | 221.6 | 307.3 | 165.7 | 157.7 | 184.8 / 251.0 / 141.5 |
+| swin_drv_gap | >= 100 ps | 188.4 | 259.5 | 145.5 | 135.5 | 154.5 / 207.9 / 122.0 |
+| swin_dev_volts (and _cold) | <= 1.65 V | 1.516 | 1.477 | 1.527 | 1.560 | 1.538 / 1.491 / 1.552 |
+| swin_vds_on (and _cold) | <= 1.32 V | 1.233 | 1.195 | 1.287 | 1.300 | 1.252 / 1.262 / 1.300 |
 
-The drawn g line leaves about 25 mV less boost than the schematic's (1.025 / 0.995 / 1.041 V at typ / slow / fast on
-3c51fec's schematic, before R36), and swin_vds_on_cold misses by 9 mV on the drawn switches (design-failures S6;
-open in `signoff/pending`). The device-voltage rows read every extracted finger: the deck takes its device list from
-the netlist that runs (meas/sw_devices.tcl).
+The drawn g line leaves about 25 mV less boost than the schematic's, so tau is 7-9 % longer; at the crossings (`signoff
+sim bench/crossings.toml sw_in_track --corner ff_1v14_110,ss_1v14_110,ss_bcs_1v14_m20,ff_wcs_1v26_110 --samples 0 -j
+2`, bb10285, extracted) swin_tau_mid reads 97.8 ps at ss, 1.14 V, 110 C and swin_tau_spread 28.6 ps at ss_bcs, every
+sw_in row met. The first drawn cut missed swin_vds_on_cold (xmpc 1.329 V): xmzk went from 1 to 2 um (design-failures
+S6). The device-voltage rows read every extracted finger: the deck takes its device list from the netlist that runs
+(meas/sw_devices.tcl).
 
 The project's own rows (the plan's block budgets and the design review's runs; they ease nothing):
 
@@ -149,9 +152,11 @@ The project's own rows (the plan's block budgets and the design review's runs; t
 | logic_release_failures: PD/RST_N released at 16 clock phases | 0 | 0 (88 698 checks, 362 conversions) | RTL |
 | levels_cover: stuck DAC bits and swapped bit pairs the six levels would miss | 0 | 0 | - |
 
-The four planted faults are caught: tg_before_top_switch (the input switches' command from TRK) by
-swin_phase_gaps, at fast by 2 ps only (97.85 ps against 100; the staged bootstrap of R16 lengthened the normal
-gap); word_before_bit0 (DOUT registered before bit 0 is decided) by the logic bench; twin_switch_22_fingers (a
+The four planted faults are caught: tg_before_top_switch (the input switches' command from TRK, now patched into
+sw_in's schematic and layout script alike, the copy's layout redrawn) by swin_phase_gaps, at fast only and by 0.73 ps
+(99.27 ps against 100 on the drawn switches, `signoff sim signoff/breve.toml sw_in_track --corner fast_1v26_110
+--samples 0` on a copy of d596a56 with the patch; 97.85 ps on the schematic before; the staged bootstrap of R16 and
+the drawn switches' wiring lengthened the normal gap); word_before_bit0 (DOUT registered before bit 0 is decided) by the logic bench; twin_switch_22_fingers (a
 layout slip in the drawn core) by LVS; and comp_cd1_tenth (one integration capacitor of the comparator at a tenth
 of its area in the schematic) by LVS in signoff/comp.toml. On the schematic comparator the model's sndr caught
 comp_cd1_tenth; with the comparator drawn the schematic slip no longer reaches any simulation, so the fault that
