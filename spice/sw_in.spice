@@ -74,7 +74,7 @@ xhn h t VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1          $ fall of h (track start
 * hg = NOR2(t, cbn): mgd pulls g only once cbn is down, so Cb has first carried g down by VIN (R16)
 xhgp hg t hgm VDD sg13_lv_pmos w=32u l=0.13u ng=8       $ rise of hg: 32 um of mgd gate, ~60 fF; in series, so 32 um
 xhgq hgm cbn VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8    $ cbn on the VDD side: its 1.26 V fall kicks hgm, not hg (R36)
-xhgn hg t VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1      $ fall of hg (track start); 5 um: mgd holds g through z's kick (R36)
+xhgn hg t VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2      $ fall of hg (track start): mgd off before Cb lifts g
 xhgk hg cbn VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1      $ holds hg at VSS while cbn falls: hg above -0.05 V (R36)
 * hc = NAND2(t, s), the hold of cbn: falls only once g is up, so cbn stays at VSS while Cb charges g (R14)
 xhcp hc t VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5       $ rise of hc at track end, ahead of hg; 10 um: t's kick into hc (R36)

@@ -568,8 +568,3 @@ largest |VDS| of a sw_in device while its |drain current| exceeds 1 uA; limit 1.
   same command: 1.3102 V at -20 C (xhcp), 1.3004 V at fast 110 C, 1.2837 V slow, 1.2554 V typ, 1.1931 V at ss, 1.14
   V, 110 C; phase gaps 133 / 113 ps at ff -20 C. A first try with h at the foot of x's stack took xm1 under VSS at
   PD entry (xxn1 1.599 V): reverted. Rows swin_vds_on_cold and swin_dev_volts_cold run the fast corner at -20 C.
-- **Then:** on the drawn switches (layout/sw_in.py, design-failures S6) xmpc conducted with 1.329 V at ff, -20 C: at
-  track start z's fall kicks g under VSS through xmpc's gate while hg has already let g go. xhgn 12 -> 5 um, so hg
-  falls later and mgd holds g through the kick until xmpc conducts: on the schematic g stays above -0.008 V and
-  xmpc leaves the list; swin_vds_on 1.3124 V at ff, -20 C (xhcp), 1.3029 V at fast, 110 C; tau_mid 35.6 ps against
-  35.4 (`signoff sim ... sw_in_track --schematic --samples 0`, each corner).
