@@ -78,7 +78,8 @@ def pcell(name, **params):
 
 def shapes(cell, layer):
     r = db.Region(cell.begin_shapes_rec(ly.layer(*L[layer])))
-    return sorted({(round(b.left * ly.dbu, 3), round(b.right * ly.dbu, 3)) for b in (p.bbox() for p in r.merged().each())})
+    boxes = (p.bbox() for p in r.merged().each())
+    return sorted({(round(b.left * ly.dbu, 3), round(b.right * ly.dbu, 3)) for b in boxes})
 
 
 class Cell:
@@ -196,7 +197,8 @@ def clear(v, n):
 
 
 def place_riser(n, pref, lo, hi):
-    cands = sorted((round(lo + 0.25 + PITCH * k, 3) for k in range(int((hi - lo) / PITCH))), key=lambda v: abs(v - pref))
+    grid = (round(lo + 0.25 + PITCH * k, 3) for k in range(int((hi - lo) / PITCH)))
+    cands = sorted(grid, key=lambda v: abs(v - pref))
     room = 2 * PITCH if n == 'g' else PITCH     # g's riser one pitch clear of its neighbours
     for v in cands:
         if all(abs(v - t) >= room - 1e-6 for t in taken) and clear(v, n):
