@@ -14,15 +14,7 @@
 * conversion's DAC state.
 .param ts1={(52.5+24*0)*tclk+3n} ts2={(52.5+24*1)*tclk+3n} ts3={(52.5+24*2)*tclk+3n}
 .param ts4={(52.5+24*3)*tclk+3n} ts5={(52.5+24*4)*tclk+3n} ts6={(52.5+24*5)*tclk+3n}
-* Near-Nyquist record for model_agree alone (R19): nyq more conversions after the staircase, of a sine of 511/1024
-* of the sampling rate (3.992 MHz, the sndr row's) at -0.5 dBFS about vdd/2, sampled 70 degrees from its zero
-* crossings: steps of 0.89 VREF, alternately up and down, at a third of the sine's largest slope. nyq = 0 leaves the
-* staircase as it was: the sine's source stays at 0 V and the run ends where it did.
-.param nyq=0
-.param fnyq={511/1024*fclk/12}
-.param anyq={nyq > 0 ? 10**(-0.5/20)*vdd/2 : 0}
-.param tnyq={(52.5+12*13)*tclk-70/360/fnyq}
-.param tstop={(207+12*nyq)*tclk+2n}
+.param tstop={207*tclk+2n}
 
 * Supplies: VDD, VREF (= VDD, its own pin) and DVDD (logic), each its own source so each current is measured.
 vvdd vdd 0 {vdd}
@@ -46,16 +38,14 @@ xrrst rsts rst_n 0 rppd w=3.3u l=1u
 vpd pds 0 0
 xrpd pds pd 0 rppd w=3.3u l=1u
 
-* Input: the staircase from a 100 ohm source (kit rppd), 1 ns steps; then, with nyq > 0, mid-scale and the sine.
-vin vins vnyq pwl(0 {(c6+0.5)*lsb}
+* Input: the staircase from a 100 ohm source (kit rppd), 1 ns steps.
+vin vins 0 pwl(0 {(c6+0.5)*lsb}
 + {ts1} {(c6+0.5)*lsb} {ts1+1n} {(c1+0.5)*lsb}
 + {ts2} {(c1+0.5)*lsb} {ts2+1n} {(c2+0.5)*lsb}
 + {ts3} {(c2+0.5)*lsb} {ts3+1n} {(c3+0.5)*lsb}
 + {ts4} {(c3+0.5)*lsb} {ts4+1n} {(c4+0.5)*lsb}
 + {ts5} {(c4+0.5)*lsb} {ts5+1n} {(c5+0.5)*lsb}
-+ {ts6} {(c5+0.5)*lsb} {ts6+1n} {(c6+0.5)*lsb}
-+ {tnyq} {(c6+0.5)*lsb} {tnyq+1n} {nyq > 0 ? vdd/2 : (c6+0.5)*lsb})
-vsnyq vnyq 0 sin(0 {anyq} {fnyq} {tnyq} 0 0)
++ {ts6} {(c5+0.5)*lsb} {ts6+1n} {(c6+0.5)*lsb})
 xrin vins vin 0 rppd w=3.3u l=1u
 
 xdut vin vref vdd 0 dvdd ibias clk pd rst_n

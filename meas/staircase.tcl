@@ -17,15 +17,15 @@ proc ::breve::staircase::expected {n} {
 }
 
 # A record's columns and its words: a dict of cols ({time eoc dout0..dout9 vin vcm}) and words (one {t_eoc code} a
-# conversion). Errors unless it holds the 13 conversions of the staircase and `extra` more after them (the
-# near-Nyquist conversions that model_agree adds, bench/staircase.sp's nyq).
-proc ::breve::staircase::record {path vdd {extra 0}} {
+# conversion). Errors unless it holds count conversions: by default the staircase's 13; bench/nyquist.sp, whose
+# record has the same columns, writes 9.
+proc ::breve::staircase::record {path vdd {count {}}} {
     variable nvec
     variable read_delay
     set cols [::breve::wave::read_wrdata $path $nvec]
     set t [lindex $cols 0]
     set eoc [::breve::wave::crossings $t [lindex $cols 1] [expr {$vdd / 2.0}] rise]
-    set want [expr {2 * [llength $::breve::levels] + 1 + $extra}]
+    set want [expr {$count eq "" ? 2 * [llength $::breve::levels] + 1 : $count}]
     if {[llength $eoc] != $want} { error "$path: [llength $eoc] conversions ended where $want were expected" }
     set words {}
     foreach x $eoc {

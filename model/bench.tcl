@@ -1,7 +1,8 @@
 # bench.tcl: the model bench, breve_model with the block parameters of this corner and sample
 #   tclsh model/bench.tcl sndr       block runs, then SNDR of a coherent sine near Nyquist (noise on)
-#   tclsh model/bench.tcl agree      nominal block runs, the transistor staircase with its near-Nyquist tail, and the
-#                                    model on the same levels and sampling edges
+#   tclsh model/bench.tcl agree      nominal block runs, the transistor staircase, and the model on the same levels
+#   tclsh model/bench.tcl nyquist    nominal block runs, the transistors on a sine near Nyquist (bench/nyquist.sp),
+#                                    and the model on the VIN that their pin had at the same sampling edges
 #   tclsh model/bench.tcl linearity  block runs, then DNL and INL from a slow ramp, 256 conversions a code
 # A command bench of signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD); exits non-zero when a
 # simulation fails or a figure is missing.
@@ -20,7 +21,7 @@ set t_co 0.751e-9        ;# the logic's clock-to-output (spice/breve_core.spice)
 set cycles 511           ;# sine: 511 periods in 1024 conversions, 3.992 MHz at 8 MS/s
 set points 1024
 set dbfs -0.5            ;# the sine's amplitude: 10^(dbfs/20) VREF/2 about VREF/2
-set nyq 8                ;# agree: near-Nyquist conversions after the staircase (bench/staircase.sp nyq, R19)
+set nyq 8                ;# nyquist: compared conversions, after the warm-up one (bench/nyquist.sp, R19, R37)
 
 proc fail {msg} { puts stderr "model bench: $msg"; exit 1 }
 
@@ -168,6 +169,35 @@ proc run_model {params args} {
     return $out
 }
 
+# A whole-converter deck (bench/NAME.sp) started in the background, beside the block runs: {pipe log}.
+proc start {name} {
+    global dir
+    set path [deck $name]
+    set log [file join $dir blocks $name.log]
+    set wd [pwd]
+    cd [file join $dir blocks]
+    set pipe [open [list | ngspice -b $path >& $log] w]
+    cd $wd
+    return [list $pipe $log]
+}
+
+# Its end: the log's figures checked, its record (NAME.dat) read as the staircase post reads it, count conversions.
+proc finish {name pipe log {count {}}} {
+    global dir vdd
+    if {[catch {close $pipe} err]} { fail "$name: ngspice failed: $err (see $log)" }
+    figures $name $log
+    if {[catch {::breve::staircase::record [file join $dir blocks $name.dat] $vdd $count} rec]} { fail "$name: $rec" }
+    return $rec
+}
+
+# The model, noise off, on a steps file: its first `words` codes.
+proc model_words {p steps words} {
+    set codes [run_model [write_params $p 0] +stim=steps +steps=$steps +words=$words]
+    if {[catch {::breve::codes::read $codes} model_codes]} { fail "model record: $model_codes" }
+    if {[llength $model_codes] != $words} { fail "model record: [llength $model_codes] words, $words expected" }
+    return $model_codes
+}
+
 switch -- [lindex $argv 0] {
     sndr {
         set p [blocks]
@@ -194,23 +224,12 @@ switch -- [lindex $argv 0] {
         puts [format "gain_err_pct = %.4f" [expr {100.0 * ([dict get $r amplitude] / (10.0 ** ($dbfs / 20.0) * 512.0) - 1.0)}]]
     }
     agree {
-        # the transistor staircase, with its near-Nyquist conversions, runs beside the block runs
-        set sdeck [deck staircase [list nyq $nyq]]
-        set slog [file join $dir blocks staircase.log]
-        set wd [pwd]
-        cd [file join $dir blocks]
-        set pipe [open [list | ngspice -b $sdeck >& $slog] w]
-        cd $wd
+        # the transistor staircase runs beside the block runs
+        lassign [start staircase] pipe slog
         set p [blocks]
-        if {[catch {close $pipe} err]} { fail "staircase: ngspice failed: $err (see $slog)" }
-        figures staircase $slog
-        if {[catch {::breve::staircase::record [file join $dir blocks staircase.dat] $vdd $nyq} rec]} {
-            fail "staircase: $rec"
-        }
-        set words [dict get $rec words]
-        set rows [::breve::staircase::rows $words]
+        set rec [finish staircase $pipe $slog]
+        set rows [::breve::staircase::rows [dict get $rec words]]
         set spice_codes [lmap row $rows { lindex $row 1 }]
-        set nyq_spice [lmap w [lrange $words [llength $rows] end] { lindex $w 1 }]
         # the model on the deck's levels and times (bench/staircase.sp: ts_k, 1 ns steps, codes at their centres)
         set levels $::breve::levels
         set steps [file join $dir steps.txt]
@@ -220,45 +239,64 @@ switch -- [lindex $argv 0] {
             set ts [expr {(52.5 + 24 * $k) * $tclk + 3e-9 + 0.5e-9}]
             puts $f "$ts [expr {([lindex $levels $k] + 0.5) * $lsb}]"
         }
-        # then the sine as the transistors' VIN pin had it at each sampling edge (conversion n's clock edge at
-        # (52.5 + 12 n) T): its level, slope and curvature there (central differences over 1 ns), a line from
-        # 1 ns before the edge
+        close $f
+        print_params $p
+        set model_codes [model_words $p $steps [llength $spice_codes]]
+        foreach s $spice_codes m $model_codes r $rows {
+            puts [format "conversion %2d: level %4d  transistors %4d  model %4d" [lindex $r 0] [lindex $r 2] $s $m]
+        }
+        if {[catch {::breve::codes::diff_max $model_codes $spice_codes} d]} { fail "agreement: $d" }
+        puts "diff_max_lsb = $d"
+    }
+    nyquist {
+        # the transistors on the sine run beside the block runs
+        lassign [start nyquist] pipe nlog
+        set p [blocks]
+        set rec [finish nyquist $pipe $nlog [expr {$nyq + 1}]]
+        set spice_codes [lmap w [dict get $rec words] { lindex $w 1 }]
+        # the model on the sine as the transistors' VIN pin had it at each sampling edge (conversion n's clock edge at
+        # (52.5 + 12 n) T): its level, slope and curvature there (central differences over 1 ns), a line from 1 ns
+        # before the edge; before them the warm-up's mid-scale
         set t [lindex [dict get $rec cols] 0]
         set vpin [lindex [dict get $rec cols] 12]
-        set nyq_in {}
-        for {set n [llength $rows]} {$n < [llength $rows] + $nyq} {incr n} {
+        set steps [file join $dir steps.txt]
+        set f [open $steps w]
+        puts $f "0 [expr {$vdd / 2.0}]"
+        set at {}
+        set t_samp [dict get $p t_samp]
+        for {set n 1} {$n <= $nyq} {incr n} {
             set te [expr {(52.5 + 12 * $n) * $tclk}]
             if {[catch {
                 set v [::breve::wave::value_at $t $vpin $te]
                 set va [::breve::wave::value_at $t $vpin [expr {$te - 1e-9}]]
                 set vb [::breve::wave::value_at $t $vpin [expr {$te + 1e-9}]]
-            } err]} { fail "staircase: VIN at conversion $n: $err" }
+                # the level and slope that the table prints: where the top switch opens, t_samp after the edge
+                set vs [::breve::wave::value_at $t $vpin [expr {$te + $t_samp}]]
+                set vsa [::breve::wave::value_at $t $vpin [expr {$te + $t_samp - 1e-9}]]
+                set vsb [::breve::wave::value_at $t $vpin [expr {$te + $t_samp + 1e-9}]]
+            } err]} { fail "nyquist: VIN at conversion $n: $err" }
             set sl [expr {($vb - $va) / 2e-9}]
             set cv [expr {($vb - 2.0 * $v + $va) / 1e-18}]
-            lappend nyq_in [list $v $sl]
+            lappend at [list $vs [expr {($vsb - $vsa) / 2e-9}]]
             puts $f "[expr {$te - 1e-9}] [expr {$v - $sl * 1e-9 + $cv * 1e-18 / 2.0}] [expr {$sl - $cv * 1e-9}] $cv"
         }
         close $f
         print_params $p
-        set nwords [expr {[llength $spice_codes] + $nyq}]
-        set codes [run_model [write_params $p 0] +stim=steps +steps=$steps +words=$nwords]
-        if {[catch {::breve::codes::read $codes} model_codes]} { fail "model record: $model_codes" }
-        if {[llength $model_codes] != $nwords} { fail "model record: [llength $model_codes] words, $nwords expected" }
-        set nyq_model [lrange $model_codes [llength $spice_codes] end]
-        set model_codes [lrange $model_codes 0 [expr {[llength $spice_codes] - 1}]]
-        foreach s $spice_codes m $model_codes r $rows {
-            puts [format "conversion %2d: level %4d  transistors %4d  model %4d" [lindex $r 0] [lindex $r 2] $s $m]
-        }
-        set n [llength $rows]
-        foreach s $nyq_spice m $nyq_model in $nyq_in {
+        set model_codes [model_words $p $steps [llength $spice_codes]]
+        # conversion 0 is the warm-up at mid-scale: not compared
+        set spice_codes [lrange $spice_codes 1 end]
+        set model_codes [lrange $model_codes 1 end]
+        puts [format "VIN at the pin where the top switch opens, t_samp = %.0f ps after the CLK edge (sw_in_aperture):" \
+            [expr {$t_samp * 1e12}]]
+        puts "conversion  VIN/VREF  VIN/LSB  slope LSB/ns  transistors  model  difference"
+        set n 1
+        foreach s $spice_codes m $model_codes in $at {
             lassign $in v sl
-            puts [format "conversion %2d: near Nyquist, VIN %.5f V, %+.3f mV/ns  transistors %4d  model %4d" \
-                $n $v [expr {$sl * 1e-6}] $s $m]
+            puts [format "%10d  %8.4f  %7.1f  %+12.2f  %11d  %5d  %+10d" \
+                $n [expr {$v / $vdd}] [expr {$v / $lsb}] [expr {$sl / $lsb * 1e-9}] $s $m [expr {$m - $s}]]
             incr n
         }
-        if {[catch {::breve::codes::diff_max $model_codes $spice_codes} d]} { fail "agreement: $d" }
-        if {[catch {::breve::codes::diff_max $nyq_model $nyq_spice} dn]} { fail "agreement near Nyquist: $dn" }
-        puts "diff_max_lsb = $d"
+        if {[catch {::breve::codes::diff_max $model_codes $spice_codes} dn]} { fail "agreement near Nyquist: $dn" }
         puts "nyq_diff_max_lsb = $dn"
     }
     linearity {
@@ -273,5 +311,5 @@ switch -- [lindex $argv 0] {
         }
         puts "missing_codes = [llength [dict get $r missing]]"
     }
-    default { fail "usage: model/bench.tcl sndr|agree|linearity" }
+    default { fail "usage: model/bench.tcl sndr|agree|nyquist|linearity" }
 }
