@@ -45,15 +45,33 @@ $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-# Every simulation of the converter takes the drawn blocks' extracted netlists, so their layouts come first.
+# Every simulation of the converter takes the drawn blocks' extracted netlists, so their layouts come first. Each
+# target says what it runs and what that took on this machine, runs signoff sim into its own folder, then prints a
+# table a run (a clock rate, or a wake input) from the records there (meas/table.tcl); it fails as signoff sim does,
+# or when a table can't be read.
+define sim_table
+	@status=0; signoff sim $(CONFIG) $(1) --corner $(2) -j 2 --out $(3) || status=$$?; \
+	echo "== $(1) at $(2), from the records in $(3)/spec/$(1)"; \
+	tclsh meas/table.tcl $(1) $(3) || status=1; exit $$status
+endef
+
 typ: $(VVP) $(DRAWN)
-	signoff sim $(CONFIG) staircase --corner $(TYP)
+	@echo "make typ: the whole converter (transistors, drawn blocks extracted) on the six-level staircase at"
+	@echo "  $(TYP), at 96 MHz and at 120 MHz (the stretch row), two ngspice runs side by side."
+	@echo "  $(TIME_TYP)"
+	$(call sim_table,staircase,$(TYP),build/typ)
 
 corners: $(VVP) $(DRAWN)
-	signoff sim $(CONFIG) staircase --corner $(CORNER)
+	@echo "make corners: the whole converter (transistors, drawn blocks extracted) on the six-level staircase at"
+	@echo "  $(CORNER), at 96 MHz and at 120 MHz, two ngspice runs side by side."
+	@echo "  $(TIME_CORNERS)"
+	$(call sim_table,staircase,$(CORNER),build/corners/$(CORNER))
 
 wake: $(VVP) $(DRAWN)
-	signoff sim $(CONFIG) wake --corner $(CORNER)
+	@echo "make wake: power-down release of the whole converter (transistors, drawn blocks extracted), VCM from 0 V,"
+	@echo "  and its eight conversions at $(CORNER), input at code 1023 and at code 0, two ngspice runs side by side."
+	@echo "  $(TIME_WAKE)"
+	$(call sim_table,wake,$(CORNER),build/wake/$(CORNER))
 
 test:
 	tclsh tests/all.tcl

@@ -68,3 +68,28 @@ proc ::breve::codes::worst {values {how min}} {
     numbers $values "values"
     return [tcl::mathfunc::$how {*}$values]
 }
+
+# The model's samples (tb_model +samples=FILE): "<n> <volts>" lines, n = 0, 1, 2, ...; # lines and blank lines
+# skipped. Returns the values in word order; errors on a missing file, a garbled line, an index out of sequence, or
+# a count other than words.
+proc ::breve::codes::samples {path words} {
+    if {![file isfile $path] || ![file readable $path]} { error "no sample record $path" }
+    set f [open $path r]
+    set text [::read $f]
+    close $f
+    set out {}
+    set line_no 0
+    foreach line [split $text \n] {
+        incr line_no
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] != 2 || [decimal [lindex $w 0]] eq "" || ![string is double -strict [lindex $w 1]]} {
+            error "$path line $line_no: '$line' is not `index volts`"
+        }
+        if {[decimal [lindex $w 0]] != [llength $out]} { error "$path line $line_no: index out of sequence" }
+        lappend out [lindex $w 1]
+    }
+    if {[llength $out] != $words} { error "$path holds [llength $out] samples, $words expected" }
+    return $out
+}

@@ -190,9 +190,9 @@ proc finish {name pipe log {count {}}} {
     return $rec
 }
 
-# The model, noise off, on a steps file: its first `words` codes.
-proc model_words {p steps words} {
-    set codes [run_model [write_params $p 0] +stim=steps +steps=$steps +words=$words]
+# The model, noise off, on a steps file: its first `words` codes (args: more plusargs).
+proc model_words {p steps words args} {
+    set codes [run_model [write_params $p 0] +stim=steps +steps=$steps +words=$words {*}$args]
     if {[catch {::breve::codes::read $codes} model_codes]} { fail "model record: $model_codes" }
     if {[llength $model_codes] != $words} { fail "model record: [llength $model_codes] words, $words expected" }
     return $model_codes
@@ -270,30 +270,32 @@ switch -- [lindex $argv 0] {
                 set v [::breve::wave::value_at $t $vpin $te]
                 set va [::breve::wave::value_at $t $vpin [expr {$te - 1e-9}]]
                 set vb [::breve::wave::value_at $t $vpin [expr {$te + 1e-9}]]
-                # the level and slope that the table prints: where the top switch opens, t_samp after the edge
-                set vs [::breve::wave::value_at $t $vpin [expr {$te + $t_samp}]]
-                set vsa [::breve::wave::value_at $t $vpin [expr {$te + $t_samp - 1e-9}]]
-                set vsb [::breve::wave::value_at $t $vpin [expr {$te + $t_samp + 1e-9}]]
             } err]} { fail "nyquist: VIN at conversion $n: $err" }
             set sl [expr {($vb - $va) / 2e-9}]
             set cv [expr {($vb - 2.0 * $v + $va) / 1e-18}]
-            lappend at [list $vs [expr {($vsb - $vsa) / 2e-9}]]
+            # the table's level and slope: that line carried to the top switch's opening, t_samp after the edge (the
+            # pin itself steps there, as the switches let go)
+            lappend at [list [expr {$v + $sl * $t_samp + $cv * $t_samp ** 2 / 2.0}] [expr {$sl + $cv * $t_samp}]]
             puts $f "[expr {$te - 1e-9}] [expr {$v - $sl * 1e-9 + $cv * 1e-18 / 2.0}] [expr {$sl - $cv * 1e-9}] $cv"
         }
         close $f
         print_params $p
-        set model_codes [model_words $p $steps [llength $spice_codes]]
+        set samples [file join $dir samples.dat]
+        set model_codes [model_words $p $steps [llength $spice_codes] +samples=$samples]
+        if {[catch {::breve::codes::samples $samples [llength $model_codes]} vs]} { fail "model samples: $vs" }
         # conversion 0 is the warm-up at mid-scale: not compared
         set spice_codes [lrange $spice_codes 1 end]
         set model_codes [lrange $model_codes 1 end]
-        puts [format "VIN at the pin where the top switch opens, t_samp = %.0f ps after the CLK edge (sw_in_aperture):" \
+        set vs [lrange $vs 1 end]
+        puts [format "VIN and its slope where the top switch opens, t_samp = %.0f ps after the CLK edge (from the pin over" \
             [expr {$t_samp * 1e12}]]
-        puts "conversion  VIN/VREF  VIN/LSB  slope LSB/ns  transistors  model  difference"
+        puts "the edge +/- 1 ns, as the model takes it); the model's sample (its vs); both codes:"
+        puts "conversion  VIN/VREF  VIN/LSB  slope LSB/ns  model sample/LSB  transistors  model  difference"
         set n 1
-        foreach s $spice_codes m $model_codes in $at {
+        foreach s $spice_codes m $model_codes in $at x $vs {
             lassign $in v sl
-            puts [format "%10d  %8.4f  %7.1f  %+12.2f  %11d  %5d  %+10d" \
-                $n [expr {$v / $vdd}] [expr {$v / $lsb}] [expr {$sl / $lsb * 1e-9}] $s $m [expr {$m - $s}]]
+            puts [format "%10d  %8.4f  %7.1f  %+12.2f  %16.2f  %11d  %5d  %+10d" $n [expr {$v / $vdd}] \
+                [expr {$v / $lsb}] [expr {$sl / $lsb * 1e-9}] [expr {$x / $lsb}] $s $m [expr {$m - $s}]]
             incr n
         }
         if {[catch {::breve::codes::diff_max $model_codes $spice_codes} dn]} { fail "agreement near Nyquist: $dn" }

@@ -5,6 +5,7 @@
 //                                               each from its time on VIN = vin_v + slope dt + curv dt^2 / 2, dt =
 //                                               t - time_s; slope and curvature 0 where omitted
 //   +words=W +out=FILE                          write the first W words that EOC flags, as `n code` lines
+//   [+samples=FILE]                             and each word's sample (the model's vs, V) as `n vs` lines
 // +params=FILE and +seed=N go to the model; VIN is set at each falling CLK edge for the next rising edge, at that
 // edge's time on the clock's own grid: (k + 1/2) T for rising edge k, whatever the time precision makes of the
 // clock's delay (R20). Fails when the W words don't come.
@@ -17,15 +18,13 @@ module tb_model;
     logic [9:0] dout;
     logic       eoc;
     real        vin, vin_slope, vin_curv;
-    /* verilator lint_off UNUSEDSIGNAL */
-    real        vs;         // the model's sample: not scored here
-    /* verilator lint_on UNUSEDSIGNAL */
+    real        vs;         // the model's sample: written with +samples
 
     breve_model u_adc (.vin(vin), .vin_slope(vin_slope), .vin_curv(vin_curv), .clk(clk), .rst_n(rst_n), .pd(pd),
                        .dout(dout), .eoc(eoc), .vs(vs));
 
-    string stim, out, steps_path;
-    int    cycles, points, words, fd, n;
+    string stim, out, steps_path, samples_path;
+    int    cycles, points, words, fd, sfd_out, n;
     int    edges;       // rising CLK edges so far
     real   dbfs, vref;
     real   st_t [$];
@@ -104,6 +103,12 @@ module tb_model;
         fd = $fopen(out, "w");
         if (fd == 0) $fatal(1, "tb_model: can't write %s", out);
         $fdisplay(fd, "# breve_model, +stim=%s: n code", stim);
+        sfd_out = 0;
+        if ($value$plusargs("samples=%s", samples_path)) begin
+            sfd_out = $fopen(samples_path, "w");
+            if (sfd_out == 0) $fatal(1, "tb_model: can't write %s", samples_path);
+            $fdisplay(sfd_out, "# breve_model, +stim=%s: n vs (V), the sample of word n", stim);
+        end
         n = 0;
     end
 
@@ -126,12 +131,15 @@ module tb_model;
         vin_curv <= c;
     end
 
-    // words: read at the falling edge of the cycle in which EOC is high
+    // words: read at the falling edge of the cycle in which EOC is high, while vs still holds their sample (the next
+    // is taken as TRK falls, a cycle later)
     always @(negedge clk) if (eoc) begin
         $fdisplay(fd, "%0d %0d", n, dout);
+        if (sfd_out != 0) $fdisplay(sfd_out, "%0d %.9e", n, vs);
         n <= n + 1;
         if (n + 1 == words) begin
             $fclose(fd);
+            if (sfd_out != 0) $fclose(sfd_out);
             $finish;
         end
     end

@@ -109,4 +109,27 @@ test codes-3.5 {diff_max over a word that is no number fails} -body {
     ::breve::codes::diff_max {5 6} {5 x}
 } -returnCodes error -result {second code list: 'x' is not a number}
 
+# The model's samples (tb_model +samples): written here into the test's temporary folder.
+proc samples_file {name text} { makeFile $text $name }
+
+test codes-4.1 {samples are read in word order, comments skipped} -body {
+    ::breve::codes::samples [samples_file s1.dat "# breve_model: n vs\n0 6.0e-01\n1 1.149e+00\n"] 2
+} -result {6.0e-01 1.149e+00}
+
+test codes-4.2 {a sample count other than the words fails} -body {
+    ::breve::codes::samples [samples_file s2.dat "0 0.6\n1 0.7\n"] 3
+} -returnCodes error -match glob -result {*holds 2 samples, 3 expected}
+
+test codes-4.3 {a garbled sample line fails} -body {
+    ::breve::codes::samples [samples_file s3.dat "0 0.6\n1 x\n"] 2
+} -returnCodes error -match glob -result {*is not `index volts`}
+
+test codes-4.4 {samples out of sequence fail} -body {
+    ::breve::codes::samples [samples_file s4.dat "0 0.6\n2 0.7\n"] 2
+} -returnCodes error -match glob -result {*index out of sequence}
+
+test codes-4.5 {a missing sample record fails} -body {
+    ::breve::codes::samples /nonexistent/samples.dat 2
+} -returnCodes error -match glob -result {no sample record*}
+
 cleanupTests

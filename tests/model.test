@@ -122,6 +122,23 @@ test model-2.5 {a steps line with a curvature: the sample takes VIN's curvature 
     set c
 } -result 308
 
+test model-2.7 {+samples: each word's sample (vs) beside its code, VIN plus t_samp times its slope} -body {
+    # as model-2.2: 312.7 LSB at the sample, code 312; a second word at a steady 600.5 LSB
+    set p [params_with [list t_samp 1.25e-9]]
+    set fd [file tempfile steps model_samples.txt]
+    puts $fd [join [list "0 [expr {290.2 * $lsb}]" "[expr {[edge 0] - 1e-9}] [expr {290.2 * $lsb}] [expr {10 * $lsb / 1e-9}]" \
+        "[expr {[edge 1] - 1e-9}] [expr {600.5 * $lsb}]"] \n]
+    close $fd
+    set fd [file tempfile out model_samples.dat]
+    close $fd
+    set fd [file tempfile vs model_samples_vs.dat]
+    close $fd
+    exec $::model +params=$p +seed=1 +vref=1.2 +out=$out +samples=$vs +stim=steps +steps=$steps +words=2
+    set r [list [::breve::codes::read $out] [lmap x [::breve::codes::samples $vs 2] { format %.2f [expr {$x / $lsb}] }]]
+    file delete $p $steps $out $vs
+    set r
+} -result {{312 600} {312.70 600.50}}
+
 test model-2.3 {tau: the sample lags VIN by tau(VIN) times its slope, tau interpolated at the level's fraction of VREF} -body {
     # tau 0 ps at 40 % of VREF, 400 ps at 50 %: at 45 % (460.8 LSB) 200 ps; slope 10 LSB a ns: 2 LSB behind
     set p [params_with [list tau_f50 400e-12]]
