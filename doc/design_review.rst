@@ -145,9 +145,9 @@ limit rests on; **low**, a case that no limit sees yet.
      - the model samples VIN at the CLK edge plus t_samp (bench/sw_in_aperture.sp: CLK to the top switch opening)
        less tau(VIN) times the slope, tau at 2 ... 98 % of VREF at every corner, and a sampling error by the step
        from the last sample, up or down (sw_in_track's two full-scale steps)
-     - model_agreement_nyquist: model_agree's transistor run adds 8 conversions of a full-scale 3.992 MHz sine after
-       the staircase (bench/staircase.sp nyq), compared code by code, at most 1 LSB at every corner;
-       tests/model.test model-2.*
+     - model_agreement_nyquist: bench model_agree_nyq (bench/nyquist.sp) converts 8 samples of a full-scale 3.75 MHz
+       sine whose phase steps 168.75 degrees a conversion (R37: mid-scale at the largest slope to 0.98 of the
+       amplitude), compared code by code, at most 1 LSB at every corner; tests/model.test model-2.*
    * - R20
      - long model records near Nyquist leak: the model bench's clock drifts from its stimulus (T/2 rounded to 1 fs)
      - medium

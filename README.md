@@ -115,7 +115,7 @@ The project's own rows (the plan's block budgets and the design review's runs; t
 | vcm_stability_boost: phase margin while boosted (R15) | >= 60 deg | 91.4 deg slow (91.5 typ, 91.7 fast); hand-off step 4.5 mV worst | schematic |
 | comp_noise: .noise estimate referred to the ADC input through alpha (R12) | <= 300 uV | 252 uV fast (200 typ, 165 slow); alpha 0.689-0.692 | extracted, estimate |
 | comp_offset_nominal: the comparator's offset without mismatch, at VIN (R17) | +/- 0.5 LSB | -0.040 LSB fast (-0.019 typ, -0.012 slow) | extracted |
-| model_agreement_nyquist: model against 8 near-Nyquist transistor conversions (R19) | <= 1 LSB | 1 LSB slow (0 typ, 0 fast) | model and extracted |
+| model_agreement_nyquist: model against 8 transistor conversions of a 3.75 MHz sine whose phase steps 168.75 degrees (R19, R37) | <= 1 LSB | 1 LSB typ and slow (0 fast): signoff sim on dcb6abf, not yet CI | model and extracted |
 | wake_bad_words, wake_bad_words_code0: flagged words > 2 LSB off (R11) | 0 | 0 at every corner, codes 1023 and 0 | extracted |
 | logic_release_failures: PD/RST_N released at 16 clock phases | 0 | 0 (88 698 checks, 362 conversions) | RTL |
 | levels_cover: stuck DAC bits and swapped bit pairs the six levels would miss | 0 | 0 | - |
@@ -144,9 +144,9 @@ its fix and the run that shows it), doc/design-failures.md (each failure met on 
 
 | target | what it does |
 |---|---|
-| `make typ` | the whole converter at typical on the six-level staircase: each code and its error in LSB |
-| `make corners CORNER=slow_1v14_m20` | the same at a corner (typ_1v20_27, slow_1v14_m20, fast_1v26_110) |
-| `make wake [CORNER=...]` | power-down release with VCM from 0 V, and the codes that follow |
+| `make typ` | the whole converter at typical on the six-level staircase, at 96 and 120 MHz: a table a clock rate of each conversion's level, VIN, code and error in LSB (build/typ) |
+| `make corners CORNER=slow_1v14_m20` | the same at a corner (typ_1v20_27, slow_1v14_m20, fast_1v26_110; build/corners/CORNER) |
+| `make wake [CORNER=...]` | power-down release with VCM from 0 V, input at code 1023 and at code 0: a table of each conversion's time after release, EOC, code and error (build/wake/CORNER) |
 | `make test` | the tcltest suite of the measurement code (tests/*.test) |
 | `make layout` | the drawn blocks from the kit's PCells: build/layout/cdac_core.gds (layout/cdac_core.py), comp_pre.gds and comp_latch.gds (layout/comp.py) |
 | `make drc`, `make lvs`, `make pex` | the drawn blocks through signoff: DRC errors, the LVS match, the extracted netlists (build/extracted/) with the wiring of TOP and REFH, DP and DN, OA and OB |
@@ -171,8 +171,9 @@ figure moved at any corner; the planted comparator fault moved from nine model r
 signoff/breve.toml's spec group took 1358 s of wall time and its faults 21 s. What it costs, in CPU-s a run (signoff sim on this
 machine, loaded):
 - the whole converter: a staircase pair (96 and 120 MHz) about 1 190 at typ with the drawn comparator (1 134
-  without it, 2 000 before the cut); a wake pair (codes 1023 and 0) about 635; model_agree about 1 000 a corner,
-  nearly all of it its own staircase with the eight near-Nyquist conversions of R19;
+  without it, 2 000 before the cut); a wake pair (codes 1023 and 0) about 635; model_agree 833 at fast (its
+  staircase and the block runs) and model_agree_nyq 552-638 a corner (its own deck of nine conversions and the block
+  runs), 11.7 and 8.1 min of wall time side by side at fast (signoff sim on dcb6abf; one bench of 956 before);
 - the model: each run of the bench `model` about 100-115, nearly all of it its seven block runs (sw_in_track
   30-36 of it), and the model itself well under a second;
 - signoff/mismatch.toml (60 runs on the schematics) 454 (157 s of wall time); signoff/comp.toml 160; signoff/cdac_core.toml 39;

@@ -176,9 +176,29 @@ The bench then converts a coherent 1024-point sine of 511 cycles and scores it w
 | sampling error after a full-scale step, up; down | +0.003; +0.002 | -0.007; -0.005 | -0.007; +0.079 | LSB, extracted, CI |
 
 The model with nominal parameters and noise off reads the transistor staircase's codes on the six levels
-exactly at every corner (bench model_agree; row model_agreement). On eight conversions of a full-scale 3.992 MHz
-sine after the staircase, steps of 0.89 VREF alternately up and down, it reads every code at typ and fast and is
-1 LSB off at slow (row model_agreement_nyquist, at most 1 LSB; design review R19).
+exactly at every corner (bench model_agree; row model_agreement). Near Nyquist (bench model_agree_nyq, row
+model_agreement_nyquist, at most 1 LSB; design review R19, R37), bench/nyquist.sp converts eight samples of a
+full-scale 3.75 MHz sine (15/32 of the rate), whose phase steps 168.75 degrees a conversion, so the eight sweep the
+levels and slopes of a quarter period; the model converts the VIN that the transistors' pin had at the same edges.
+VIN and its slope where the top switch opens, at typ; codes as transistors / model (`signoff sim
+signoff/breve.toml model_agree_nyq --corner NAME`, commit dcb6abf, model and extracted core):
+
+| conversion | VIN (VREF) | slope (LSB/ns) | typ | slow | fast |
+|---|---|---|---|---|---|
+| 1 | 0.9627 | +2.23 | 985 / 985 | 984 / 984 | 985 / 985 |
+| 2 | 0.0642 | -4.42 | 66 / 66 | 68 / 68 | 65 / 65 |
+| 3 | 0.8921 | +6.36 | 911 / 912 | 909 / 909 | 913 / 913 |
+| 4 | 0.1666 | -8.11 | 172 / 172 | 174 / 175 | 170 / 170 |
+| 5 | 0.7618 | +9.48 | 777 / 777 | 773 / 774 | 779 / 779 |
+| 6 | 0.3197 | -10.55 | 329 / 329 | 333 / 333 | 327 / 327 |
+| 7 | 0.5917 | +11.16 | 603 / 603 | 598 / 599 | 605 / 605 |
+| 8 | 0.5003 | -11.40 | 515 / 514 | 518 / 518 | 512 / 512 |
+| largest difference | | | 1 LSB | 1 LSB | 0 LSB |
+
+Where they differ at typ, the transistors read lower on a rising input and higher on a falling one, as if they
+sampled about 20 ps before the model does (bounded by the model's own samples, which the bench prints); at slow
+the three that differ all read lower, rising and falling alike: there the model also misses a few tenths of an
+LSB of offset between 0.17 and 0.76 VREF.
 
 DNL and INL come from a 262 144-conversion ramp through the model: doc/linearity.md.
 
