@@ -49,6 +49,10 @@ $(VVP): $(RTL)
 # target says what it runs and what that took on this machine, runs signoff sim into its own folder, then prints a
 # table a run (a clock rate, or a wake input) from the records there (meas/table.tcl); it fails as signoff sim does,
 # or when a table can't be read.
+# What each took, measured on this machine while other runs shared it (/usr/bin/time around the target):
+TIME_TYP     := It took 14.0 min of wall time and 1 635 CPU-s on this machine, shared (make typ, commit dcb6abf).
+TIME_CORNERS := It took 13.5 min of wall time and 1 594 CPU-s at fast_1v26_110 on this machine, shared (make corners, commit 6e51263).
+TIME_WAKE    := It took 6.9 min of wall time and 783 CPU-s at slow_1v14_m20 on this machine, shared (make wake, commit 6e51263).
 define sim_table
 	@status=0; signoff sim $(CONFIG) $(1) --corner $(2) -j 2 --out $(3) || status=$$?; \
 	echo "== $(1) at $(2), from the records in $(3)/spec/$(1)"; \

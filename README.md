@@ -144,7 +144,7 @@ its fix and the run that shows it), doc/design-failures.md (each failure met on 
 
 | target | what it does |
 |---|---|
-| `make typ` | the whole converter at typical on the six-level staircase, at 96 and 120 MHz: a table a clock rate of each conversion's level, VIN, code and error in LSB (build/typ) |
+| `make typ` | the whole converter at typical on the six-level staircase, at 96 and 120 MHz: a table a clock rate of each conversion's level, VIN, code and error in LSB (build/typ). Each of these three says first what it runs and what it took here (14 min and 1 635 CPU-s for make typ, on dcb6abf, the machine shared) |
 | `make corners CORNER=slow_1v14_m20` | the same at a corner (typ_1v20_27, slow_1v14_m20, fast_1v26_110; build/corners/CORNER) |
 | `make wake [CORNER=...]` | power-down release with VCM from 0 V, input at code 1023 and at code 0: a table of each conversion's time after release, EOC, code and error (build/wake/CORNER) |
 | `make test` | the tcltest suite of the measurement code (tests/*.test) |
