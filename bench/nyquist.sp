@@ -1,15 +1,14 @@
 * nyquist: the whole breve-telemetry converter on a full-scale sine near Nyquist, eight conversions
-* After the four conversions that the logic holds while the VCM boost runs (R11), one warm-up conversion at
-* mid-scale, then eight of a 3.75 MHz sine (15/32 of the sampling rate) at -0.5 dBFS about vdd/2; VCM preset. The
-* phase steps 168.75 degrees a conversion, so the eight samples sweep a quarter period of levels and slopes: 78.75,
-* 247.5, 56.25, 225, 33.75, 202.5, 11.25 and 180 degrees, from 0.98 of the amplitude at a fifth of the largest
-* slope to mid-scale at the largest (R37). model/bench.tcl (nyquist) compares each code with the model's.
 .include ../spice/breve_core.spice
 
 .param fclk=96e6
 .param tclk={1/fclk}
-* Flagged conversion n samples at (52.5 + 12 n) T: conversion 0 is the warm-up, 1..8 the sine's. The sine starts at
-* its rising zero crossing 5.6 T (78.75 degrees) before conversion 1 samples, while conversion 0 decides its bits.
+* After the four conversions that the logic holds while the VCM boost runs (R11), flagged conversion n samples at
+* (52.5 + 12 n) T: conversion 0 is a warm-up at mid-scale, 1..8 take a 3.75 MHz sine (15/32 of the sampling rate)
+* at -0.5 dBFS about vdd/2. Its phase steps 168.75 degrees a conversion, so the eight sweep the levels and slopes of
+* a quarter period (R37): 78.75, 247.5, 56.25, 225, 33.75, 202.5, 11.25 and 180 degrees, from 0.98 of the amplitude
+* at a fifth of the largest slope to mid-scale at the largest. The sine starts at its rising zero crossing 5.6 T
+* before conversion 1 samples, while conversion 0 decides its bits.
 .param fnyq={15/32*fclk/12}
 .param anyq={10**(-0.5/20)*vdd/2}
 .param tnyq={(52.5+12-5.6)*tclk}
