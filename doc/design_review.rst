@@ -4,7 +4,8 @@ Design review table of breve-telemetry
 Every finding of the project's design reviews: the plan's review (R1-R10), the second review of the plan (its
 case 1), the review of the built circuit (R11-R15), the review of the finished converter (R16-R21) and the review
 of the plan after the first release (R25, R26; R22-R24 and R27-R30 concern the input multiplexer, which is planned
-again before it is built). Each line gives the failing case, its severity, the fix
+again before it is built) and the fourth review of the converter with the drawn comparator (R36, R37 and the lesser
+findings after them; R31-R35 plan the four-channel variant, not built yet). Each line gives the failing case, its severity, the fix
 or the reason for none, and the test or run that would fail if the fault came back. Rows are signoff rows of
 ``signoff/breve.toml``, ``signoff/cdac_core.toml``, ``signoff/comp.toml`` or ``signoff/mismatch.toml`` (CI's ``make check``); their figures, and whether each comes
 from the schematic or the extracted layout, stand in README.md (*Results*), from the run named there.
@@ -175,6 +176,55 @@ limit rests on; **low**, a case that no limit sees yet.
      - the sign-off time cut first (design failures T1, T2: a largest time step where no figure moves); each new
        configuration and row states its CPU cost in its comment; the area budget is 0.14 mm2 single-channel
      - the wall and CPU time that .ci/run prints; the assembled macro's area (not built yet: breve_macro in signoff/pending)
+   * - R36
+     - swin_vds_on misses inside the specified range: 1.3425 V at ff, 1.26 V, -20 C (xs3n1; xhgq 1.340 V at 0.44 mA
+       as hg falls to -0.163 V when cbn falls), a crossing that no CI corner reached
+     - medium
+     - every kick past a rail stopped at its node (design failures, sw_in 12): hg's stack with cbn on the VDD side
+       and a 5 um hold (hg no lower than -0.046 V); the kicking inputs at the foot of the s3 and tgb stacks; the y
+       pull-up pair swapped, so ym no longer floats to 1.42 V; xhcp, xxn1, xyn2 resized; on the drawn switches xmzk
+       2 um (design failures S6)
+     - swin_vds_on and swin_dev_volts at every corner, and swin_vds_on_cold and swin_dev_volts_cold at the fast corner
+       at -20 C, on the extracted switches (meas/dev_volts.tcl reads every finger of the netlist that runs); the
+       planted fault g_pulldown_on_h (the pull-down gated by h, drawn and schematic alike) reads 1.43-1.54 V there
+   * - R37
+     - model_agreement_nyquist compared two levels of the sine only (0.056 and 0.944 VREF at a third of the peak slope)
+     - medium
+     - its own deck, bench/nyquist.sp: eight conversions of a 3.75 MHz sine at 15/32 of the sampling rate, the phase
+       stepping 168.75 degrees, from mid-scale at the largest slope to 0.98 of the amplitude, both signs; the bench
+       model_agree_nyq, beside model_agree, prints each conversion's level, slope and both codes
+     - model_agreement_nyquist (model_agree_nyq.nyq_diff_max_lsb, at most 1 LSB at every corner)
+   * - lesser 1 (R36-R37 review)
+     - the planted fault tg_before_top_switch no longer plants a harmful slip: 97.85 ps against 100 at fast
+     - low
+     - kept, and remade in sw_in's schematic and layout script alike (the fault redraws the layout); on the drawn
+       switches it reads 99.27 ps at fast, caught by 0.73 ps only. A fault with margin stands beside it:
+       g_pulldown_on_h, caught by swin_vds_on at every corner by 0.11 V or more
+     - the faults tg_before_top_switch and g_pulldown_on_h of signoff/breve.toml
+   * - lesser 2 (R36-R37 review)
+     - rshunt = 1 Tohm in every configuration hid floating nodes: comp_pre's tail TS floats in reset
+     - medium
+     - TS held at VSS in reset by a device in comp_pre, schematic and layout (design failures B5); rshunt dropped
+       from every configuration
+     - every row of every configuration runs without rshunt: an operating point that fails voids its run
+   * - lesser 3 (R36-R37 review)
+     - README marked the sw_in rows extracted while their rows said schematic; it gave comp_offset_sigma with the
+       per-finger figure; it called every part built while pending listed one; it called the SNDR figure a mean
+       where the datasheet called it the minimum
+     - low
+     - sw_in is drawn and its rows say extracted; README gives each row's figure as its about states it,
+       comp_offset_sigma with the worse of its two conventions, the SNDR row's judged figure (the worst sample)
+       beside the means, and its status from signoff/pending
+     - README (*Results*) against signoff/breve.toml's abouts and signoff/pending
+   * - lesser 4 (R36-R37 review)
+     - the top switch against its twin at ff, 1.26 V, -20 C: sampled-offset sigma 0.182 LSB, worst sample -0.397
+       (12 schematic samples) against 0.129 at typical
+     - low
+     - none needed: within 0.25 LSB. Rerun on e304b0f: 0.181 LSB sigma, samples -0.394 to +0.540, 30 samples on the
+       schematics, one draw a device; 0.040 LSB on the drawn switches and core, 12 samples (`signoff sim
+       signoff/breve.toml sw_in_track --corner fast_1v26_110 --at temp=-20 --samples N`, with --schematic for the
+       first)
+     - swin_sample_offset_mismatch (breve.toml) and its schematic twin (mismatch.toml) at typical; the crossings
 
 Mismatch runs where matching matters (fixed seeds, the typical corner): comp_offset_sigma (30 samples),
 dac_dnl_sigma (the CDAC's DNL at the MSB carry with every unit's mismatch, 30 samples), and
