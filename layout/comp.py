@@ -121,6 +121,7 @@ def write(cell, path):
 # centroid in both directions. Over each row three Metal2 rails: the A drains (outer), TS, the B drains (inner).
 # A gates meet in an outer poly bar, B gates in an inner one. DP = top outer rail + bottom inner rail, joined at
 # the left end; DN the mirror, joined at the right end. CD1 above the top row on DP, CD2 below on DN.
+# Right of the tail, on the axis beyond the n-well: the tail's parking switch and its 10 um keeper.
 PAT = 'ABBAABBAABBAAB'
 X0 = 3.5                  # the rows' left end
 YA = 0.96                 # the rows' inner edge, from the axis
@@ -131,7 +132,10 @@ R_IN, R_TS, R_OUT = YA + 0.35, YA + 1.0, YA + 1.65        # rail centres (0.4 um
 B_IN, B_OUT = YA - 0.58, YA + 2.78                        # poly bar centres (0.4 um)
 XT = XE + 3.3             # tail
 XA = XT + 1.8             # ACTN riser
-XR = XA + 0.8             # right edge
+XS = XA + 1.0             # the tail's parking switch, 0.4 um beyond the n-well (NW.d: 0.31)
+XK = XS + 1.11            # its keeper, 10.74 um long
+XKG = XK + 5.37           # the keeper's gate contacts
+XR = XK + 11.24           # right edge
 Y_NT = YA + 3.2           # ntap lower edge (1 um)
 Y_PT = Y_NT + 1.0 + 0.24 + 0.45   # ptap lower edge (0.78 um)
 X_DPS, X_INP, X_VSS = X0 - 0.7, X0 - 1.4, X0 - 2.79     # left-end risers: DP strap, INP strap, VSS; the
@@ -171,7 +175,7 @@ def pre_half(c, s):
         c.box('m1', min(x, row.sd(k)) - 0.08, y - 0.145, max(x, row.sd(k)) + 0.08, y + 0.145)
         c.box('m1', row.sd(k) - 0.08, YA + 2, row.sd(k) + 0.08, y)
     # n-well tie along the outer edge, substrate tie beyond it.
-    nt = pcell('ntap1', w='%gu' % (XA + 0.3 - (X_VSS + 0.9)), l='1u')
+    nt = pcell('ntap1', w='%gu' % (XKG + 0.5 - (X_VSS + 0.9)), l='1u')   # on to the keeper's gate
     c.inst(nt, X_VSS + 0.9, Y_NT)
     pt = pcell('ptap1', w='%gu' % (XR - 0.1), l='0.78u')
     c.inst(pt, 0.1, Y_PT)
@@ -213,6 +217,12 @@ def pre_half(c, s):
     c.box('m3', XA - 0.1, 0, XA + 0.1, y)
     # The well: both rows, the tail and the tie; drawn per half, one region across the axis.
     c.box('nwell', X0 - 0.6, 0, XA + 0.6, Y_NT + 1.24)
+    c.box('nwell', XA, Y_NT - 0.24, XKG + 0.74, Y_NT + 1.24)
+    # The keeper's gate up to the n-well tie (VDD), its source up to the substrate tie (VSS), on Metal1.
+    c.box('poly', XKG - 0.15, 0.2, XKG + 0.15, 0.45)
+    c.cont(XKG, 0.45)
+    c.box('m1', XKG - 0.1, 0.45, XKG + 0.1, Y_NT + 0.5)
+    c.box('m1', XK + 10.49, 0, XK + 10.69, Y_PT + 0.39)
     c.s = 1
 
 
@@ -242,7 +252,7 @@ for yb in (1.0, -1.0):
     pre.cont(XT + 1.0, 1.4 * yb)
 pre.box('m1', XT + 0.855, -1.4, XT + 1.145, 1.4)
 pre.via('m1', XT + 1.0, 0, 'm2')
-pre.box('m2', XT + 1.0, -0.2, XR, 0.2)
+pre.box('m2', XT + 1.0, -0.2, XA, 0.2)
 pre.via('m2', XA, 0, 'm3')
 for i, (xv, yv) in enumerate(((XT - 0.51, 0.6), (XT, 0), (XT + 0.51, 0.6))):
     tail.sd_via(i, yv)
@@ -250,6 +260,23 @@ for i, (xv, yv) in enumerate(((XT - 0.51, 0.6), (XT, 0), (XT + 0.51, 0.6))):
 pre.box('m3', XT - 0.1, -R_TS, XT + 0.1, R_TS)
 for yy in (R_TS, -R_TS):
     pre.via('m2', XT, yy, 'm3')
+# The tail's parking switch xmts on the axis beyond the n-well, 1 x 0.3 um: TS | ACTN | TSK, its gate contacted
+# above and below; TS along the axis on Metal4 from the tail, ACTN on Metal3 from its riser round the TS via.
+sw = Mos(pre, 'nmos', 0.3, 0.13, 1, XS, -0.15)
+pre.via('m3', XT, 0, 'm4')
+pre.box('m4', XT, -0.2, sw.sd(0), 0.2)
+pre.via('m1', sw.sd(0), 0, 'm4')
+XE2 = sw.sd(0) + 0.65                     # ACTN down to Metal2 on the axis, on to the right edge
+for side in (1, -1):
+    x, y = sw.gate(0, side, 0.5)
+    pre.via('m1', x, y, 'm3')
+    pre.box('m3', XA - 0.1, y - 0.2, XE2, y + 0.2)
+pre.box('m3', XE2 - 0.19, -0.85, XE2 + 0.19, 0.85)
+pre.via('m2', XE2, 0, 'm3')
+pre.box('m2', XE2, -0.2, XR, 0.2)
+# Its keeper xmtk, 0.15 x 10 um (the kit's dogbone device), gate on VDD: TSK | VDD | VSS; TSK joined on Metal1.
+pre.inst(pcell('nmos', w='0.15u', l='10u', ng='1'), XK, -0.15)
+pre.box('m1', sw.sd(1) - 0.08, -0.1, XK + 0.23, 0.1)
 # Ports, in the schematic's order: INP INN ACTN DP DN VDD VSS.
 pre.label('m3', 'INP', X_INP, 0.0)
 pre.label('m3', 'INN', X_INN, 0.0)
