@@ -6,9 +6,12 @@ comp_offset: comparator input offset by a binary search inside one run
 .param tclk = '1/96e6'
 .param vcm0 = '0.4*vdd'
 .csparam vddv = 'vdd'
-* largest time step 300 ps: the same trip points as 20 ps within 10 uV, half the CPU (design-failures T2)
+* largest time step 300 ps while |vd| <= 5 mV: the same trip points as 20 ps within 10 uV, half the CPU (design-failures
+* T2); 20 ps beyond, where 300 ps put a trip point of 41-59 mV 0.07-0.1 mV off (design-failures B6)
 .param tmax = 300p
+.param tmaxw = 20p
 .csparam tmaxc = {tmax}
+.csparam tmaxwc = {tmaxw}
 
 vdd  vdd  0 'vdd'
 vddc vddc 0 'vdd'
@@ -43,7 +46,12 @@ while n < 15
   let hn = -mid/2
   alter vdp dc = $&hp
   alter vdn dc = $&hn
-  tran 20p $&tstop 0 $&tmaxc
+  let amid = abs(mid)
+  if amid > 0.005
+    tran 20p $&tstop 0 $&tmaxwc
+  else
+    tran 20p $&tstop 0 $&tmaxc
+  end
   meas tran c_read find v(cmp) at=$&tread
   if c_read > vh
     let lo = mid
