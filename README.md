@@ -15,8 +15,11 @@ LVS-matched: the CDAC core (the unit arrays on TOP and REFH and the two top-plat
 and the comparator (layout/comp.py); every bench that uses them simulates their extracted netlists. The drivers,
 the VCM buffer and the input switches are drawn next, then the macro is assembled (`signoff/pending`). The
 real-number model (model/) gives the SNDR from block runs at each corner; the SAR logic has a self-checking bench
-around the model and goes through the kit's OpenROAD flow (flow/). All four planted faults are caught. In CI's run on commit a8dc122 all four configurations read SIGNOFF PASS (see
-*Sign-off*).
+around the model and goes through the kit's OpenROAD flow (flow/). Four planted faults are caught; the fifth, which
+the model's sndr must catch, is caught at typ and fast. No run needs a shunt resistance on every node any more
+(commit 17ebf16), but without it dac_settling and the model's rows fail their operating point at slow until sw_in
+holds two of its nodes (`signoff/pending`, design-failures B7). In CI's run on commit a8dc122, with the shunt, all
+four configurations read SIGNOFF PASS (see *Sign-off*).
 
 ## Block diagram
 
@@ -76,17 +79,18 @@ active units and 264 dummies; dac_settling 0.872 ns at slow on its extracted net
 caught by LVS. doc/cdac_core_layout.png shows it.
 
 The drawn comparator (signoff/comp.toml, layout/comp.py): two leaf cells that abut at DP, DN and ACTN,
-mirror-symmetric about one axis. comp_pre (36.06 x 31.36 um, 1 130.8 um2): the input pair in two rows of 14 finger
+mirror-symmetric about one axis. comp_pre (48.61 x 31.36 um, 1 524.4 um2, commit 17ebf16): the input pair in two rows of 14 finger
 pairs with a dummy finger at each row end, the lower row the upper mirrored with the devices exchanged (common
-centroid), in one n-well with its ties; CD1 above and CD2 below, mirrored. comp_latch (24.48 x 29.68 um, 726.6
+centroid), in one n-well with its ties; CD1 above and CD2 below, mirrored; on the axis beyond the n-well, the switch and
+10 um keeper that hold the tail node at VSS in reset (design-failures B5). comp_latch (24.48 x 29.68 um, 726.6
 um2): the latch pairs cross-coupled across the axis, SA and SB loaded alike. DRC 0 errors and LVS matched for both;
-comp_decision on the extracted comparator 1.864 ns slow, 1.452 typ, 1.296 fast (limit 2.5 ns); the planted
-schematic slip comp_cd1_tenth caught by LVS. It had no estimated wire loads of its own in breve_core to remove (the
+comp_decision on the extracted comparator 1.892 ns slow, 1.471 typ, 1.309 fast (limit 2.5 ns; `signoff sim
+signoff/comp.toml comp_decision`, commit 17ebf16); the planted schematic slip comp_cd1_tenth caught by LVS. It had no estimated wire loads of its own in breve_core to remove (the
 clock line's stays until the macro is assembled). Extracted wiring (`make pex`):
 
 | nets | wiring capacitance | apart |
 |---|---|---|
-| DP, DN in comp_pre | 25.444 fF, 25.450 fF | -0.03 % |
+| DP, DN in comp_pre (commit 17ebf16) | 26.509 fF, 26.516 fF | -0.03 % |
 | DP, DN pins of comp_latch | 1.571 fF, 1.568 fF | +0.18 % |
 | OA, OB | 6.278 fF, 6.252 fF | +0.43 % |
 | SA, SB | 2.973 fF, 2.967 fF | +0.20 % |
@@ -125,8 +129,11 @@ swin_phase_gaps, at fast by 2 ps only (97.85 ps against 100; the staged bootstra
 gap); word_before_bit0 (DOUT registered before bit 0 is decided) by the logic bench; twin_switch_22_fingers (a
 layout slip in the drawn core) by LVS; and comp_cd1_tenth (one integration capacitor of the comparator at a tenth
 of its area in the schematic) by LVS in signoff/comp.toml. On the schematic comparator the model's sndr caught
-comp_cd1_tenth; with the comparator drawn the schematic slip no longer reaches any simulation, so the fault that
-must move a figure of the model stands open in `signoff/pending`. The crossings of the ranges that the three
+comp_cd1_tenth; with the comparator drawn the schematic slip no longer reaches any simulation. The fifth,
+comp_cd1_drawn_small (CD1 2 x 2 um, alike in the schematic and the layout, so LVS matches), moves the model's
+sndr to 31.1-31.5 dB at fast and 34.7-35.0 dB at typ (three samples each, `signoff sim signoff/breve.toml model`
+on a patched copy of commit 387396e, whose comp_offset steps finer past 5 mV: design-failures B6); at slow it
+waits on sw_in (`signoff/pending`). The crossings of the ranges that the three
 corners leave out (design review R13) are run by `make crossings`, outside CI; their table, doc/crossings.md,
 names its own run (commit 49c34d8, before this issue's changes): every row met at every crossing then, the nearest
 to its budget swin_tau_mid at 92.8 ps (ss, 1.14 V, 110 C).

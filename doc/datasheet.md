@@ -115,11 +115,11 @@ Min, typ and max are over the three corners: typ_1v20_27, slow_1v14_m20 (1.14 V,
 | active analog power (VDD + VREF + IBIAS) | 8 MS/s | 0.205 | 0.233 | 0.268 | mW | extracted, CI |
 | power-down current | fast, clock stopped | | | 1.55 | uA | extracted, CI |
 | wake: PD release to the first flagged word | VCM from 0 V | | 638.9 | | ns | extracted, CI |
-| comparator decision at 1 mV | on the array's load; worst of VCM and VCM +/- 30 mV | 1.30 | 1.45 | 1.86 | ns | extracted, CI |
+| comparator decision at 1 mV | on the array's load; worst of VCM and VCM +/- 30 mV | 1.31 | 1.47 | 1.89 | ns | extracted, `signoff sim signoff/comp.toml comp_decision`, commit 17ebf16 |
 | comparator offset sigma, at its input | typ, 30 mismatch samples, one draw a device (the schematic) | | 1.32 | | mV | schematic, CI |
 | the same, drawn comparator | typ, 30 mismatch samples, dW and dL drawn once a finger (reads low, R18) | | 1.12 | | mV | extracted, CI |
 | comparator offset without mismatch, at VIN | every corner | -0.040 | -0.019 | -0.012 | LSB | extracted, CI (model_agree) |
-| comparator noise, at VIN | .noise, through alpha: **estimate** | 165 | 200 | 252 | uV rms | extracted, CI |
+| comparator noise, at VIN | .noise, through alpha: **estimate** | 163 | 198 | 250 | uV rms | extracted, `signoff sim signoff/breve.toml comp_noise`, commit 17ebf16 |
 | kT/C of the top plate and the hold, at VIN | .noise of the extracted core, through alpha | 78 | 88 | 103 | uV rms | extracted, CI (model bench) |
 | MSB-cycle DAC settling to 0.5 LSB | slow | | | 0.87 | ns | extracted, CI |
 | DNL sigma at the MSB carry | typ, 30 mismatch samples, one draw a unit capacitor | | 0.205 | | LSB | extracted, CI |
@@ -135,9 +135,9 @@ Min, typ and max are over the three corners: typ_1v20_27, slow_1v14_m20 (1.14 V,
   Untrimmed, plan on +/-4.9 LSB (3 sigma of the schematic's 1.32 mV through alpha 0.69).
 - **Attenuation:** the array's 0.97 pF attenuation capacitor keeps the top plate above VSS, so alpha is about
   0.69. The comparator's offset and noise therefore count 1/alpha = 1.45 times at the input.
-- **Comparator:** drawn, it draws 89 uW at typ (77 at slow, 106 at fast) at 96 MHz, with CMP toggling every
+- **Comparator:** drawn, it draws 91 uW at typ (79 at slow, 108 at fast) at 96 MHz, with CMP toggling every
   cycle. Its input loads TOP, and alike REFH, with 190 fF while evaluating, at typ. These figures are extracted,
-  from CI's comp_decision and comp_noise runs.
+  from comp_decision and comp_noise (`signoff sim`, commit 17ebf16).
 
 ## The model and its SNDR
 
@@ -196,7 +196,7 @@ How each block works. Figures here are the design's hand values, not runs, excep
 | sw_in | Eleven transmission gates, NMOS bootstrapped, PMOS at half the NMOS width. In hold, Cb (1.18 pF) charges to VDD. At track start the boosted line g takes Cb's top; once g is up, Cb's bottom is lifted to VIN, so g = VIN + VDD x Cb/(Cb + C_g), about 0.85 VDD above VIN. At track end PHI_TOP falls first, then the gates (at least 100 ps later), then EN_DRV (at least 100 ps later). A 7.5 pF reservoir on VIN feeds the array's kick. PD opens every gate and holds EN_DRV low. |
 | cdac_core | 1024 cap_cmim units of 1.2 x 1.2 um on TOP (512 .. 1 and a dummy), the same on REFH as the hold capacitor, 0.97 pF attenuation capacitors on both plates (alpha about 0.69), and the top switch and its twin (72 um NMOS) to VCM. The hold array returns to VSS through 20 ohm, the same impedance that TOP sees through the switches and drivers, so the kicks on both comparator inputs match. |
 | cdac_drv | Ten split NAND/NOR drivers: BP_i = VREF exactly when D_i = 1 (no inversion of the code), PMOS at 3.2 times the NMOS width, so TOP sees about 19 ohm at every code against REFH's 20 ohm. EN_DRV low leaves the plates to the input switches. |
-| comp (comp_pre, comp_latch) | Double-tail dynamic comparator in two leaf cells: comp_pre, a PMOS input pair (56 um x 0.5 um) that integrates onto 55 fF on each side while CLK is low; comp_latch, the clock gating, an NMOS-tailed latch and a NOR SR latch that holds CMP until the next decision. The internal clock is NOT CLK AND CMP_EN AND NOT PD: in power-down both tails are off. Drawn: the input pair in common centroid with a dummy finger at each end of each row, the two cells mirror-symmetric about one axis and abutting at DP, DN and ACTN. |
+| comp (comp_pre, comp_latch) | Double-tail dynamic comparator in two leaf cells: comp_pre, a PMOS input pair (56 um x 0.5 um) that integrates onto 55 fF on each side while CLK is low, its outputs DP and DN and its tail node held at VSS in reset (the tail through a 0.3 um switch and a 10 um long keeper, so that a 5 ns reset leaves the tail near the pair's threshold); comp_latch, the clock gating, an NMOS-tailed latch and a NOR SR latch that holds CMP until the next decision. The internal clock is NOT CLK AND CMP_EN AND NOT PD: in power-down both tails are off. Drawn: the input pair in common centroid with a dummy finger at each end of each row, the two cells mirror-symmetric about one axis and abutting at DP, DN and ACTN. |
 | vcm_buf (vcm_buf_core) | A five-unit rhigh divider gives 0.4 VREF; a five-transistor OTA (PMOS pair) in unity feedback drives VCM onto about 95 pF of cap_cmim decoupling. The dominant pole is at VCM. After PD release a boosted tail and a fast divider string bring VCM up in the first 40 cycles, then hand over. |
 | sar_ctrl | One-hot 12-cycle ring, code register, two-flop synchronisers on PD and RST_N; every output leaves a flip-flop. |
 
@@ -205,7 +205,7 @@ How each block works. Figures here are the design's hand values, not runs, excep
 | part | area | source, run |
 |---|---|---|
 | CDAC core, drawn (both unit arrays, attenuation capacitors, hold return, top switch and twin) | 47 433 um2 (320.8 x 147.9 um) | layout/cdac_core.py; DRC 0, LVS matched, CI |
-| comparator, drawn: comp_pre (input pair, tail, resets, CD1 and CD2) | 1 130.8 um2 (36.06 x 31.36 um) | layout/comp.py; DRC 0, LVS matched, CI |
+| comparator, drawn: comp_pre (input pair, tail and its parking switch, resets, CD1 and CD2) | 1 524.4 um2 (48.61 x 31.36 um) | layout/comp.py; DRC 0, LVS matched, `signoff run signoff/comp.toml --only drc,lvs`, commit 17ebf16 |
 | comparator, drawn: comp_latch (clock gating, latch, SR latch), abutting comp_pre | 726.6 um2 (24.48 x 29.68 um) | layout/comp.py; DRC 0, LVS matched, CI |
 | SAR logic, routed (rtl/sar_ctrl.sv, the kit's OpenROAD flow) | die 12 982 um2 (113.9 x 113.9 um), core 5 915 um2; 175 cells, 47 flip-flops | make logic-flow, CI |
 

@@ -412,6 +412,13 @@ are extracted wiring capacitance (capacitance only), from the run named in each 
   xmt2 on the axis (no track): OA 6.28, OB 6.25, SA 2.97, SB 2.97 fF; comp_decision 1.4701 / 1.8969 / 1.3049 ns
   (typ / slow / fast, extracted), SIGNOFF PASS.
 
+### L9. ACTN's Metal3 jog beside the tail's parking switch (M3.b)
+- **Failed:** the first cut of xmts and xmtk on the axis (`signoff run signoff/comp.toml --only drc,lvs`, LVS matched at
+  once): 2 of M3.b (0.21 um) at (36.947, +/-0.409).
+- **Cause:** ACTN's 0.2 um Metal3 jogs from the switch's gate vias to its drop onto Metal2 left a 0.1 um notch beside
+  the vias' 0.38 um pads.
+- **Fix:** the jogs 0.4 um wide and the drop 0.38 um, flush with the pads: DRC 0, LVS 9 devices and 7 ports matched.
+
 ## Sign-off time (issue 11)
 
 ### T1. The sign-off took 1.7 times its aim
@@ -512,6 +519,53 @@ at typ in signoff/breve.toml; commit 07a997c and the one after it.
   vcm_kick at slow 21.80 mV and -0.114 mV/ns, the schematic comparator's figures; comp_decision 1.452 ns and
   comp_noise 199.8 uV at typ, as without it. A comparator that holds TS in reset, so that no run needs the shunt,
   goes with the next layout change of comp_pre.
+
+### B5. A plain switch on TS cost 8 % of the decision time
+- **Failed:** the first device to hold TS in reset, so that B4's rshunt could go: a 1 um NMOS from TS to VSS gated by
+  ACTN. comp_decision 1.7052 ns at slow_1v14_m20 against 1.5779 with TS floating, the comparator's power 78.7 against
+  70.0 uW (schematic comparator, no rshunt: signoff's deck of `signoff sim signoff/comp.toml comp_decision
+  --schematic`, commit c1bab68, rerun by hand with each variant).
+- **Cause:** in conversion TS never sits low: each evaluation leaves it at VDD, and in reset the pair, draining into
+  DP and DN, brings it down only to its own threshold, 0.79-0.84 V at slow. Parked at VSS, TS has to be charged
+  back by ~0.8 V through the tail before the pair conducts. A long switch gated by ACTN (0.15 x 10 um) droops TS less
+  but loads ACTN, the timed edge: 1.6396 ns.
+- **Fix:** a 0.3 um switch gated by ACTN (xmts) in series with a 0.15 x 10 um NMOS gated by VDD (xmtk): TS in the
+  operating point at slow 1.7e-5 V (0.495 V floating), but a 5 ns reset takes it down only 60-80 mV (to 0.72-0.77 V
+  at slow): 1.5935 / 1.2591 / 1.1323 ns (slow / typ / fast, same decks; 1.5779 / 1.2479 / 1.1257 floating). Drawn on
+  the axis beyond the n-well (commit 17ebf16; L9). On the extracted comparator, `signoff sim signoff/comp.toml
+  comp_decision` at the three corners: 1.8917 / 1.4714 / 1.3087 ns (slow / typ / fast; commit 17ebf16, no rshunt),
+  against 1.8639 / 1.4517 / 1.2959 (commit c1bab68, rshunt); the rest is the drawn wiring (ACTN +2.0 fF, DP and DN
+  +1.07 fF each, `signoff extract`). rshunt is gone from every configuration.
+
+### B6. comp_offset's 300 ps step put a large trip point 0.1 mV off
+- **Failed:** the model bench on the planted fault comp_cd1_drawn_small (CD1 drawn 2 x 2 um) at fast_1v26_110: its
+  block run comp_regen stopped ("decision later than the evaluation window") at 100 uV about comp_offset's trip
+  point, 58.957 mV; so did CD1 at 6 x 2 um (41.287 mV). A stopped run is no catch.
+- **Cause:** T2's largest step of 300 ps was checked on trip points of a few mV only. At 59 mV the same search read
+  58.957 mV with 300 ps, 58.945 with 100 ps and 58.841 with 20 ps (41.287 against 41.214 at 6 x 2 um): 0.07-0.1 mV
+  off, most of comp_regen's 100 uV (scratch copies of the fault bench's own block decks, extracted comparator).
+- **Fix:** the search takes 20 ps while |vd| > 5 mV and 300 ps below, where T2's 10 uV holds (bench/comp_offset.sp):
+  comp_regen then runs at 58.841 mV (t_dec_1m 1.264 ns, tau_regen 260 ps), and the fault's model runs complete.
+
+### B7. dac_settling's operating point failed at slow once rshunt was gone
+- **Failed:** `signoff sim signoff/breve.toml dac_settling --corner slow_1v14_m20` (and signoff/cdac_core.toml's) and
+  the model bench's dac_settling block run in samples 2 and 3 at slow: "Transient op failed, timestep too small"
+  (commit 17ebf16, TS held by B5). With TS floating (commit c1bab68's comparator) and no rshunt the nominal deck and
+  sample 3 converged, sample 2 not. typ and fast converge.
+- **Cause:** in track, nodes that only leakage holds: in sw_in ym, between xyp2 and xyp1 (s and x high), at 1.226 V
+  with VDD at 1.14 V, and hgm, between xhgp and xhgq (t high), at 0.27 V; the bootstrapped g and Cb's top plate,
+  which hold charge by design; cdac_drv's NAND series nodes na (EN_DRV low). PSP103 as the kit compiles it for
+  ngspice has a fixed 1e-15 S across its channel and nothing to its junctions (PSP103_macrodefs.include, GMIN), so
+  ngspice's gmin never reaches these nodes; at -20 C their leakage is femtoamperes, and the operating point converges
+  or not by chance: 1 Tohm on ym alone, or hgm alone, restores the nominal deck, and so do unrelated small changes.
+- **Fix, proposed for sw_in (drawn in parallel, not in this branch):** xyh, 0.3 um NMOS from ym to VSS gated by s, and
+  xhgh, 0.3 um NMOS from hgm to VSS gated by t: each is on only while the PMOS above its node is off, so no static
+  current and neither gate's logic changes. With both in a scratch copy of sw_in: dac_settling at slow 0.8426 ns
+  (breve.toml) and 0.8026 ns (cdac_core.toml), the model's sndr at slow 59.69-60.09 dB in all three samples
+  (signoff sim, commit 17ebf16's tree). Not enough alone: with the planted fault comp_cd1_drawn_small in that copy,
+  samples 1 and 3 still failed their operating point at slow, where the bootstrap, na and sw_in's xm1 remain held
+  by leakage only. Open: a shunt like rshunt stands in for the junction gmin that PSP lacks; holding every series
+  node of every gate is not a design practice.
 
 ## Block: sw_in, drain-source voltage while conducting (R16)
 Runs of bench/sw_in_track.sp (sw_in schematic, the core extracted), figure vds_on_max_v of meas/dev_volts.tcl: the
