@@ -117,7 +117,7 @@ Min, typ and max are over the three corners: typ_1v20_27, slow_1v14_m20 (1.14 V,
 | wake: PD release to the first flagged word | VCM from 0 V | | 638.9 | | ns | extracted, CI |
 | comparator decision at 1 mV | on the array's load; worst of VCM and VCM +/- 30 mV | 1.31 | 1.47 | 1.89 | ns | extracted, `signoff sim signoff/comp.toml comp_decision`, commit 17ebf16 |
 | comparator offset sigma, at its input | typ, 30 mismatch samples, one draw a device (the schematic) | | 1.32 | | mV | schematic, CI |
-| the same, drawn comparator | typ, 30 mismatch samples, dW and dL drawn once a finger (reads low, R18) | | 1.12 | | mV | extracted, CI |
+| the same, drawn comparator | typ, 30 mismatch samples, dW and dL drawn once a finger (reads low, R18) | | 1.01 | | mV | extracted, `signoff sim signoff/breve.toml comp_offset`, commit 387396e |
 | comparator offset without mismatch, at VIN | every corner | -0.040 | -0.019 | -0.012 | LSB | extracted, CI (model_agree) |
 | comparator noise, at VIN | .noise, through alpha: **estimate** | 163 | 198 | 250 | uV rms | extracted, `signoff sim signoff/breve.toml comp_noise`, commit 17ebf16 |
 | kT/C of the top plate and the hold, at VIN | .noise of the extracted core, through alpha | 78 | 88 | 103 | uV rms | extracted, CI (model bench) |

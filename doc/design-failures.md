@@ -546,6 +546,8 @@ at typ in signoff/breve.toml; commit 07a997c and the one after it.
   off, most of comp_regen's 100 uV (scratch copies of the fault bench's own block decks, extracted comparator).
 - **Fix:** the search takes 20 ps while |vd| > 5 mV and 300 ps below, where T2's 10 uV holds (bench/comp_offset.sp):
   comp_regen then runs at 58.841 mV (t_dec_1m 1.264 ns, tau_regen 260 ps), and the fault's model runs complete.
+  comp_offset_sigma's 30 samples at typ read the same trip points to 0.01 uV (1.005505 mV), at 685 CPU-s against 493
+  (`signoff sim signoff/breve.toml comp_offset`, commits 387396e and 17ebf16, the machine loaded): +39 % a run.
 
 ### B7. dac_settling's operating point failed at slow once rshunt was gone
 - **Failed:** `signoff sim signoff/breve.toml dac_settling --corner slow_1v14_m20` (and signoff/cdac_core.toml's) and
