@@ -518,7 +518,7 @@ at typ in signoff/breve.toml; commit 07a997c and the one after it.
 - **Fix:** `rshunt=1e12` in the [spice] options of every configuration (1 pA a volt from each node to ground):
   vcm_kick at slow 21.80 mV and -0.114 mV/ns, the schematic comparator's figures; comp_decision 1.452 ns and
   comp_noise 199.8 uV at typ, as without it. A comparator that holds TS in reset, so that no run needs the shunt,
-  goes with the next layout change of comp_pre.
+  goes with the next layout change of comp_pre: B5, and what the shunt still covered, B7.
 
 ### B5. A plain switch on TS cost 8 % of the decision time
 - **Failed:** the first device to hold TS in reset, so that B4's rshunt could go: a 1 um NMOS from TS to VSS gated by
