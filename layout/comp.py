@@ -260,7 +260,7 @@ for i, (xv, yv) in enumerate(((XT - 0.51, 0.6), (XT, 0), (XT + 0.51, 0.6))):
 pre.box('m3', XT - 0.1, -R_TS, XT + 0.1, R_TS)
 for yy in (R_TS, -R_TS):
     pre.via('m2', XT, yy, 'm3')
-# The tail's parking switch xmts on the axis beyond the n-well, 1 x 0.3 um: TS | ACTN | TSK, its gate contacted
+# The tail's parking switch xmts on the axis beyond the n-well, 0.3 x 0.13 um: TS | ACTN | TSK, its gate contacted
 # above and below; TS along the axis on Metal4 from the tail, ACTN on Metal3 from its riser round the TS via.
 sw = Mos(pre, 'nmos', 0.3, 0.13, 1, XS, -0.15)
 pre.via('m3', XT, 0, 'm4')
