@@ -47,9 +47,11 @@ PROW = [
     ('xs3p1', 8, 2, 'VDD', 'TRK', 's3'), ('xs3p2', 1, 1, 'VDD', 'pdb', 's3'), ('xs3p3', 2, 1, 'VDD', 'w', 's3'),
     ('xphp', 12, 4, 'VDD', 's3', 'PHI_TOP'), ('xtgp1', 2, 1, 'VDD', 'PHI_TOP', 'tgb'),
     ('xtgp2', 3, 1, 'VDD', 'pdb', 'tgb'), ('xtp', 4, 1, 'VDD', 'tgb', 't'), ('xhp', 16, 4, 'VDD', 't', 'h'),
+    ('xhgh', 0.3, 1, 'VDD', 'h', 'hgm'),
     ('xhgq', 32, 8, 'VDD', 'cbn', 'hgm'), ('xhgp', 32, 8, 'hgm', 't', 'hg'), ('xhcp', 10, 5, 'VDD', 't', 'hc'),
     ('xhcq', 1, 1, 'VDD', 's', 'hc'), ('xxp1', 1, 1, 'VDD', 's1', 'x'), ('xxp2', 1, 1, 'VDD', 'h', 'x'),
     ('xxp3', 1, 1, 'VDD', 'pdb', 'x'), ('xyp1', 6, 2, 'VDD', 'x', 'ym'), ('xyp2', 6, 2, 'ym', 's', 'y'),
+    ('xyk', 0.3, 1, 'VDD', 'h', 'ym'),
     ('xwp', 6, 2, 'VDD', 'y', 'w'), ('xenp', 20, 4, 'VDD', 'w', 'EN_DRV'), ('xmzp', 2, 1, 'VDD', 't', 'z'),
     ('xsk', 0.5, 1, 'VDD', 'hc', 's'),
     # the n-well on cbp: the precharge switch and the gate connection of Cb

@@ -76,6 +76,7 @@ xhgp hg t hgm VDD sg13_lv_pmos w=32u l=0.13u ng=8       $ rise of hg: 32 um of m
 xhgq hgm cbn VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8    $ cbn on the VDD side: its 1.26 V fall kicks hgm, not hg (R36)
 xhgn hg t VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2      $ fall of hg (track start): mgd off before Cb lifts g
 xhgk hg cbn VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1      $ holds hg at VSS while cbn falls: hg above -0.05 V (R36)
+xhgh hgm h VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ holds hgm at VDD in track (h low), xhgq and xhgp both off
 * hc = NAND2(t, s), the hold of cbn: falls only once g is up, so cbn stays at VSS while Cb charges g (R14)
 xhcp hc t VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5       $ rise of hc at track end, ahead of hg; 10 um: t's kick into hc (R36)
 xhcq hc s VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        $ second pull-up: holds hc high at track start until g is up
@@ -93,6 +94,7 @@ xyn1 y x VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1       $ fall of y (track start
 xyn2 y s VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1         $ g still high holds EN_DRV low; 2 um holds y against x's kick
 xyp1 ym x VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2        $ series pair for the track-end rise; x, the first to fall, at VDD:
 xyp2 y s ym VDD sg13_lv_pmos w=6u l=0.13u ng=2          $ ym is at VDD when s falls, never kicked over it (R36)
+xyk ym h VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1     $ holds ym at VDD in track (h low), xyp1 and xyp2 both off
 xwn w y VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1          $ fall of w (track end): into the 28 um EN_DRV driver
 xwp w y VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 xenp EN_DRV w VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4   $ EN_DRV rise: 0.1 pF of driver enables in ~60 ps at slow
