@@ -569,6 +569,19 @@ at typ in signoff/breve.toml; commit 07a997c and the one after it.
   by leakage only. Open: a shunt like rshunt stands in for the junction gmin that PSP lacks; holding every series
   node of every gate is not a design practice.
 
+### B8. Operating points failed at slow without rshunt, with every node of the design shunted
+- **Failed:** after B7's proposal was built (xyk and xhgh: ym and hgm held at VDD in track by 0.3 um PMOS gated by
+  h, so R36's order is kept) and dac_settling started in hold, `signoff sim signoff/breve.toml sw_in_track
+  dac_settling --corner slow_1v14_m20,typ_1v20_27,fast_1v26_110 --samples 0` without rshunt: sw_in_track at slow
+  (which starts in hold) and dac_settling at slow failed their operating point ("timestep too small").
+- **Cause:** not a node of the design. On sw_in_track's slow deck, 1 Tohm from every node of sw_in and cdac_core
+  (both extracted), the buffers' ports and every node of the deck still failed the operating point; so did
+  rshunt = 1e15 and more gmin, source steps or iterations (itl1 1000, gminsteps 100, srcsteps 100). ngspice's
+  rshunt = 1e12, which also reaches the nodes inside each device, converges (ngspice -b on copies of the run's deck,
+  commit 696ea3e's tree). The kit's PSP103 build gives its junctions no gmin (B7).
+- **Fix:** rshunt = 1e12 stays in every configuration, with that reason; the devices that hold TS, ym and hgm stay.
+  Open in signoff/pending (rshunt, floating_nodes).
+
 ## Block: sw_in, drain-source voltage while conducting (R16)
 Runs of bench/sw_in_track.sp (sw_in schematic, the core extracted), figure vds_on_max_v of meas/dev_volts.tcl: the
 largest |VDS| of a sw_in device while its |drain current| exceeds 1 uA; limit 1.32 V. Attempts on 2ccd8ae.
