@@ -204,9 +204,13 @@ limit rests on; **low**, a case that no limit sees yet.
    * - lesser 2 (R36-R37 review)
      - rshunt = 1 Tohm in every configuration hid floating nodes: comp_pre's tail TS floats in reset
      - medium
-     - TS held at VSS in reset by a device in comp_pre, schematic and layout (design failures B5); rshunt dropped
-       from every configuration
-     - every row of every configuration runs without rshunt: an operating point that fails voids its run
+     - TS held at VSS in reset by a device in comp_pre, schematic and layout (design failures B5), and sw_in's ym and
+       hgm at VDD in track (xyk, xhgh). rshunt stays: without it the operating point at slow still failed with 1 Tohm
+       on every node of the design in the deck, so what it stands in for is inside the kit's PSP103 build, whose
+       junctions have no gmin (design failures B7, B8); open in signoff/pending (rshunt), with the nodes still held
+       by leakage alone in some state (floating_nodes)
+     - comp_decision and every row that biases comp_pre in reset, with TS held; signoff/pending (rshunt,
+       floating_nodes)
    * - lesser 3 (R36-R37 review)
      - README marked the sw_in rows extracted while their rows said schematic; it gave comp_offset_sigma with the
        per-finger figure; it called every part built while pending listed one; it called the SNDR figure a mean

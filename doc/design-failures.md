@@ -535,7 +535,7 @@ at typ in signoff/breve.toml; commit 07a997c and the one after it.
   the axis beyond the n-well (commit 17ebf16; L9). On the extracted comparator, `signoff sim signoff/comp.toml
   comp_decision` at the three corners: 1.8917 / 1.4714 / 1.3087 ns (slow / typ / fast; commit 17ebf16, no rshunt),
   against 1.8639 / 1.4517 / 1.2959 (commit c1bab68, rshunt); the rest is the drawn wiring (ACTN +2.0 fF, DP and DN
-  +1.07 fF each, `signoff extract`). rshunt is gone from every configuration.
+  +1.07 fF each, `signoff extract`). rshunt then left every configuration (it came back with B8).
 
 ### B6. comp_offset's 300 ps step put a large trip point 0.1 mV off
 - **Failed:** the model bench on the planted fault comp_cd1_drawn_small (CD1 drawn 2 x 2 um) at fast_1v26_110: its
