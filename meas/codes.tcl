@@ -14,22 +14,31 @@ proc ::breve::codes::decimal {w} {
     return "$sign$digits"
 }
 
-# The codes of record path, a list in word order. Errors on a missing file, an empty record, a line with other
-# than two words, a word that is no decimal integer, an index out of sequence, or a code outside 0..2^nbits-1.
-proc ::breve::codes::read {path {nbits 10}} {
-    check_nbits $nbits
-    if {![file isfile $path] || ![file readable $path]} { error "no code record $path" }
+# The lines of record path that hold words, as a flat list of line number, trimmed line and its words; lines starting
+# with # and blank lines skipped. Errors on a missing file (what names the record in the message).
+proc ::breve::codes::lines {path what} {
+    if {![file isfile $path] || ![file readable $path]} { error "no $what record $path" }
     set f [open $path r]
     set text [::read $f]
     close $f
-    set top [expr {(1 << $nbits) - 1}]
-    set codes {}
+    set out {}
     set line_no 0
     foreach line [split $text \n] {
         incr line_no
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        set words [regexp -all -inline {\S+} $line]
+        lappend out $line_no $line [regexp -all -inline {\S+} $line]
+    }
+    return $out
+}
+
+# The codes of record path, a list in word order. Errors on a missing file, an empty record, a line with other
+# than two words, a word that is no decimal integer, an index out of sequence, or a code outside 0..2^nbits-1.
+proc ::breve::codes::read {path {nbits 10}} {
+    check_nbits $nbits
+    set top [expr {(1 << $nbits) - 1}]
+    set codes {}
+    foreach {line_no line words} [lines $path code] {
         if {[llength $words] != 2} { error "$path line $line_no: [llength $words] words where 2 (index code) were expected" }
         lassign $words wn wc
         set n [decimal $wn]
@@ -73,17 +82,8 @@ proc ::breve::codes::worst {values {how min}} {
 # skipped. Returns the values in word order; errors on a missing file, a garbled line, an index out of sequence, or
 # a count other than words.
 proc ::breve::codes::samples {path words} {
-    if {![file isfile $path] || ![file readable $path]} { error "no sample record $path" }
-    set f [open $path r]
-    set text [::read $f]
-    close $f
     set out {}
-    set line_no 0
-    foreach line [split $text \n] {
-        incr line_no
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set w [regexp -all -inline {\S+} $line]
+    foreach {line_no line w} [lines $path sample] {
         if {[llength $w] != 2 || [decimal [lindex $w 0]] eq "" || ![string is double -strict [lindex $w 1]]} {
             error "$path line $line_no: '$line' is not `index volts`"
         }
