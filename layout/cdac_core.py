@@ -3,13 +3,21 @@
 # between them the attenuation capacitors and the top switch with its twin. TOP on TopMetal1 pads and TopMetal2
 # strips over every unit; bit plates down through Metal4 to Metal3 lines and Metal2 trunks (design-failures C16).
 # Usage: $PYTHON_EXE layout/cdac_core.py [OUT.gds] [N] [CELL]   (N = units a side: 32, or 8 to try the flow)
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 K = os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.tech/klayout/python'
 sys.path[:0] = [K, K + '/pycell4klayout-api/source/python']
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+
+# The kit's PCell library writes files of fixed names into the temp folder as it loads: a folder of this run's own,
+# so that layouts can be built side by side (the planted faults redraw theirs at once).
+tempfile.tempdir = tempfile.mkdtemp(prefix='pcells-')
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else 'build/layout/cdac_core.gds'
 N = int(sys.argv[2]) if len(sys.argv) > 2 else 32

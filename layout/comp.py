@@ -4,13 +4,21 @@
 # comp_latch's left edge where DP, DN (Metal2) and ACTN (Metal2, on the axis) cross it.
 # Wiring: Metal2 stubs up and down from each terminal, Metal3 tracks across, Metal4 between channels.
 # Usage: $PYTHON_EXE layout/comp.py [OUTDIR]   (writes OUTDIR/comp_pre.gds and OUTDIR/comp_latch.gds)
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 K = os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.tech/klayout/python'
 sys.path[:0] = [K, K + '/pycell4klayout-api/source/python']
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+
+# The kit's PCell library writes files of fixed names into the temp folder as it loads: a folder of this run's own,
+# so that layouts can be built side by side (the planted faults redraw theirs at once).
+tempfile.tempdir = tempfile.mkdtemp(prefix='pcells-')
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else 'build/layout'
 

@@ -7,13 +7,21 @@
 # The g line is the NMOS gate track along the switches. Cb (28 x 28 um cap_cmim) above the bootstrap, over the
 # n-well of xmpc and xmpt, which is tied to cbp. vin_cap: two 50 x 50 um cap_cmim, TopMetal1 VIN, Metal5 VSS.
 # Usage: $PYTHON_EXE layout/sw_in.py [OUTDIR]   (writes OUTDIR/sw_in.gds and OUTDIR/vin_cap.gds)
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 K = os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.tech/klayout/python'
 sys.path[:0] = [K, K + '/pycell4klayout-api/source/python']
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+
+# The kit's PCell library writes files of fixed names into the temp folder as it loads: a folder of this run's own,
+# so that layouts can be built side by side (the planted faults redraw theirs at once).
+tempfile.tempdir = tempfile.mkdtemp(prefix='pcells-')
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else 'build/layout'
 
