@@ -9,17 +9,17 @@ on VCM are common to both inputs; a two-stage dynamic comparator; a five-transis
 synthesisable SystemVerilog, run inside the transistor simulations through ngspice's d_cosim with Icarus.
 One conversion takes 12 cycles of a 96 MHz clock (120 MHz for 10 MS/s).
 
-Status: every part of the specification is built. The five analog blocks are transistors, in six leaf cells
-(the comparator is two: comp_pre and comp_latch). Three blocks are drawn from the kit's PCells, DRC-clean and
-LVS-matched: the CDAC core (the unit arrays on TOP and REFH and the two top-plate switches, layout/cdac_core.py),
-the comparator (layout/comp.py) and the input switches with their reservoir vin_cap (layout/sw_in.py); every bench
-that uses them simulates their extracted netlists. The drivers and the VCM buffer are drawn next, then the macro is assembled (`signoff/pending`). The
-real-number model (model/) gives the SNDR from block runs at each corner; the SAR logic has a self-checking bench
-around the model and goes through the kit's OpenROAD flow (flow/). Four planted faults are caught; the fifth, which
-the model's sndr must catch, is caught at typ and fast. No run needs a shunt resistance on every node any more
-(commit 17ebf16), but without it dac_settling and the model's rows fail their operating point at slow until sw_in
-holds two of its nodes (`signoff/pending`, design-failures B7). In CI's run on commit a8dc122, with the shunt, all
-four configurations read SIGNOFF PASS (see *Sign-off*).
+Status: every row of the specification is built and met, and so are the project's own rows. The five analog
+blocks are transistors, in seven leaf cells (the comparator is two, comp_pre and comp_latch; the input reservoir
+is vin_cap). Three blocks are drawn from the kit's PCells, DRC-clean and LVS-matched: the CDAC core (the unit arrays
+on TOP and REFH and the two top-plate switches, layout/cdac_core.py), the comparator (layout/comp.py) and the input
+switches with their reservoir vin_cap (layout/sw_in.py); every bench that uses them simulates their extracted
+netlists. The drivers and the VCM buffer are still schematics, and the macro is not assembled yet. The real-number
+model (model/) gives the SNDR from block runs at each corner; the SAR logic has a self-checking bench around the
+model and goes through the kit's OpenROAD flow (flow/). Six planted faults are caught. Open in `signoff/pending`:
+besides the blocks still to draw, every configuration still sets a 1 Tohm shunt on every node (rshunt), in place of
+the junction gmin that the kit's PSP103 build lacks (design-failures B8); four nodes still held by leakage alone in
+some state (floating_nodes); and the sign-off's CPU time, over its aim (signoff_time). RUNSTATUS
 
 ## Block diagram
 
@@ -156,26 +156,32 @@ The project's own rows (the plan's block budgets and the design review's runs; t
 | logic_release_failures: PD/RST_N released at 16 clock phases | 0 | 0 (88 698 checks, 362 conversions) | RTL |
 | levels_cover: stuck DAC bits and swapped bit pairs the six levels would miss | 0 | 0 | - |
 
-The four planted faults are caught: tg_before_top_switch (the input switches' command from TRK, now patched into
-sw_in's schematic and layout script alike, the copy's layout redrawn) by swin_phase_gaps, at fast only and by 0.73 ps
-(99.27 ps against 100 on the drawn switches, `signoff sim signoff/breve.toml sw_in_track --corner fast_1v26_110
---samples 0` on a copy of d596a56 with the patch; 97.85 ps on the schematic before; the staged bootstrap of R16 and
-the drawn switches' wiring lengthened the normal gap); word_before_bit0 (DOUT registered before bit 0 is decided) by the logic bench; twin_switch_22_fingers (a
-layout slip in the drawn core) by LVS; and comp_cd1_tenth (one integration capacitor of the comparator at a tenth
-of its area in the schematic) by LVS in signoff/comp.toml. On the schematic comparator the model's sndr caught
-comp_cd1_tenth; with the comparator drawn the schematic slip no longer reaches any simulation. The fifth,
-comp_cd1_drawn_small (CD1 2 x 2 um, alike in the schematic and the layout, so LVS matches), moves the model's
-sndr to 31.1-31.5 dB at fast and 34.7-35.0 dB at typ (three samples each, `signoff sim signoff/breve.toml model`
-on a patched copy of commit 387396e, whose comp_offset steps finer past 5 mV: design-failures B6); at slow it
-waits on sw_in (`signoff/pending`). The crossings of the ranges that the three
-corners leave out (design review R13) are run by `make crossings`, outside CI; their table, doc/crossings.md,
-names its own run (commit 49c34d8, before this issue's changes): every row met at every crossing then, the nearest
-to its budget swin_tau_mid at 92.8 ps (ss, 1.14 V, 110 C).
+The six planted faults (tests/faults/, each a patch that signoff applies to a copy) are caught in RUNREF:
+- g_pulldown_on_h (the g line's pull-down gated by h, the wait for cbn skipped; in sw_in's schematic and layout
+  script alike, the copy's layout redrawn) by swin_vds_on at every corner: the cascode conducts with 1.43-1.54 V
+  against 1.32 (`signoff sim signoff/breve.toml sw_in_track` on a patched copy of e304b0f, extracted);
+- comp_cd1_drawn_small (CD1 drawn 2 x 2 um in comp_pre's schematic and layout alike, so LVS matches) by the model's
+  sndr at every corner: 31.1-31.5 dB at fast, 34.7-35.0 at typ, 38.2-38.6 at slow (three samples each, `signoff sim
+  signoff/breve.toml model` on patched copies of 387396e and 7cdbc74);
+- tg_before_top_switch (the input switches' command from TRK instead of PHI_TOP, schematic and layout alike) by
+  swin_phase_gaps, at fast only and by 0.73 ps (99.27 ps against 100 on the drawn switches, a patched copy of
+  d596a56): the staged bootstrap of R16 and the drawn wiring lengthened the normal gap, so the slip is no longer
+  harmful; it is kept as it is (design review R36-R37, lesser 1);
+- word_before_bit0 (DOUT registered before bit 0 is decided) by the logic bench;
+- twin_switch_22_fingers (a layout slip in the drawn core) by LVS in signoff/cdac_core.toml, and comp_cd1_tenth
+  (CD1 at a tenth of its area in the schematic alone) by LVS in signoff/comp.toml.
+
+The crossings of the ranges that the three corners leave out (design review R13) are run by `make crossings`,
+outside CI; their table, doc/crossings.md, names its own run (commit 49c34d8, before the comparator and the input
+switches were drawn): every row met at every crossing then. Since then, on the drawn switches, sw_in_track at the
+four crossings of bench/crossings.toml met every row (swin_tau_mid 97.8 ps at ss, 1.14 V, 110 C; swin_tau_spread
+28.6 ps at ss with bcs passives; `signoff sim bench/crossings.toml sw_in_track`, commit bb10285), and the rows
+swin_vds_on_cold and swin_dev_volts_cold run ff, 1.26 V, -20 C in CI (R36).
 
 Plots: doc/staircase.png (each code read on the six levels, every corner), doc/wake.png (each flagged word's
 error after PD release) and doc/spectrum.png (the model's spectrum at typical), drawn by `make plots`
 (doc/plots.py) from the posts' and the model's outputs of the run that each names; doc/linearity.png (`make
-linearity`); doc/cdac_core_layout.png and doc/comp_layout.png (layout/plot.py) and flow/sar_ctrl_routed.png (the
+linearity`); doc/cdac_core_layout.png, doc/comp_layout.png and doc/sw_in_layout.png (layout/plot.py) and flow/sar_ctrl_routed.png (the
 routed logic).
 
 Design notes: doc/datasheet.md (the macro as a user sees it), doc/design_review.rst (every design-review finding,
