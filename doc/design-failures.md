@@ -473,6 +473,15 @@ are extracted wiring capacitance (capacitance only), from the run named in each 
   comp_decision (10 ps) and comp_regen were tried and left as they were: at 50 ps comp_decision read 16-30 ps
   early. pd_current at 1 ns saved 17% on one run a sign-off, not worth a change.
 
+### T3. Two planted faults' layouts collided in the temp folder
+- **Failed:** CI's `.ci/run` on a clean clone of 7cdbc74: spec 41 of 41 met, but the faults tg_before_top_switch and
+  comp_cd1_drawn_small failed their build (no catch): "FileNotFoundError: '/tmp/ptap1_code_pre.py'" as
+  layout/sw_in.py and layout/comp.py loaded the kit's PCell library.
+- **Cause:** the library preprocesses each PCell's code into a file of fixed name in the temp folder and removes it;
+  signoff builds the faults' copies side by side, so one build removed another's file.
+- **Fix:** each layout script loads the library through a temp folder of its own (tempfile.mkdtemp, removed at exit);
+  sw_in.py and comp.py then drew side by side without a fault.
+
 ## Bench: comp_decision (the third review's minor finding after R21)
 `signoff sim signoff/comp.toml comp_decision --samples 0` at the three corners (comparator drawn and extracted), and
 at typ in signoff/breve.toml; commit 07a997c and the one after it.
