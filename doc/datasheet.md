@@ -213,7 +213,7 @@ How each block works. Figures here are the design's hand values, not runs, excep
 
 | block | how it works |
 |---|---|
-| sw_in | Eleven transmission gates, NMOS bootstrapped, PMOS at half the NMOS width. In hold, Cb (1.18 pF) charges to VDD. At track start the boosted line g takes Cb's top; once g is up, Cb's bottom is lifted to VIN, so g = VIN + VDD x Cb/(Cb + C_g), about 0.85 VDD above VIN. At track end PHI_TOP falls first, then the gates (at least 100 ps later), then EN_DRV (at least 100 ps later). A 7.5 pF reservoir on VIN (the leaf vin_cap, beside the pin) feeds the array's kick. PD opens every gate and holds EN_DRV low. |
+| sw_in | Eleven transmission gates, NMOS bootstrapped, PMOS at half the NMOS width. In hold, Cb (1.18 pF) charges to VDD. At track start the boosted line g takes Cb's top; once g is up, Cb's bottom is lifted to VIN, so g = VIN + VDD x Cb/(Cb + C_g), about 0.85 VDD above VIN. At track end PHI_TOP falls first, then the gates (at least 100 ps later), then EN_DRV (at least 100 ps later). At track end Cb's bottom falls to VSS first, so g falls by VIN, and only then does the staged pull-down (its cascode on VDD) take g to VSS: no device conducts with more than 1.32 V across it, down to ff, 1.26 V, -20 C. A 7.5 pF reservoir on VIN (the leaf vin_cap, beside the pin) feeds the array's kick. PD opens every gate and holds EN_DRV low. |
 | cdac_core | 1024 cap_cmim units of 1.2 x 1.2 um on TOP (512 .. 1 and a dummy), the same on REFH as the hold capacitor, 0.97 pF attenuation capacitors on both plates (alpha about 0.69), and the top switch and its twin (72 um NMOS) to VCM. The hold array returns to VSS through 20 ohm, the same impedance that TOP sees through the switches and drivers, so the kicks on both comparator inputs match. |
 | cdac_drv | Ten split NAND/NOR drivers: BP_i = VREF exactly when D_i = 1 (no inversion of the code), PMOS at 3.2 times the NMOS width, so TOP sees about 19 ohm at every code against REFH's 20 ohm. EN_DRV low leaves the plates to the input switches. |
 | comp (comp_pre, comp_latch) | Double-tail dynamic comparator in two leaf cells: comp_pre, a PMOS input pair (56 um x 0.5 um) that integrates onto 55 fF on each side while CLK is low, its outputs DP and DN and its tail node held at VSS in reset (the tail through a 0.3 um switch and a 10 um long keeper, so that a 5 ns reset leaves the tail near the pair's threshold); comp_latch, the clock gating, an NMOS-tailed latch and a NOR SR latch that holds CMP until the next decision. The internal clock is NOT CLK AND CMP_EN AND NOT PD: in power-down both tails are off. Drawn: the input pair in common centroid with a dummy finger at each end of each row, the two cells mirror-symmetric about one axis and abutting at DP, DN and ACTN. |
@@ -227,12 +227,12 @@ How each block works. Figures here are the design's hand values, not runs, excep
 | CDAC core, drawn (both unit arrays, attenuation capacitors, hold return, top switch and twin) | 47 433 um2 (320.8 x 147.9 um) | layout/cdac_core.py; DRC 0, LVS matched, CI |
 | comparator, drawn: comp_pre (input pair, tail and its parking switch, resets, CD1 and CD2) | 1 524.4 um2 (48.61 x 31.36 um) | layout/comp.py; DRC 0, LVS matched, `signoff run signoff/comp.toml --only drc,lvs`, commit 17ebf16 |
 | comparator, drawn: comp_latch (clock gating, latch, SR latch), abutting comp_pre | 726.6 um2 (24.48 x 29.68 um) | layout/comp.py; DRC 0, LVS matched, CI |
-| input switches, drawn: sw_in (switches, bootstrap with Cb, phase generator) | 6 354.6 um2 (78.92 x 80.52 um) | layout/sw_in.py; DRC 0, LVS matched, `signoff run signoff/sw_in.toml`, commit 9f293f1 |
+| input switches, drawn: sw_in (switches, bootstrap with Cb, phase generator) | 6 549.5 um2 (81.34 x 80.52 um) | layout/sw_in.py; DRC 0, LVS matched, `signoff run signoff/sw_in.toml --only drc,lvs`, commit 0a5c08f |
 | input reservoir, drawn: vin_cap (two 50 x 50 um cap_cmim) | 5 273.6 um2 (103.0 x 51.2 um) | layout/sw_in.py; DRC 0, LVS matched, the same run |
 | SAR logic, routed (rtl/sar_ctrl.sv, the kit's OpenROAD flow) | die 12 982 um2 (113.9 x 113.9 um), core 5 915 um2; 175 cells, 47 flip-flops | make logic-flow, CI |
 
-The rest of the macro (cdac_drv, vcm_buf) is not drawn yet; its wire loads are estimates in the
-schematic. The area budget of the single-channel macro is 0.14 mm2: one MIM layer, so the VCM buffer's 90 pF of
+The rest of the macro (cdac_drv, vcm_buf) is not drawn yet; the wire loads of the nets between blocks are
+estimates in breve_core. The area budget of the single-channel macro is 0.14 mm2: one MIM layer, so the VCM buffer's 90 pF of
 decoupling, the input reservoir and the bootstrap capacitor (about 0.07 mm2 of cap_cmim) cannot sit over the core.
 
 ## SAR logic
@@ -265,6 +265,7 @@ with the 12-cycle and 62-edge timing. It read 0 failures in 1100 conversions (CI
 - DNL and INL: doc/linearity.png
 - the drawn core: doc/cdac_core_layout.png
 - the drawn comparator: doc/comp_layout.png
+- the drawn input switches: doc/sw_in_layout.png
 - the routed logic: flow/sar_ctrl_routed.png
 
 doc/plots.py draws the first three from CI's run, from what the posts and the model printed or wrote, never
