@@ -30,9 +30,7 @@ xrin vins vin 0 rppd w=3.3u l=1u
 
 * TRK and D9 from the logic through the interface buffers; tracking ends at ttrk, D9 = 1 from the same edge.
 * The logic's conservative clock-to-Q (0.751 ns, the d_cosim delay in spice/breve_core.spice) is in the sources' delay.
-* The run starts in hold, where every node is driven, and tracks from 2 ns: in track the bootstrap's g line and Cb
-* hold their charge by design, which no operating point defines.
-vtrk trks 0 pwl(0 0 2n 0 2.04n {vdd} {ttrk+0.751n} {vdd} {ttrk+0.791n} 0)
+vtrk trks 0 pwl(0 {vdd} {ttrk+0.751n} {vdd} {ttrk+0.791n} 0)
 xbtrk trk trks dvdd 0 sg13g2_buf_2
 vd9 d9s 0 pwl(0 0 {ttrk+0.751n} 0 {ttrk+0.791n} {vdd})
 xbd9 d9 d9s dvdd 0 sg13g2_buf_2

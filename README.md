@@ -19,7 +19,7 @@ model (model/) gives the SNDR from block runs at each corner; the SAR logic has 
 model and goes through the kit's OpenROAD flow (flow/). Six planted faults are caught. Open in `signoff/pending`:
 besides the blocks still to draw, every configuration still sets a 1 Tohm shunt on every node (rshunt), in place of
 the junction gmin that the kit's PSP103 build lacks (design-failures B8); four nodes still held by leakage alone in
-some state (floating_nodes); and the sign-off's CPU time, over its aim (signoff_time). RUNSTATUS
+some state (floating_nodes); and the sign-off's CPU time, over its aim (signoff_time).
 
 ## Block diagram
 
@@ -156,7 +156,7 @@ The project's own rows (the plan's block budgets and the design review's runs; t
 | logic_release_failures: PD/RST_N released at 16 clock phases | 0 | 0 (88 698 checks, 362 conversions) | RTL |
 | levels_cover: stuck DAC bits and swapped bit pairs the six levels would miss | 0 | 0 | - |
 
-The six planted faults (tests/faults/, each a patch that signoff applies to a copy) are caught in RUNREF:
+The six planted faults (tests/faults/, each a patch that signoff applies to a copy) are caught (the signoff runs named for each; CI on c15ce46 caught the first, third and fourth):
 - g_pulldown_on_h (the g line's pull-down gated by h, the wait for cbn skipped; in sw_in's schematic and layout
   script alike, the copy's layout redrawn) by swin_vds_on at every corner: the cascode conducts with 1.43-1.54 V
   against 1.32 (`signoff sim signoff/breve.toml sw_in_track` on a patched copy of e304b0f, extracted);

@@ -7,12 +7,13 @@ accelerator's on-die droop and thermal-sense voltages. It parks between bursts a
 Every figure below names its source:
 - **model**: the real-number model (model/breve_model.sv around the product's rtl/sar_ctrl.sv, in Verilator).
   It takes its parameters from block runs at the same corner and mismatch sample.
-- **extracted**: transistor runs with the drawn blocks' extracted netlists (capacitance only): the CDAC core
-  and the comparator (comp_pre and comp_latch); the other blocks as schematics.
+- **extracted**: transistor runs with the drawn blocks' extracted netlists (capacitance only): the CDAC core,
+  the comparator (comp_pre and comp_latch) and the input switches (sw_in and vin_cap); the drivers and the VCM
+  buffer as schematics.
 - **schematic**: transistor runs with no drawn block in them.
 
 The runs are named beside their tables. "CI" is `make check` (`.ci/run`) on a clean clone of commit
-a8dc122, 2026-12-25, in which every configuration read SIGNOFF PASS. Every transistor run is ngspice 45 with the
+c15ce46, 2026-12-25: its spec group, 41 of 41 rows met (its planted faults: 3 of 4, see README). Every transistor run is ngspice 45 with the
 kit's models. An **estimate** says so.
 
 ## Ports
@@ -102,29 +103,29 @@ Min, typ and max are over the three corners: typ_1v20_27, slow_1v14_m20 (1.14 V,
 |---|---|---|---|---|---|---|
 | resolution | | | 10 | | bit | |
 | conversion rate | CLK 96 MHz (120 MHz) | | 8 (10) | | MS/s | |
-| SNDR | 3.992 MHz, -0.5 dBFS, 1024 points; 3 mismatch samples a corner | 59.24 | 59.68 | 60.31 | dB | model, CI |
-| SFDR | the same | 75.6 | 77.9 | 79.0 | dB | model, CI |
-| ENOB | the same | 9.55 | 9.62 | 9.73 | bit | model, CI |
-| offset error, at VIN | the same record; mean (sigma) of 3 mismatch samples: typ, slow, fast | | +0.09 (1.18), -0.00 (1.17), +0.26 (1.22) | | LSB | model, CI |
-| gain error | the same record; mean (sigma): typ, slow, fast | | +0.002 (0.002), +0.003 (0.004), -0.009 (0.002) | | % | model, CI |
+| SNDR | 3.992 MHz, -0.5 dBFS, 1024 points; 3 mismatch samples a corner (typ: the mean at typical; the row judges the minimum) | 59.22 | 59.95 | 60.08 | dB | model, CI |
+| SFDR | the same | 75.7 | 78.6 | 80.0 | dB | model, CI |
+| ENOB | the same | 9.54 | 9.67 | 9.69 | bit | model, CI |
+| offset error, at VIN | the same record; mean (sigma) of 3 mismatch samples: typ, slow, fast | | -1.54 (1.24), -1.43 (1.24), -1.81 (1.28) | | LSB | model, CI |
+| gain error | the same record; mean (sigma): typ, slow, fast | | +0.003 (0.003), +0.006 (0.001), -0.009 (0.005) | | % | model, CI |
 | DNL | typ, slow ramp, 256 hits a code, 3 mismatch samples | -0.24 | | +0.11 | LSB | model, make linearity (commit dc3cc1a) |
 | INL | the same, end-point fit | -0.19 | | +0.15 | LSB | model, make linearity (commit dc3cc1a) |
 | missing codes | the same | | 0 | | | model, make linearity (commit dc3cc1a) |
 | code error, six levels | 96 MHz, every corner; 120 MHz, typ | | 0 | | LSB | extracted, CI |
 | model against the transistors | the six levels, nominal, noise off | | 0 | | LSB | model and extracted, CI |
-| active analog power (VDD + VREF + IBIAS) | 8 MS/s | 0.205 | 0.233 | 0.268 | mW | extracted, CI |
-| power-down current | fast, clock stopped | | | 1.55 | uA | extracted, CI |
+| active analog power (VDD + VREF + IBIAS) | 8 MS/s | 0.210 | 0.239 | 0.273 | mW | extracted, CI |
+| power-down current | fast, clock stopped | | | 1.59 | uA | extracted, CI |
 | wake: PD release to the first flagged word | VCM from 0 V | | 638.9 | | ns | extracted, CI |
-| comparator decision at 1 mV | on the array's load; worst of VCM and VCM +/- 30 mV | 1.31 | 1.47 | 1.89 | ns | extracted, `signoff sim signoff/comp.toml comp_decision`, commit 17ebf16 |
+| comparator decision at 1 mV | on the array's load; worst of VCM and VCM +/- 30 mV | 1.31 | 1.47 | 1.89 | ns | extracted, CI |
 | comparator offset sigma, at its input | typ, 30 mismatch samples, one draw a device (the schematic) | | 1.32 | | mV | schematic, CI |
-| the same, drawn comparator | typ, 30 mismatch samples, dW and dL drawn once a finger (reads low, R18) | | 1.01 | | mV | extracted, `signoff sim signoff/breve.toml comp_offset`, commit 387396e |
+| the same, drawn comparator | typ, 30 mismatch samples, dW and dL drawn once a finger (reads low, R18) | | 1.01 | | mV | extracted, CI |
 | comparator offset without mismatch, at VIN | every corner | -0.040 | -0.019 | -0.012 | LSB | extracted, CI (model_agree) |
-| comparator noise, at VIN | .noise, through alpha: **estimate** | 163 | 198 | 250 | uV rms | extracted, `signoff sim signoff/breve.toml comp_noise`, commit 17ebf16 |
+| comparator noise, at VIN | .noise, through alpha: **estimate** | 163 | 198 | 250 | uV rms | extracted, CI |
 | kT/C of the top plate and the hold, at VIN | .noise of the extracted core, through alpha | 78 | 88 | 103 | uV rms | extracted, CI (model bench) |
-| MSB-cycle DAC settling to 0.5 LSB | slow | | | 0.87 | ns | extracted, CI |
+| MSB-cycle DAC settling to 0.5 LSB | slow | | | 0.82 | ns | extracted, CI |
 | DNL sigma at the MSB carry | typ, 30 mismatch samples, one draw a unit capacitor | | 0.205 | | LSB | extracted, CI |
 | top switch against its twin, sampled-offset sigma at VIN | typ, 30 samples, one draw a device | | 0.129 | | LSB | schematic, CI |
-| input tracking time constant, mid-rail | the array alone | 59.4 | 64.8 | 82.4 | ps | extracted, CI |
+| input tracking time constant, mid-rail | the array alone | 61.4 | 68.1 | 88.3 | ps | extracted, CI |
 | VCM buffer phase margin | normal and boosted | 91.0 | | | deg | schematic, CI |
 
 - **Columns:** for SNDR, SFDR and ENOB, typ is the mean of the typical corner's three samples; min and max
@@ -167,38 +168,39 @@ The bench then converts a coherent 1024-point sine of 511 cycles and scores it w
 | parameter, nominal | typ | slow | fast | source |
 |---|---|---|---|---|
 | alpha (the comparator evaluating) | 0.691 | 0.692 | 0.690 | extracted, CI (model_agree) |
-| comparator noise at VIN, n_comp (**estimate**) | 200 | 165 | 252 | uV rms, extracted, CI |
+| comparator noise at VIN, n_comp (**estimate**) | 198 | 163 | 250 | uV rms, extracted, CI |
 | kT/C at VIN, n_ktc | 88 | 78 | 103 | uV rms, extracted, CI |
-| decision time at 1 mV, t_dec | 1.428 | 1.816 | 1.287 | ns, extracted, CI |
-| regeneration, tau_regen | 123 | 169 | 144 | ps, extracted, CI |
-| DAC settling, tau_dac | 84 | 126 | 117 | ps, extracted, CI |
-| CLK edge to the top switch opening, t_samp | 1070 | 1150 | 1019 | ps, extracted, CI |
-| sampling error after a full-scale step, up; down | +0.003; +0.002 | -0.007; -0.005 | -0.007; +0.079 | LSB, extracted, CI |
+| decision time at 1 mV, t_dec | 1.448 | 1.843 | 1.299 | ns, extracted, CI |
+| regeneration, tau_regen | 123 | 169 | 143 | ps, extracted, CI |
+| DAC settling, tau_dac | 95 | 118 | 125 | ps, extracted, CI |
+| CLK edge to the top switch opening, t_samp | 1079 | 1163 | 1024 | ps, extracted, CI |
+| sampling error after a full-scale step, up; down | +0.016; +0.013 | +0.002; +0.002 | +0.007; +0.118 | LSB, extracted, CI |
 
 The model with nominal parameters and noise off reads the transistor staircase's codes on the six levels
 exactly at every corner (bench model_agree; row model_agreement). Near Nyquist (bench model_agree_nyq, row
 model_agreement_nyquist, at most 1 LSB; design review R19, R37), bench/nyquist.sp converts eight samples of a
 full-scale 3.75 MHz sine (15/32 of the rate), whose phase steps 168.75 degrees a conversion, so the eight sweep the
 levels and slopes of a quarter period; the model converts the VIN that the transistors' pin had at the same edges.
-VIN and its slope where the top switch opens, at typ; codes as transistors / model (`signoff sim
-signoff/breve.toml model_agree_nyq --corner NAME`, commit dcb6abf, model and extracted core):
+VIN and its slope where the top switch opens, at typ; codes as transistors / model (CI, model and extracted core and
+switches):
 
 | conversion | VIN (VREF) | slope (LSB/ns) | typ | slow | fast |
 |---|---|---|---|---|---|
-| 1 | 0.9627 | +2.23 | 985 / 985 | 984 / 984 | 985 / 985 |
-| 2 | 0.0642 | -4.42 | 66 / 66 | 68 / 68 | 65 / 65 |
-| 3 | 0.8921 | +6.36 | 911 / 912 | 909 / 909 | 913 / 913 |
-| 4 | 0.1666 | -8.11 | 172 / 172 | 174 / 175 | 170 / 170 |
-| 5 | 0.7618 | +9.48 | 777 / 777 | 773 / 774 | 779 / 779 |
-| 6 | 0.3197 | -10.55 | 329 / 329 | 333 / 333 | 327 / 327 |
-| 7 | 0.5917 | +11.16 | 603 / 603 | 598 / 599 | 605 / 605 |
-| 8 | 0.5003 | -11.40 | 515 / 514 | 518 / 518 | 512 / 512 |
-| largest difference | | | 1 LSB | 1 LSB | 0 LSB |
+| 1 | 0.9627 | +2.24 | 985 / 985 | 984 / 984 | 985 / 985 |
+| 2 | 0.0642 | -4.41 | 66 / 66 | 68 / 68 | 65 / 65 |
+| 3 | 0.8921 | +6.37 | 911 / 912 | 909 / 909 | 913 / 913 |
+| 4 | 0.1666 | -8.09 | 172 / 172 | 174 / 175 | 170 / 170 |
+| 5 | 0.7618 | +9.50 | 777 / 777 | 773 / 774 | 779 / 779 |
+| 6 | 0.3198 | -10.54 | 330 / 329 | 333 / 333 | 327 / 327 |
+| 7 | 0.5917 | +11.17 | 602 / 603 | 598 / 599 | 605 / 605 |
+| 8 | 0.5004 | -11.39 | 515 / 514 | 519 / 518 | 513 / 512 |
+| largest difference | | | 1 LSB | 1 LSB | 1 LSB |
 
 Where they differ at typ, the transistors read lower on a rising input and higher on a falling one, as if they
 sampled about 20 ps before the model does (bounded by the model's own samples, which the bench prints); at slow
-the three that differ all read lower, rising and falling alike: there the model also misses a few tenths of an
-LSB of offset between 0.17 and 0.76 VREF.
+four differ, three of them lower, rising and falling alike, and the last (falling) higher: there the model also
+misses a few tenths of an LSB of offset between 0.17 and 0.76 VREF; at fast only the last differs, higher on a
+falling input.
 
 DNL and INL come from a 262 144-conversion ramp through the model: doc/linearity.md.
 

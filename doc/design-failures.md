@@ -590,6 +590,10 @@ at typ in signoff/breve.toml; commit 07a997c and the one after it.
   commit 696ea3e's tree). The kit's PSP103 build gives its junctions no gmin (B7).
 - **Fix:** rshunt = 1e12 stays in every configuration, with that reason; the devices that hold TS, ym and hgm stay.
   Open in signoff/pending (rshunt, floating_nodes).
+- **Then:** dac_settling's start in hold (TRK low for 2 ns) failed its operating point in the planted fault
+  comp_cd1_drawn_small's copy at typ, sample 1 ("trouble with node vin"; CI on c15ce46, a run that was no catch),
+  where the deck's start in track converges and the fault is caught (34.9-35.0 dB; `signoff sim signoff/breve.toml
+  model --corner typ_1v20_27 --samples 2` on patched copies): the deck starts in track again, as before 0a5c08f.
 
 ## Block: sw_in, drain-source voltage while conducting (R16)
 Runs of bench/sw_in_track.sp (sw_in schematic, the core extracted), figure vds_on_max_v of meas/dev_volts.tcl: the
