@@ -19,7 +19,8 @@ model (model/) gives the SNDR from block runs at each corner; the SAR logic has 
 model and goes through the kit's OpenROAD flow (flow/). Six planted faults are caught. Open in `signoff/pending`:
 besides the blocks still to draw, every configuration still sets a 1 Tohm shunt on every node (rshunt), in place of
 the junction gmin that the kit's PSP103 build lacks (design-failures B8); four nodes still held by leakage alone in
-some state (floating_nodes); and the sign-off's CPU time, over its aim (signoff_time).
+some state (floating_nodes); and the sign-off's wall time, over its 30-minute aim (signoff_time). In CI's run on 5f63e6f
+every configuration read SIGNOFF PASS (see *Results*).
 
 ## Block diagram
 
@@ -46,33 +47,35 @@ Every logic signal enters and leaves the analog blocks through a kit sg13g2 buff
 
 ## Results
 
-The figures are from CI's `.ci/run` (`make check`) on a clean clone of commit a8dc122, 2026-12-25, on 8 cores: wall
-time 1526 s, 9 409 CPU-s, every configuration SIGNOFF PASS (CI's earlier run on 0d6948e read the same rows). Transistor simulations in ngspice 45 with the kit's models; **model** means the
-real-number model (model/) with the block parameters of that corner and sample, made by the same run.
-**Extracted** means the run simulates the drawn blocks' extracted netlists (capacitance only; `signoff extract`):
-the CDAC core and the comparator, with the other blocks as schematics; **schematic** means no drawn block is in the
-run. Corners: typ_1v20_27, slow_1v14_m20 (1.14 V, -20 C), fast_1v26_110 (1.26 V, 110 C); the worst corner's
-figure is given where a row runs at all three.
+The figures are from CI's `.ci/run` (`make check`) on a clean clone of commit 5f63e6f, 2026-12-25, on 8 cores
+(2639 s of wall time, 14 134 CPU-s; every configuration SIGNOFF PASS). Transistor simulations in ngspice 45 with the kit's models; **model** means the real-number model (model/)
+with the block parameters of that corner and sample, made by the same run. **Extracted** means the run simulates the
+drawn blocks' extracted netlists (capacitance only; `signoff extract`): the CDAC core, the comparator and the input
+switches with vin_cap, the drivers and the VCM buffer as schematics; **schematic** means no drawn block is in the
+run. signoff's own table says "met on the schematic" for every row of signoff/breve.toml (kind models) whatever it
+simulated; each row's about there says which netlist ran. Corners: typ_1v20_27, slow_1v14_m20 (1.14 V, -20 C),
+fast_1v26_110 (1.26 V, 110 C); the worst corner's figure is given where a row runs at all three.
 
 | row (specification) | limit | figure | corners | netlist |
 |---|---|---|---|---|
 | staircase_typ: largest code error, six levels, typical | <= 0.5 LSB | 0 LSB (every code exact, the warm-up word too) | typ | extracted |
 | staircase: largest code error, every corner | <= 1 LSB | 0 LSB at all three (first conversion after each step too) | typ, slow, fast | extracted |
 | staircase_10msps (stretch): 120 MHz clock | <= 1 LSB | 0 LSB | typ | extracted |
-| active_power at 8 MS/s | <= 0.4 mW | 0.233 mW (0.205 slow, 0.268 fast; 0.270 at 120 MHz) | typ | extracted |
-| comp_decision at 1 mV on the array's load, VCM and VCM +/- 30 mV | <= 2.5 ns | 1.864 ns slow (1.452 typ, 1.296 fast) | all three | extracted |
-| comp_offset_sigma, 30 fixed-seed mismatch samples | <= 5 mV | 1.12 mV (drawn comparator, dW and dL drawn once a finger; its one-draw-a-device twin below) | typ | extracted |
-| dac_settling, MSB cycle | <= 4 ns | 0.872 ns (in both configurations) | slow | extracted |
+| active_power at 8 MS/s | <= 0.4 mW | 0.239 mW (0.210 slow, 0.273 fast; 0.277 at 120 MHz) | typ | extracted |
+| comp_decision at 1 mV on the array's load, VCM and VCM +/- 30 mV | <= 2.5 ns | 1.892 ns slow (1.472 typ, 1.309 fast) | all three | extracted |
+| comp_offset_sigma, 30 fixed-seed mismatch samples | <= 5 mV | 1.160 mV with one draw a device (signoff/mismatch.toml, schematic), the worse of its two conventions; 1.007 mV on the drawn comparator, whose extraction draws dW and dL once a finger (R18) | typ | schematic; extracted |
+| dac_settling, MSB cycle | <= 4 ns | 0.838 ns (0.802 ns in signoff/cdac_core.toml) | slow | extracted |
 | wake: PD release to the first flagged word within 2 LSB | <= 1000 ns | 638.9 ns at all three (input at code 1023, and at code 0) | all three | extracted |
-| pd_current, clock stopped | <= 5 uA | 1.55 uA | fast | extracted |
+| pd_current, clock stopped | <= 5 uA | 1.59 uA | fast | extracted |
 | vcm_stability: VCM buffer phase margin | >= 60 deg | 91.0 deg (all three) | all three | schematic |
-| sndr: SNDR, 3.992 MHz at -0.5 dBFS, 1024 points, 3 mismatch samples a corner | >= 56 dB | 59.24 dB fast (59.68 typ, 60.16 slow, means; up to 60.31) | all three | model (extracted blocks) |
-| sndr_stretch (stretch) | >= 59 dB | 59.24 dB: met | all three | model |
+| sndr: SNDR, 3.992 MHz at -0.5 dBFS, 1024 points, 3 mismatch samples a corner | >= 56 dB | 59.22 dB, the row's figure: the worst of its nine runs (fast); means 59.49 fast, 59.95 typ, 59.88 slow | all three | model (extracted blocks) |
+| sndr_stretch (stretch) | >= 59 dB | 59.22 dB: met | all three | model |
 | model_agreement: model against the transistor staircase, six levels | <= 1 LSB | 0 LSB at all three | all three | model and extracted |
 | logic_bench, logic_bench_conversions: self-checked words | 0 failures, >= 1024 | 0 failures in 1100 conversions (PD and RST_N mid-conversion among them) | - | RTL and model |
 | logic_setup_slack, logic_hold_slack: routed, slow and fast, 5% derate | >= 0 ns | +0.080 ns (slow), +0.112 ns (fast) | - | routed logic |
 | logic_route_violations: route DRC and antenna | 0 | 0 | - | routed logic |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | - | RTL |
+| swin_track_err (signoff/sw_in.toml): tracking error after a full-scale step | +/- 0.25 LSB | +0.082 LSB fast (-0.005 typ, -0.006 slow), on the extracted switches with the schematic core | all three | extracted |
 
 The drawn core (signoff/cdac_core.toml): DRC 0 errors, LVS matched, area 47 433 um2 (320.8 x 147.9 um), 2 x 1024
 active units and 264 dummies; dac_settling 0.872 ns at slow on its extracted netlist; the planted layout fault
@@ -98,15 +101,15 @@ clock line's stays until the macro is assembled). Extracted wiring (`make pex`):
 On the bench's old load (sources through 330 ohm), the drawn comparator decided in 1.897 ns at slow against its
 schematic's 1.610 (the latch's wiring; design-failures L8); it draws 89 uW at typ (84 on the schematic).
 
-The drawn input switches (signoff/sw_in.toml, layout/sw_in.py; doc/sw_in_layout.png): sw_in as one leaf, 78.92 x
-80.52 um (6 354.6 um2): one NMOS row under one PMOS row, the phase generator, then the bootstrap, then the eleven
+The drawn input switches (signoff/sw_in.toml, layout/sw_in.py; doc/sw_in_layout.png): sw_in as one leaf, 81.34 x
+80.52 um (6 549.5 um2, with the keepers xyk and xhgh of commit 0a5c08f): one NMOS row under one PMOS row, the phase generator, then the bootstrap, then the eleven
 switches with the MSB at the right edge, where BP0..BP10 leave on Metal2 at cdac_core's trunk pitch and height; Cb
 (28 x 28 um) above the bootstrap, over the n-well of xmpc and xmpt on cbp. Its 7.5 pF input reservoir is the leaf
 vin_cap (103.0 x 51.2 um, 5 273.6 um2, two 50 x 50 um cap_cmim), instanced at VIN in breve_core and in each bench
 that instances sw_in. DRC 0 and LVS matched for both; `signoff run signoff/sw_in.toml` reads SIGNOFF PASS
-(swin_track_err on the extracted switches with the schematic core). Extracted wiring (`make pex`): g 27.6 fF, cbp
-14.4 fF, h 26.5 fF, VIN 41.5 fF. In signoff/breve.toml every bench now simulates the extracted sw_in and vin_cap.
-sw_in_track on them (`signoff sim signoff/breve.toml sw_in_track --corner typ_1v20_27,slow_1v14_m20,fast_1v26_110
+(swin_track_err on the extracted switches with the schematic core). Extracted wiring (`make pex`, 0a5c08f's layout): g 25.0 fF,
+cbp 14.2 fF, h 32.1 fF, VIN 50.4 fF (g 27.6 fF before the keepers, on e304b0f). In signoff/breve.toml every bench now simulates the extracted sw_in and vin_cap.
+CI's figures on the drawn switches are in the tables above; before the keepers, sw_in_track on them (`signoff sim signoff/breve.toml sw_in_track --corner typ_1v20_27,slow_1v14_m20,fast_1v26_110
 --samples 0 -j 2`, commit bb10285, extracted sw_in and core; the fast corner also at -20 C for R36's rows), beside
 the schematic sw_in on the same core (the same command on a scratch configuration, not kept, of sw_in.limits.toml's
 corners with sw_in and vin_cap as schematics and cdac_core drawn; commit d596a56):
@@ -130,33 +133,35 @@ sw_in row met. The first drawn cut missed swin_vds_on_cold (xmpc 1.329 V): xmzk 
 S6). The device-voltage rows read every extracted finger: the deck takes its device list from the netlist that runs
 (meas/sw_devices.tcl).
 
-The project's own rows (the plan's block budgets and the design review's runs; they ease nothing):
+The project's own rows (the plan's block budgets and the design review's runs; they ease nothing), from the same
+run:
 
 | own row | budget | figure | netlist |
 |---|---|---|---|
-| swin_tau_mid: input switch tau at mid-rail | <= 100 ps | 82.4 ps slow (64.8 typ, 59.4 fast) | extracted |
-| swin_tau_spread: tau spread over 2..98 % of VREF, slow cold | <= 30 ps | 19.6 ps | extracted |
-| swin_track_err: tracking error after a full-scale step | +/- 0.25 LSB | +0.064 LSB fast (-0.006 typ, -0.013 slow) | extracted |
-| swin_sample_offset: TOP's sampled charge against REFH's | +/- 0.25 LSB | +0.079 LSB fast | extracted |
-| swin_sample_offset_mismatch: its sigma, 12 mismatch samples | <= 0.25 LSB | 0.033 LSB (the core's switch fingers drawn once each) | extracted |
-| swin_sample_offset_mismatch_schematic: the same, 30 samples, one draw a device (R18) | <= 0.25 LSB | 0.129 LSB | schematic |
-| comp_offset_sigma_schematic: 30 samples, one draw a device (R18) | <= 5 mV | 1.32 mV | schematic |
-| swin_phase_gaps, swin_drv_gap: PHI_TOP -> TGs -> EN_DRV | >= 100 ps each | 145 ps and 120 ps, fast (189 / 151 typ, 257 / 203 slow) | extracted |
-| swin_dev_volts: largest VGS, VGD or VDS in sw_in (R14) | <= 1.65 V | 1.585 V fast (1.570 typ, 1.516 slow) | extracted |
-| swin_vds_on: largest VDS of a conducting sw_in device (R16) | <= 1.32 V | 1.311 V fast (1.285 typ, 1.261 slow) | extracted |
+| swin_tau_mid: input switch tau at mid-rail | <= 100 ps | 88.3 ps slow (68.1 typ, 61.4 fast) | extracted |
+| swin_tau_spread: tau spread over 2..98 % of VREF, slow cold | <= 30 ps | 22.7 ps | extracted |
+| swin_track_err: tracking error after a full-scale step | +/- 0.25 LSB | +0.084 LSB fast (-0.005 typ, -0.012 slow) | extracted |
+| swin_sample_offset: TOP's sampled charge against REFH's | +/- 0.25 LSB | +0.118 LSB fast (+0.016 typ, +0.002 slow) | extracted |
+| swin_sample_offset_mismatch: its sigma, 12 mismatch samples | <= 0.25 LSB | 0.016 LSB (the switch fingers drawn once each) | extracted |
+| swin_sample_offset_mismatch_schematic: the same, 30 samples, one draw a device (R18) | <= 0.25 LSB | 0.120 LSB | schematic |
+| comp_offset_sigma_schematic: 30 samples, one draw a device (R18) | <= 5 mV | 1.160 mV | schematic |
+| swin_phase_gaps, swin_drv_gap: PHI_TOP -> TGs -> EN_DRV | >= 100 ps each | 165.8 ps and 137.8 ps, fast (221.9 / 178.7 typ, 308.0 / 246.4 slow) | extracted |
+| swin_dev_volts: largest VGS, VGD or VDS in sw_in (R14) | <= 1.65 V | 1.530 V fast (1.518 typ, 1.478 slow) | extracted |
+| swin_vds_on: largest VDS of a conducting sw_in device (R16) | <= 1.32 V | 1.296 V fast (1.236 typ, 1.194 slow) | extracted |
+| swin_vds_on_cold, swin_dev_volts_cold: the same at ff, 1.26 V, -20 C (R36) | <= 1.32 V, <= 1.65 V | 1.294 V, 1.563 V | extracted |
 | dac_dnl_sigma: DNL sigma at the MSB carry, 30 mismatch samples | <= 0.33 LSB | 0.205 LSB | extracted |
 | dac_dnl_nominal: largest DNL at a carry from the array's wiring | <= 0.5 LSB | 0.054 LSB fast (0.050 typ, 0.047 slow) | extracted |
 | vcm_wake_settle: VCM within 10 mV after PD release | <= 450 ns | 358 ns slow (271 typ, 207 fast) | schematic |
-| vcm_kick_error, vcm_kick_slope at the sampling instants | +/- 30 mV, +/- 0.5 mV/ns | -26.2 mV fast (-21.7 typ, +21.8 slow); slope -0.13 mV/ns worst | extracted |
-| vcm_stability_boost: phase margin while boosted (R15) | >= 60 deg | 91.4 deg slow (91.5 typ, 91.7 fast); hand-off step 4.5 mV worst | schematic |
-| comp_noise: .noise estimate referred to the ADC input through alpha (R12) | <= 300 uV | 252 uV fast (200 typ, 165 slow); alpha 0.689-0.692 | extracted, estimate |
+| vcm_kick_error, vcm_kick_slope at the sampling instants | +/- 30 mV, +/- 0.5 mV/ns | -26.1 mV fast (+21.5 typ, +21.8 slow); slope -0.13 mV/ns worst | extracted |
+| vcm_stability_boost: phase margin while boosted (R15) | >= 60 deg | 91.4 deg slow (91.5 typ, 91.7 fast) | schematic |
+| comp_noise: .noise estimate referred to the ADC input through alpha (R12) | <= 300 uV | 250 uV fast (198 typ, 163 slow) | extracted, estimate |
 | comp_offset_nominal: the comparator's offset without mismatch, at VIN (R17) | +/- 0.5 LSB | -0.040 LSB fast (-0.019 typ, -0.012 slow) | extracted |
-| model_agreement_nyquist: model against 8 transistor conversions of a 3.75 MHz sine whose phase steps 168.75 degrees (R19, R37) | <= 1 LSB | 1 LSB typ and slow (0 fast): signoff sim on dcb6abf, not yet CI | model and extracted |
+| model_agreement_nyquist: model against 8 transistor conversions of a 3.75 MHz sine whose phase steps 168.75 degrees (R19, R37) | <= 1 LSB | 1 LSB at all three | model and extracted |
 | wake_bad_words, wake_bad_words_code0: flagged words > 2 LSB off (R11) | 0 | 0 at every corner, codes 1023 and 0 | extracted |
-| logic_release_failures: PD/RST_N released at 16 clock phases | 0 | 0 (88 698 checks, 362 conversions) | RTL |
+| logic_release_failures: PD/RST_N released at 16 clock phases | 0 | 0 | RTL |
 | levels_cover: stuck DAC bits and swapped bit pairs the six levels would miss | 0 | 0 | - |
 
-The six planted faults (tests/faults/, each a patch that signoff applies to a copy) are caught (the signoff runs named for each; CI on c15ce46 caught the first, third and fourth):
+The six planted faults (tests/faults/, each a patch that signoff applies to a copy) are caught in the run above (the figures beside each from the signoff runs named):
 - g_pulldown_on_h (the g line's pull-down gated by h, the wait for cbn skipped; in sw_in's schematic and layout
   script alike, the copy's layout redrawn) by swin_vds_on at every corner: the cascode conducts with 1.43-1.54 V
   against 1.32 (`signoff sim signoff/breve.toml sw_in_track` on a patched copy of e304b0f, extracted);
@@ -210,20 +215,21 @@ its fix and the run that shows it), doc/design-failures.md (each failure met on 
 
 `make check` is what CI runs (`.ci/run`, which also installs make, Tcl and rsync where missing, checks for Python
 with KLayout's module, Magic and netgen, Verilator, OpenROAD, Yosys and the flow scripts, and prints the wall and
-CPU time). Its cost, against the aim of 30 minutes on 8 cores (about 14 400 CPU-s): 1526 s of wall time and 9 409 CPU-s (user 9 346, system 63: `.ci/run`'s times) in
-the run above. Before this issue's
-time cut, a fresh clone's run of 2951d4c took 3088 s and 18 280 CPU-s (doc/design-failures.md, T1 and T2). The
-cut: a largest time step in the whole-converter decks (300 ps) and in five block benches, each kept only where no
-figure moved at any corner; the planted comparator fault moved from nine model runs to LVS. In the run above
-signoff/breve.toml's spec group took 1358 s of wall time and its faults 21 s. What it costs, in CPU-s a run (signoff sim on this
-machine, loaded):
-- the whole converter: a staircase pair (96 and 120 MHz) about 1 190 at typ with the drawn comparator (1 134
-  without it, 2 000 before the cut); a wake pair (codes 1023 and 0) about 635; model_agree 833 at fast (its
-  staircase and the block runs) and model_agree_nyq 552-638 a corner (its own deck of nine conversions and the block
-  runs), 11.7 and 8.1 min of wall time side by side at fast (signoff sim on dcb6abf; one bench of 956 before);
-- the model: each run of the bench `model` about 100-115, nearly all of it its seven block runs (sw_in_track
-  30-36 of it), and the model itself well under a second;
-- signoff/mismatch.toml (60 runs on the schematics) 454 (157 s of wall time); signoff/comp.toml 160; signoff/cdac_core.toml 39;
+CPU time). Its cost, against the aim of 30 minutes on 8 cores (about 14 400 CPU-s): 2639 s of wall time and 14 134 CPU-s (user 14 042, system 86: `.ci/run`'s times) in the run above, within the CPU but not the wall-time aim. On c1bab68 it was 1647 s
+and 9 865 CPU-s; what was added since, each stated in its configuration's comment: every whole-converter deck with
+the extracted sw_in (about 16 % on a wake pair: 657 against 568 CPU-s at typ, `signoff sim signoff/breve.toml wake`
+on c15ce46 with and without sw_in's layout key), the near-Nyquist agreement in a bench of its own that runs beside
+model_agree (R37; its own block runs and lead-in, about 500 CPU-s more a corner), comp_offset's finer steps above
+5 mV (design-failures B6), the run at ff, -20 C (R36), signoff/sw_in.toml, and the planted faults g_pulldown_on_h
+(three sw_in_track runs) and comp_cd1_drawn_small (nine model runs, 1 300-1 500 CPU-s). The wall time over the aim stands in
+`signoff/pending` (signoff_time). What a run costs, in CPU-s (signoff sim on this machine, loaded):
+- the whole converter: a staircase pair (96 and 120 MHz) about 1 200-1 600 at typ; a wake pair (codes 1023 and 0)
+  657 at typ; model_agree 833 at fast (its staircase and the block runs) and model_agree_nyq 552-638 a corner (its
+  own deck of thirteen conversions and the block runs), side by side;
+- the model: each run of the bench `model` 130-165, nearly all of it its seven block runs, the model itself well
+  under a second;
+- signoff/mismatch.toml (60 runs on the schematics) about 454; signoff/comp.toml 160; signoff/sw_in.toml 73;
+  signoff/cdac_core.toml 39;
 - the logic's OpenROAD flow: about 130 s of wall time on two threads.
 
 ## Sign-off
@@ -233,12 +239,12 @@ Icarus Verilog 13, Verilator 5 (the model and the logic bench), OpenROAD and Yos
 in `$FLOW_HOME` (the logic's flow), tclsh with tcltest, Python with KLayout's module (`$PYTHON_EXE`) for the layout script, Magic and
 netgen (which signoff's LVS and extraction run), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every bench at
 every corner and holds each figure to the specification's locked rows (signoff/breve.limits.toml and, for the drawn
-blocks, signoff/cdac_core.limits.toml and signoff/comp.limits.toml; equal copies of the shared lock, with the
-locked files of the blocks still to draw). Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
-SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. In the run above, all
-four configurations read SIGNOFF PASS: signoff/breve.toml (39 of 39 rows met, 2 of 2 faults caught),
-signoff/cdac_core.toml and signoff/comp.toml (DRC, LVS, extraction, their rows and their faults), and
-signoff/mismatch.toml (2 of 2 rows met).
+blocks, signoff/cdac_core.limits.toml, signoff/comp.limits.toml and signoff/sw_in.limits.toml; equal copies of the
+shared lock, with the locked files of the blocks still to draw). Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
+SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. In the run above:
+every one of the five configurations read SIGNOFF PASS: signoff/breve.toml (41 of 41 rows met, 4 of 4 faults
+caught), signoff/cdac_core.toml, signoff/comp.toml and signoff/sw_in.toml (DRC, LVS, extraction, their rows and
+faults), and signoff/mismatch.toml (2 of 2 rows met).
 
 The project writes no copy of a check that signoff makes. The specification's own scripts for the latch-up tie
 distance (LU.b) and the wide-metal spacing rules are therefore not built; signoff's DRC runs the kit's KLayout deck,

@@ -13,7 +13,7 @@ Every figure below names its source:
 - **schematic**: transistor runs with no drawn block in them.
 
 The runs are named beside their tables. "CI" is `make check` (`.ci/run`) on a clean clone of commit
-c15ce46, 2026-12-25: its spec group, 41 of 41 rows met (its planted faults: 3 of 4, see README). Every transistor run is ngspice 45 with the
+5f63e6f, 2026-12-25, in which every configuration read SIGNOFF PASS. Every transistor run is ngspice 45 with the
 kit's models. An **estimate** says so.
 
 ## Ports
@@ -117,14 +117,14 @@ Min, typ and max are over the three corners: typ_1v20_27, slow_1v14_m20 (1.14 V,
 | power-down current | fast, clock stopped | | | 1.59 | uA | extracted, CI |
 | wake: PD release to the first flagged word | VCM from 0 V | | 638.9 | | ns | extracted, CI |
 | comparator decision at 1 mV | on the array's load; worst of VCM and VCM +/- 30 mV | 1.31 | 1.47 | 1.89 | ns | extracted, CI |
-| comparator offset sigma, at its input | typ, 30 mismatch samples, one draw a device (the schematic) | | 1.32 | | mV | schematic, CI |
+| comparator offset sigma, at its input | typ, 30 mismatch samples, one draw a device (the schematic) | | 1.16 | | mV | schematic, CI |
 | the same, drawn comparator | typ, 30 mismatch samples, dW and dL drawn once a finger (reads low, R18) | | 1.01 | | mV | extracted, CI |
 | comparator offset without mismatch, at VIN | every corner | -0.040 | -0.019 | -0.012 | LSB | extracted, CI (model_agree) |
 | comparator noise, at VIN | .noise, through alpha: **estimate** | 163 | 198 | 250 | uV rms | extracted, CI |
 | kT/C of the top plate and the hold, at VIN | .noise of the extracted core, through alpha | 78 | 88 | 103 | uV rms | extracted, CI (model bench) |
-| MSB-cycle DAC settling to 0.5 LSB | slow | | | 0.82 | ns | extracted, CI |
+| MSB-cycle DAC settling to 0.5 LSB | slow | | | 0.84 | ns | extracted, CI |
 | DNL sigma at the MSB carry | typ, 30 mismatch samples, one draw a unit capacitor | | 0.205 | | LSB | extracted, CI |
-| top switch against its twin, sampled-offset sigma at VIN | typ, 30 samples, one draw a device | | 0.129 | | LSB | schematic, CI |
+| top switch against its twin, sampled-offset sigma at VIN | typ, 30 samples, one draw a device | | 0.120 | | LSB | schematic, CI |
 | input tracking time constant, mid-rail | the array alone | 61.4 | 68.1 | 88.3 | ps | extracted, CI |
 | VCM buffer phase margin | normal and boosted | 91.0 | | | deg | schematic, CI |
 
@@ -172,7 +172,7 @@ The bench then converts a coherent 1024-point sine of 511 cycles and scores it w
 | kT/C at VIN, n_ktc | 88 | 78 | 103 | uV rms, extracted, CI |
 | decision time at 1 mV, t_dec | 1.448 | 1.843 | 1.299 | ns, extracted, CI |
 | regeneration, tau_regen | 123 | 169 | 143 | ps, extracted, CI |
-| DAC settling, tau_dac | 95 | 118 | 125 | ps, extracted, CI |
+| DAC settling, tau_dac | 91 | 121 | 121 | ps, extracted, CI |
 | CLK edge to the top switch opening, t_samp | 1079 | 1163 | 1024 | ps, extracted, CI |
 | sampling error after a full-scale step, up; down | +0.016; +0.013 | +0.002; +0.002 | +0.007; +0.118 | LSB, extracted, CI |
 
