@@ -69,7 +69,7 @@ typ: $(VVP) $(DRAWN)
 
 corners: $(VVP) $(DRAWN)
 	@echo "make corners: the whole converter (transistors, drawn blocks extracted) on the six-level staircase at"
-	@echo "  $(CORNER), at 96 MHz and at 120 MHz, two ngspice runs side by side."
+	@echo "  $(CORNER), at 96 MHz (and at 120 MHz at typ_1v20_27, where the stretch row runs it)."
 	@echo "  $(TIME_CORNERS)"
 	$(call sim_table,staircase,$(CORNER),build/corners/$(CORNER))
 
