@@ -40,9 +40,11 @@ Drive VIN from at most **150 ohm**; 100 ohm is recommended. At 150 ohm, a full-s
 tracking settles to within 0.25 LSB at every corner, worst -0.19 LSB at slow. At 100 ohm the worst is
 +0.10 LSB, at fast. The largest source that still passes is 209 ohm at typ, 170 ohm at slow and 175 ohm at fast.
 
-At 110 C the input leaks up to 1.3 uA (out of VIN at VIN = 0); that adds 0.1 LSB in a 100 ohm source.
+At 110 C more than 1.3 uA leaks out of VIN at VIN = 0. The source-impedance run gives 1.3 uA at 100 ohm without
+the bottom-plate drivers, whose off PMOS also leak into the plates while they track.
 
-Run: `make source-impedance` (doc/source_impedance.md), commit d0b84f8; schematic sw_in on the extracted core.
+Run: `make source-impedance` (doc/source_impedance.md), commit d0b84f8; schematic sw_in on the extracted core,
+without the bottom-plate drivers.
 
 ## Transfer
 

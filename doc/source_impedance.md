@@ -16,7 +16,7 @@ Run: `signoff sim bench/sweeps.toml source_impedance --corner typ_1v20_27,slow_1
 | error | charge-weighted bottom-plate voltage minus the source at the end of tracking, the larger of the two directions |
 | limit | +-0.25 LSB (LSB = VREF/1024), the own row swin_track_err |
 | tau_total | lag of the bottom plates behind the source on a ramp, over its slope: R times C at VIN plus the array's own |
-| current out of VIN | through the source at the end of the tracks after the steps at track start, at VIN = 0 and VIN = VREF; at small R, where the step has settled, the input's leakage |
+| current out of VIN | through the source at the end of the tracks after the steps at track start, at VIN = 0 and VIN = VREF; at small R, where the step has settled, the leakage of the switches and the array alone: the deck has no bottom-plate drivers |
 
 ## Results
 
