@@ -19,7 +19,7 @@ model (model/) gives the SNDR from block runs at each corner; the SAR logic has 
 model and goes through the kit's OpenROAD flow (flow/). Six planted faults are caught. Open in `signoff/pending`:
 besides the blocks still to draw, every configuration still sets a 1 Tohm shunt on every node (rshunt), in place of
 the junction gmin that the kit's PSP103 build lacks (design-failures B8); four nodes still held by leakage alone in
-some state (floating_nodes); and the sign-off's wall time, over its 30-minute aim (signoff_time). In CI's run on 5f63e6f
+some state (floating_nodes); and the sign-off's time, over its 30-minute aim (signoff_time). In CI's run on 5f63e6f
 every configuration read SIGNOFF PASS (see *Results*).
 
 ## Block diagram
@@ -215,13 +215,13 @@ its fix and the run that shows it), doc/design-failures.md (each failure met on 
 
 `make check` is what CI runs (`.ci/run`, which also installs make, Tcl and rsync where missing, checks for Python
 with KLayout's module, Magic and netgen, Verilator, OpenROAD, Yosys and the flow scripts, and prints the wall and
-CPU time). Its cost, against the aim of 30 minutes on 8 cores (about 14 400 CPU-s): 2639 s of wall time and 14 134 CPU-s (user 14 042, system 86: `.ci/run`'s times) in the run above, within the CPU but not the wall-time aim. On c1bab68 it was 1647 s
+CPU time). Its cost, against the aim of 30 minutes on 8 cores (about 14 400 CPU-s): 2639 s of wall time and 14 134 CPU-s (user 14 042, system 86: `.ci/run`'s times) in the run above, within the CPU but not the wall-time aim; on 4760a14, which changed documents only, 3053 s and 16 483 CPU-s (user 16 382, system 101), over both: the same work varies by about 15 % from run to run. On c1bab68 it was 1647 s
 and 9 865 CPU-s; what was added since, each stated in its configuration's comment: every whole-converter deck with
 the extracted sw_in (about 16 % on a wake pair: 657 against 568 CPU-s at typ, `signoff sim signoff/breve.toml wake`
 on c15ce46 with and without sw_in's layout key), the near-Nyquist agreement in a bench of its own that runs beside
 model_agree (R37; its own block runs and lead-in, about 500 CPU-s more a corner), comp_offset's finer steps above
 5 mV (design-failures B6), the run at ff, -20 C (R36), signoff/sw_in.toml, and the planted faults g_pulldown_on_h
-(three sw_in_track runs) and comp_cd1_drawn_small (nine model runs, 1 300-1 500 CPU-s). The wall time over the aim stands in
+(three sw_in_track runs) and comp_cd1_drawn_small (nine model runs, 1 300-1 500 CPU-s). The time over the aim stands in
 `signoff/pending` (signoff_time). What a run costs, in CPU-s (signoff sim on this machine, loaded):
 - the whole converter: a staircase pair (96 and 120 MHz) about 1 200-1 600 at typ; a wake pair (codes 1023 and 0)
   657 at typ; model_agree 833 at fast (its staircase and the block runs) and model_agree_nyq 552-638 a corner (its
