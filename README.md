@@ -215,7 +215,7 @@ its fix and the run that shows it), doc/design-failures.md (each failure met on 
 
 `make check` is what CI runs (`.ci/run`, which also installs make, Tcl and rsync where missing, checks for Python
 with KLayout's module, Magic and netgen, Verilator, OpenROAD, Yosys and the flow scripts, and prints the wall and
-CPU time). Its cost, against the aim of 30 minutes on 8 cores (about 14 400 CPU-s): 2639 s of wall time and 14 134 CPU-s (user 14 042, system 86: `.ci/run`'s times) in the run above, within the CPU but not the wall-time aim; on 4760a14, which changed documents only, 3053 s and 16 483 CPU-s (user 16 382, system 101), over both: the same work varies by about 15 % from run to run. On c1bab68 it was 1647 s
+CPU time). Its cost, against the aim of 30 minutes on 8 cores (about 14 400 CPU-s): 2639 s of wall time and 14 134 CPU-s (user 14 042, system 86: `.ci/run`'s times) in the run above, within the CPU but not the wall-time aim; on 4760a14, which changed documents only, 3053 s and 16 483 CPU-s (user 16 382, system 101), over both: the same work took about 16 % more in that run. On c1bab68 it was 1647 s
 and 9 865 CPU-s; what was added since, each stated in its configuration's comment: every whole-converter deck with
 the extracted sw_in (about 16 % on a wake pair: 657 against 568 CPU-s at typ, `signoff sim signoff/breve.toml wake`
 on c15ce46 with and without sw_in's layout key), the near-Nyquist agreement in a bench of its own that runs beside
